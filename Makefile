@@ -1,0 +1,67 @@
+# -----------------------------------------------------------------------------
+# Makefile  netlists, benches, checks and sign-off of bhal
+# -----------------------------------------------------------------------------
+
+CORNER  ?= tt
+CELLS   := bhal_bias bhal_ota bhal_replica
+NETLIST := build/netlist
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+.PHONY: all netlists sim check test signoff corners crossings mc trim clean
+
+all: netlists
+
+# =============================================================================
+# Netlists from the schematics
+# =============================================================================
+
+netlists: $(CELLS:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch scripts/netlist.sh
+	sh scripts/netlist.sh $* $(NETLIST)
+
+# =============================================================================
+# Simulation
+# =============================================================================
+
+# AC, step and 5 kHz THD of the whole filter at one corner
+sim: netlists
+	$(SIGNOFF) sim signoff/bhal.toml ac step thd --corner $(CORNER)
+
+# the trim search of every corner, read from the f0 bench
+trim: netlists
+	$(SIGNOFF) sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot
+
+# the three corners of the specification on the main benches
+corners: netlists
+	$(SIGNOFF) sim signoff/bhal.toml f0 ac thd step servo startup --corner tt,ss_cold,ff_hot
+
+# crossings of the ranges beyond CI, recorded in doc/corners.md
+crossings: netlists
+	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ss_cold --at temp=105
+	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at temp=-40
+	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at vdd=1.62
+
+# fixed-seed mismatch samples of the offset bench
+mc: netlists
+	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30
+
+# =============================================================================
+# Checks
+# =============================================================================
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: netlists test signoff
+
+clean:
+	rm -rf build

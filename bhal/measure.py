@@ -1,0 +1,288 @@
+# -----------------------------------------------------------------------------
+# measure.py  figures from simulated waveforms
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+POINTS_PER_PERIOD = 512
+FINAL_FRACTION    = 0.05
+MIN_STEP_V        = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# =============================================================================
+# Input checks
+# =============================================================================
+
+def _real_axis(values, label):
+    axis = np.asarray(values, dtype=float).ravel()
+    if axis.size == 0:
+        raise MeasureError(f"{label} axis is empty")
+    if not np.all(np.isfinite(axis)):
+        raise MeasureError(f"{label} axis has non-finite values")
+    return axis
+
+
+def _frequency_axis(freq, h):
+    freq = _real_axis(np.real(freq), "frequency")
+    h = np.asarray(h).ravel()
+    if h.size != freq.size:
+        raise MeasureError(f"{freq.size} frequencies but {h.size} response points")
+    if freq[0] <= 0.0:
+        raise MeasureError(f"frequency axis starts at {freq[0]:g} Hz, not above 0")
+    if np.any(np.diff(freq) <= 0.0):
+        raise MeasureError("frequency axis is not strictly increasing")
+    if not np.all(np.isfinite(h)):
+        raise MeasureError("response has non-finite values")
+    return freq, h
+
+
+def _time_axis(t, v):
+    t = _real_axis(t, "time")
+    v = np.asarray(v, dtype=float).ravel()
+    if v.size != t.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if t.size < 2:
+        raise MeasureError("record has fewer than 2 points")
+    if np.any(np.diff(t) < 0.0):
+        raise MeasureError("time axis is decreasing")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("signal has non-finite values")
+    return t, v
+
+
+def _first_crossing(x, y, level, label):
+    above = y - level
+    hits = np.flatnonzero(above == 0.0)
+    changes = np.flatnonzero(np.sign(above[:-1]) * np.sign(above[1:]) < 0)
+    first = min(hits[0] if hits.size else x.size, changes[0] if changes.size else x.size)
+    if first == x.size:
+        raise MeasureError(f"{label} never reaches {level:g} "
+                           f"(range {y.min():g} to {y.max():g})")
+    if above[first] == 0.0:
+        return x[first]
+    fraction = (level - y[first]) / (y[first + 1] - y[first])
+    return x[first] + fraction * (x[first + 1] - x[first])
+
+
+# =============================================================================
+# Frequency response
+# =============================================================================
+
+def _quadratic_f0(c0, c2):
+    if c2 <= 0.0 or c0 <= 0.0:
+        raise MeasureError(f"fit of 1/|H|^2 has c0 = {c0:g}, c2 = {c2:g}: "
+                           "not a second-order lowpass")
+    return (c0 / c2) ** 0.25 / (2.0 * math.pi)
+
+
+# Default f_max: the first frequency where |H| falls under half its lowest-frequency value.
+def natural_frequency(freq, h, f_max=None):
+    freq, h = _frequency_axis(freq, h)
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0.0):
+        raise MeasureError("response has zero magnitude points")
+
+    if f_max is None:
+        below = np.flatnonzero(magnitude < 0.5 * magnitude[0])
+        if below.size == 0:
+            raise MeasureError("response never falls to half its lowest-frequency "
+                               "magnitude, so no default fit range")
+        f_max = freq[below[0]]
+    selected = freq <= f_max
+    if np.count_nonzero(selected) < 3:
+        raise MeasureError(f"{np.count_nonzero(selected)} points up to {f_max:g} Hz, "
+                           "3 needed for the fit")
+
+    # scale u and 1/|H|^2 to order one before the fit
+    omega_squared = (2.0 * math.pi * freq[selected]) ** 2
+    u_scale = omega_squared.max()
+    u = omega_squared / u_scale
+    y = 1.0 / magnitude[selected] ** 2
+    y_scale = y[0]
+    basis = np.vstack([np.ones_like(u), u, u * u]).T
+    a0, _, a2 = np.linalg.lstsq(basis, y / y_scale, rcond=None)[0]
+
+    # a flat response leaves rounding noise in a2, which would read as a huge f0
+    if a2 <= 1e-12 * abs(a0):
+        raise MeasureError(f"fit of 1/|H|^2 has no u^2 term (c2 = {a2:g} scaled): "
+                           "not a second-order lowpass in this range")
+    return _quadratic_f0(a0, a2 / u_scale ** 2)
+
+
+# Exact quadratic through three points, by divided differences; the trim
+# search in the benches computes the same sum, and this is its reference.
+def natural_frequency_3pt(h1, h2, h3, f1, f2, f3):
+    u1, u2, u3 = ((2.0 * math.pi * f) ** 2 for f in (f1, f2, f3))
+    if min(abs(h1), abs(h2), abs(h3)) == 0.0:
+        raise MeasureError("zero magnitude among the three points")
+    y1, y2, y3 = (1.0 / abs(h) ** 2 for h in (h1, h2, h3))
+    if len({u1, u2, u3}) < 3:
+        raise MeasureError("three distinct frequencies needed")
+
+    slope_12 = (y2 - y1) / (u2 - u1)
+    slope_23 = (y3 - y2) / (u3 - u2)
+    c2 = (slope_23 - slope_12) / (u3 - u1)
+    c0 = y1 - slope_12 * u1 + c2 * u1 * u2
+
+    return _quadratic_f0(c0, c2)
+
+
+# Phase is unwrapped from the lowest frequency, so it must start within 180 degrees.
+def phase_crossing(freq, h, degrees=-90.0):
+    freq, h = _frequency_axis(freq, h)
+    if freq.size < 2:
+        raise MeasureError("phase crossing needs at least 2 points")
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    log_f = _first_crossing(np.log10(freq), phase, degrees, "phase")
+    return 10.0 ** log_f
+
+
+def gain_db(freq, h, f):
+    freq, h = _frequency_axis(freq, h)
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0.0):
+        raise MeasureError("response has zero magnitude points")
+    return float(np.interp(math.log10(f), np.log10(freq), 20.0 * np.log10(magnitude)))
+
+
+def corner_frequency(freq, h, drop_db=3.0103):
+    freq, h = _frequency_axis(freq, h)
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0.0):
+        raise MeasureError("response has zero magnitude points")
+    gain = 20.0 * np.log10(magnitude)
+    log_f = _first_crossing(np.log10(freq), gain, gain[0] - drop_db, "gain")
+    return 10.0 ** log_f
+
+
+# =============================================================================
+# Transient
+# =============================================================================
+
+def thd_percent(t, v, f, periods=None, harmonics=9, settle_periods=0):
+    t, v = _time_axis(t, v)
+    if f <= 0.0:
+        raise MeasureError(f"fundamental {f:g} Hz is not above 0")
+    period = 1.0 / f
+
+    # last whole periods after the settling ones
+    start = t[0] + settle_periods * period
+    available = max(math.floor((t[-1] - start) / period + 1e-9), 0)
+    count = available if periods is None else periods
+    if count < 2 or count > available:
+        raise MeasureError(f"{available} whole periods of {f:g} Hz after {settle_periods} "
+                           f"settling ones, {max(count, 2)} needed")
+    if harmonics < 2 or harmonics >= POINTS_PER_PERIOD // 2:
+        raise MeasureError(f"harmonics = {harmonics} out of range")
+
+    # uniform resample and spectrum
+    samples = count * POINTS_PER_PERIOD
+    grid = t[-1] - count * period + np.arange(samples) * (period / POINTS_PER_PERIOD)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v))) * (2.0 / samples)
+
+    fundamental = spectrum[count]
+    if fundamental <= 0.0:
+        raise MeasureError(f"no {f:g} Hz fundamental in the signal")
+    harmonic_power = np.sum(spectrum[count * np.arange(2, harmonics + 1)] ** 2)
+    return float(math.sqrt(harmonic_power) / fundamental * 100.0)
+
+
+def thd_window(t, v, f, settle_periods, periods=None, harmonics=9):
+    return thd_percent(t, v, f, periods=periods, harmonics=harmonics,
+                       settle_periods=settle_periods)
+
+
+def window_mean(t, v, t_from, t_to=None):
+    t, v = _time_axis(t, v)
+    t_to = t[-1] if t_to is None else t_to
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s is not inside the record "
+                           f"{t[0]:g} to {t[-1]:g} s")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.interp(times, t, v)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_to - t_from))
+
+
+# The peak is searched before the final-value window when v_after is the
+# default, as the record's own wiggle about that mean would read as overshoot.
+def overshoot_percent(t, v, t_step, v_before=None, v_after=None):
+    t, v = _time_axis(t, v)
+    if not t[0] <= t_step < t[-1]:
+        raise MeasureError(f"step time {t_step:g} s is outside the record "
+                           f"{t[0]:g} to {t[-1]:g} s")
+
+    search_end = t[-1]
+    if v_after is None:
+        search_end = t[-1] - FINAL_FRACTION * (t[-1] - t[0])
+        if search_end <= t_step:
+            raise MeasureError(f"step at {t_step:g} s lies in the final-value window")
+        v_after = window_mean(t, v, search_end)
+    if v_before is None:
+        v_before = float(np.interp(t_step, t, v))
+
+    step = v_after - v_before
+    if abs(step) < MIN_STEP_V:
+        raise MeasureError(f"step of {step * 1e3:.3g} mV is under {MIN_STEP_V * 1e3:g} mV")
+
+    after = (t >= t_step) & (t <= search_end)
+    if not np.any(after):
+        raise MeasureError(f"no samples between {t_step:g} and {search_end:g} s")
+    # excess under 1e-9 of the step is rounding in the final-value mean, not overshoot
+    excess = np.max(np.sign(step) * (v[after] - v_after))
+    if excess <= 1e-9 * abs(step):
+        return 0.0
+    return float(excess / abs(step) * 100.0)
+
+
+def settling_time(t, v, target, band, t_start=0.0):
+    t, v = _time_axis(t, v)
+    target = np.broadcast_to(np.asarray(target, dtype=float), t.shape)
+    if band <= 0.0:
+        raise MeasureError(f"band {band:g} is not above 0")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"start time {t_start:g} s is outside the record "
+                           f"{t[0]:g} to {t[-1]:g} s")
+
+    # error from t_start on
+    later = t > t_start
+    times = np.concatenate([[t_start], t[later]])
+    error = np.concatenate([[np.interp(t_start, t, v - target)], (v - target)[later]])
+
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == error.size - 1:
+        raise MeasureError(f"signal is {error[-1]:g} off target at the end of the record, "
+                           f"band {band:g}")
+
+    edge = math.copysign(band, error[last])
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
+# =============================================================================
+# Selection
+# =============================================================================
+
+def worst(values, sense):
+    if sense not in ("max", "min"):
+        raise MeasureError(f"sense {sense!r} is not 'max' or 'min'")
+    items = list(values)
+    if not items:
+        raise MeasureError("no values to pick the worst from")
+    numbers = np.asarray(items, dtype=float)
+    if np.any(np.isnan(numbers)):
+        raise MeasureError(f"nan among values {numbers.tolist()}")
+    index = int(np.argmax(numbers) if sense == "max" else np.argmin(numbers))
+    return items[index], index
