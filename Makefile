@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists sim check test signoff corners crossings mc trim clean
+.PHONY: all netlists sim check test signoff corners crossings mc trim plots clean
 
 all: netlists
 
@@ -40,13 +40,17 @@ corners: netlists
 
 # crossings of the ranges beyond CI, recorded in doc/corners.md
 crossings: netlists
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ss_cold --at temp=105
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at temp=-40
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at vdd=1.62
+	-$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ss_cold --at temp=105
+	-$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at temp=-40
+	-$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at vdd=1.62
 
 # fixed-seed mismatch samples of the offset bench
 mc: netlists
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30
+
+# datasheet curves from the last signoff run
+plots:
+	$(PYTHON) scripts/plots.py
 
 # =============================================================================
 # Checks

@@ -8,13 +8,18 @@
 XBIAS VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN bhal_bias
 XREP  VDD VSS VCM VREF VBP VBN VCTL bhal_replica
 
+* ripple prefilter, pole near 400 kHz
+XRIN  IN  INF VSS sky130_fd_pr__res_high_po_0p35 L=200 mult=1
+XCIN  INF VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+
 * integrators
-XOTA1 VDD VSS IN OUT N1  VBP VBPC VBNC VCTL bhal_ota
+XOTA1 VDD VSS INF OUT N1  VBP VBPC VBNC VCTL bhal_ota
 XOTA2 VDD VSS N1 OUT OUT VBP VBPC VBNC VCTL bhal_ota
 
-* C1, 27 units of 0.81 pF
-* The mirror poles lift the dominant pair by about 8 percent, so C1 and C2 are
-* drawn to about 22.4 pF and 11.5 pF node totals to centre code 7 at 20 kHz.
+* C1, 26 units of 0.81 pF
+* The mirror poles raise f0 about 6 percent above Gm / (2 pi sqrt(C1 C2)), so
+* the arrays are sized by the f0 bench, to about 21.6 pF and 10.7 pF node
+* totals, which centres the trim range.
 XC1_00 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_01 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_02 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -41,9 +46,8 @@ XC1_22 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_23 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_24 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_25 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XC1_26 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* C2, 13 units, with the 0.5 pF load at OUT
+* C2, 12 units, with the 0.5 pF load at OUT
 XC2_00 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_01 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_02 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -56,6 +60,5 @@ XC2_08 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_09 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_10 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_11 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XC2_12 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 .ends

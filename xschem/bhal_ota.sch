@@ -107,9 +107,9 @@ C {lab_pin.sym} 530 700 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {2 units of 7.5/14, WL 210 um2} 310 770 0 0 0.25 0.25 {layer=8}
 T {input pair} 740 0 0 0 0.5 0.5 {layer=4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 100 0 0 {name=M1
-L=3.2
-W=64
-nf=8
+L=4.8
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,9 +128,9 @@ C {lab_pin.sym} 820 100 0 0 {name=l19 sig_type=std_logic lab=INP}
 N 860 100 970 100 {lab=SP}
 C {lab_pin.sym} 970 100 0 1 {name=l20 sig_type=std_logic lab=SP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 300 0 0 {name=M2
-L=3.2
-W=64
-nf=8
+L=4.8
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {lab_pin.sym} 860 250 0 1 {name=l22 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 820 300 0 0 {name=l23 sig_type=std_logic lab=INN}
 N 860 300 970 300 {lab=SN}
 C {lab_pin.sym} 970 300 0 1 {name=l24 sig_type=std_logic lab=SN}
-T {WL 205 um2, weak inversion} 750 370 0 0 0.25 0.25 {layer=8}
+T {W/L 10 lifts SP for the load gates} 750 370 0 0 0.25 0.25 {layer=8}
 T {wells at own sources} 750 390 0 0 0.25 0.25 {layer=8}
 T {degeneration} 1180 0 0 0 0.5 0.5 {layer=4}
 C {bhal_load.sym} 1280 120 0 0 {name=XL1}

@@ -58,8 +58,8 @@ N 400 580 400 600 {lab=VSS}
 C {lab_pin.sym} 400 600 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {two loads, as SP to SN} 330 615 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 100 0 0 {name=MFB
-L=3.2
-W=7.8
+L=4.8
+W=5.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,7 +78,7 @@ C {lab_pin.sym} 860 50 0 1 {name=l16 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 820 100 0 0 {name=l17 sig_type=std_logic lab=VCM}
 N 860 100 970 100 {lab=RB}
 C {lab_pin.sym} 970 100 0 1 {name=l18 sig_type=std_logic lab=RB}
-T {density 4 x MFA, Gm = I_T / dV} 750 170 0 0 0.25 0.25 {layer=8}
+T {density 4.3 x MFA, Gm = I_T / dV} 750 170 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 300 0 0 {name=NDB
 L=20
 W=5
@@ -125,9 +125,9 @@ N 1300 100 1410 100 {lab=VDD}
 C {lab_pin.sym} 1410 100 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {matches TR current} 1190 170 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 300 0 0 {name=MFA
-L=3.2
-W=32
-nf=4
+L=4.8
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -229,9 +229,9 @@ def ota():
            why='2 units of 7.5/14, WL 210 um2')
     x += COL
     sh.title('input pair', x - 100, y0 - 100)
-    sh.fet('pl', 'M1', 'D1', 'INP', 'SP', 'SP', 64, 3.2, x, y0, nf=8)
-    sh.fet('pl', 'M2', 'D2', 'INN', 'SN', 'SN', 64, 3.2, x, y0 + ROW, nf=8,
-           why='WL 205 um2, weak inversion')
+    sh.fet('pl', 'M1', 'D1', 'INP', 'SP', 'SP', 48, 4.8, x, y0, nf=4)
+    sh.fet('pl', 'M2', 'D2', 'INN', 'SN', 'SN', 48, 4.8, x, y0 + ROW, nf=4,
+           why='W/L 10 lifts SP for the load gates')
     sh.text('wells at own sources', x - 90, y0 + ROW + 90, 0.25, 8)
     x += COL
     sh.title('degeneration', x - 100, y0 - 100)
@@ -307,15 +307,15 @@ def replica():
     sh.sub('bhal_load', 'XLR1', ['R1', 'RB', 'VCTL', 'VDD', 'VSS'], x, y0 + 2 * ROW + 20,
            why='two loads, as SP to SN')
     x += COL
-    sh.fet('pl', 'MFB', 'RBD', 'VCM', 'RB', 'RB', 7.8, 3.2, x, y0,
-           why='density 4 x MFA, Gm = I_T / dV')
+    sh.fet('pl', 'MFB', 'RBD', 'VCM', 'RB', 'RB', 5.6, 4.8, x, y0,
+           why='density 4.3 x MFA, Gm = I_T / dV')
     sh.fet('nl', 'NDB', 'RBD', 'RBD', 'VSS', 'VSS', 5, 20, x, y0 + ROW,
            why='half of N1, same Vsd as M1')
     x += COL
     sh.title('reference arm', x - 100, y0 - 100)
     sh.fet('p', 'TA', 'SA', 'VBP', 'VDD', 'VDD', 7.5, 14, x, y0,
            why='matches TR current')
-    sh.fet('pl', 'MFA', 'SAD', 'VREF', 'SA', 'SA', 32, 3.2, x, y0 + ROW, nf=4,
+    sh.fet('pl', 'MFA', 'SAD', 'VREF', 'SA', 'SA', 24, 4.8, x, y0 + ROW, nf=2,
            why='SA one Vsg above VREF')
     x += COL
     sh.fet('nl', 'NDA', 'SAD', 'SAD', 'VSS', 'VSS', 5, 20, x, y0 + ROW,

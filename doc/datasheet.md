@@ -1,0 +1,66 @@
+# bhal datasheet
+
+bhal is a second-order gm-C lowpass with a trimmed natural frequency of 20 kHz and a Q near 0.7, for cleaning switching ripple from a current-sense or telemetry signal ahead of a slow ADC on SKY130. Two source-degenerated OTAs integrate onto MIM capacitors. Each OTA's input pair has an inverted-parallel pfet_01v8_lvt load pair in its source leads, whose gates follow the load's own terminals through diodes, and a replica servo sets the loads so that Gm = I_T / dV.
+
+All figures are from the schematic netlists, simulated by `signoff run signoff/bhal.toml` on 2026-12-25. No layout is drawn yet and the model is not built.
+
+## 1. Operating conditions
+
+The filter is specified over the conditions in the table.
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| IN range | 0.38 | 0.60 | 0.82 | V |
+| VCM | | 0.60 | | V |
+| VREF | | 0.75 | | V |
+| IREF, into the pin | | 270 | | nA |
+| Load at OUT | | 0.5 | | pF |
+
+## 2. Characteristics
+
+The table gives the figures of the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| f0, natural frequency | 19.83 kHz | 19.50 kHz | 19.78 kHz | 19 to 21 kHz |
+| Trim code found | 9 | 14 | 5 | |
+| Gain at 1 kHz | 0.000 dB | | | -0.5 to 0.5 dB |
+| Attenuation at 1 MHz | 64.0 dB | 68.0 dB | 60.4 dB | 50 dB min |
+| THD, 400 mVpp at 5 kHz | 0.34% | 0.42% | 0.49% | 1% max |
+| Step overshoot | 5.7% | 5.3% | 6.4% | 10% max |
+| Output noise, 10 Hz to 200 kHz | 121 uV | | | 150 uV max |
+| Output offset, sigma of 30 samples | 3.25 mV | | | 6 mV max |
+| Supply power, including IREF | 6.8 uW | | | 18 uW max |
+| Servo phase margin | 67.5 deg | 61.7 deg | 71.9 deg | 45 deg min |
+| Start-up, OUT within 5 mV of IN | 93 us | 99 us | 87 us | 1000 us max |
+| OUT shift under 400 mVpp at 1 MHz | -2.3 mV | -1.7 mV | -2.9 mV | 5 mV max |
+
+The magnitude response and the step response at the three corners are plotted below (scripts/plots.py, from the same run).
+
+![Magnitude response](plots/response.png)
+
+![Step response, 0.4 to 0.8 V](plots/step.png)
+
+Note that the response flattens near -45 dB between about 150 kHz and 400 kHz, where the OTAs' own feedthrough takes over from the integrators. Ripple in that band is attenuated by 45 dB, not by the 60 dB or more seen at 1 MHz.
+
+## 3. Reading f0 and trimming
+
+f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do. At tt the same response reads 17.5 kHz at -90 degrees and 21.2 kHz at -3 dB.
+
+The trim sets I_T = IREF (38 + code) / 45. One code step moves f0 by about 2.3%, and codes 0 to 15 span about -16% to +18% around code 7.
+
+## 4. Pins
+
+The table lists the pins.
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IN | input | filter input |
+| OUT | output | filter output |
+| VCM | input | common-mode reference |
+| VREF | input | degeneration reference, dV = VREF - VCM |
+| IREF | input | reference current into the pin |
+| TRIM3 to TRIM0 | input | trim code, 0 or VDD |

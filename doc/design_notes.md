@@ -1,0 +1,67 @@
+# bhal design notes
+
+Each note records a failure met while the first cut was designed, with its cause and the fix. Figures come from ngspice runs of the block or the whole filter at the corner named.
+
+## 1. Load pair in weak inversion, one replica cell
+
+A single replica cell carried I_T at a drop of about 0.1 V while the OTA loads sit at zero bias. In weak and moderate inversion the inverted-parallel pair conducts like a sinh, so the replica's large-signal R was well below the OTA's zero-bias R. Gm came out at 0.75 to 0.85 of I_T / dV at tt and fell by 8% from -40 to 105 C, because the error scales with the drop over the thermal voltage.
+
+Fix: the replica is two load cells in series carrying I_T / 2, so each cell sees about 50 mV. Four cells were tried too. They cut the nonlinear error, but each cell's gate-bias diodes then draw a larger share of the chain current (7 nA of 67 nA), and Gm fell by 6% at 105 C. Two cells balance both errors: Gm moves by less than 3% from -40 to 105 C at tt (one-OTA sweep). The remaining zero-bias mismatch of about 5% is trimmed out at 27 C and is listed against the load-resistance row.
+
+## 2. Returning the gate-bias diode current
+
+Each gate-bias diode was first fed back to its node by a PMOS source mirrored from a VCTL-driven sink. In the replica this closed a positive loop: a higher VCTL made the returns push more current into the chain than the diodes drew, which raised RA and VCTL further. The operating point found VCTL at 1.44 V with the sources in triode.
+
+Fix: no return sources. The diodes are two-device stacks of 0.42/20 pfet_01v8_lvt, so they need only about 6 nA (2% of I_T) at tt and 8 nA at 105 C.
+
+## 3. Uncascoded OTA mirrors
+
+With plain diodes and cascodes on the output devices only, the NMOS diode ran at 0.55 V and its copy at 0.19 V. The channel-length mismatch gave a systematic output offset of 7 mV and a second harmonic of 1.4% in Gm(Vid) at 36 mV.
+
+Fix: every mirror in the OTA is a low-voltage cascode (N1C to N4C, P1C and P3 on VBNC and VBPC), so each pair sees the same Vds. The systematic offset fell below 0.1 mV and HD2 below 0.02%.
+
+## 4. Cascode bias deadlock
+
+The first bias block cascoded the trim segments with VBNC, and VBNC came from a PMOS copy of VBP. From a supply ramp with all nodes at zero, no segment conducted, so VBP carried no current and VBNC stayed at zero. OUT sat at 0 V after 800 us.
+
+Fix: the cascode bias is now fed from IREF alone (NPC copies IREF into the VBPC stack, and PN1 and PN2 copy that stack into the VBNC diode). The startup bench settles in 87 to 99 us at the three corners.
+
+## 5. Uncascoded trim mirror and the supply
+
+Without the segment cascodes the base units ran at Vds = VBP, which follows VDD. I_T fell by 4.4% and f0 by 4.2% from 1.8 to 1.62 V at ss, 27 C, and f0 at ss_cold read 18.2 kHz with the 27 C code held.
+
+Fix: cascode units (1/2) under every mirror unit, input and output alike, so the input unit and each segment see the same Vds. f0 at ss_cold is 19.5 kHz.
+
+## 6. Model bins
+
+pfet_01v8 at W = 7 um and L of 10 um or more, and nfet_01v8_lvt with nf above 1 at L = 2 um, fail the model's parameter check at some corners (negative Pclm or Vsat). signoff runs ngspice with the check off, so such a bin would simulate silently with broken parameters. Separate trim units of different widths also fell in different bins and gave trim steps from 1.8% to 4.5%.
+
+Fix: the PMOS units are 7.5/14, every trim and mirror unit is a separate instance of one size, and no kit device uses nf except the input pair and MFA, whose bins pass at all five process corners and three temperatures.
+
+## 7. Feedthrough at 1 MHz
+
+The first filter gave 43 dB at 1 MHz. IN drives OTA1's source node SP as a follower, the loads pass part of it to SN, and the gate capacitance of M2 couples SN into OUT.
+
+Fix: a 2 pF MIM capacitor from the loads' common node X to VSS. X is a virtual ground for the differential signal, so Gm is unchanged, and SN no longer follows SP at 1 MHz. Attenuation was 52.8 to 57.7 dB over the corners before the input prefilter of note 11.
+
+## 8. Input device drain headroom at ff_hot
+
+With NMOS mirror devices of W/L 1/8 the diode sat at a Vgs too close to the input pair's source at IN = 0.38 V. At ff_hot the input devices left saturation (least margin -25 mV) and THD was 4.7%.
+
+Fix: the NMOS mirrors are single 10/20 devices (W/L 1/2), which lowers their Vgs by about 80 mV. THD at ff_hot is 0.48%. The price is more mirror noise, since gm of each mirror rose.
+
+## 9. Where f0 is read
+
+The mirror poles near 300 kHz move the -90 degree point to 17.4 to 18.0 kHz while the -3 dB point is 21.2 kHz at tt. A fit of the full pole set gave 20.3 to 21.4 kHz for the dominant pair, depending on its order and band.
+
+Fix: f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 up to 15 kHz. The trim search and the f0 bench use the same fit (three points at 5, 10 and 15 kHz in the search, least squares in the bench), so both read the same f0, and the capacitor arrays are sized for 20 kHz by that reading.
+
+## 10. Control-language pitfalls
+
+Vectors made with let after an analysis belong to that analysis's plot and are gone after the next op, so loops in the benches run over foreach values. A device path built from a loop variable needs braces ({$dev}), because a dot after a variable name is read as part of the name. A bench whose VIN has no AC magnitude breaks the trim search's OUT over IN ratio, so every bench's VIN carries ac 1.
+
+## 11. Rectified ripple
+
+With 400 mVpp at 1 MHz on IN, OUT's mean moved by -22 mV at tt. OUT barely follows the ripple, so OTA1 saw the whole 200 mV peak across its input pair, which cut off on every cycle. The IN-side source node follows IN while the OUT-side one does not, and the uneven clipping left a DC current that the loop turned into an output shift.
+
+Fix: a 200 kOhm res_high_po resistor and a 2 pF MIM capacitor ahead of OTA1's input, a pole near 400 kHz. The shift is -1.7 to -2.9 mV over the corners, the 1 MHz attenuation rose from 52.8 dB to 60.4 dB at ff_hot, and f0 and overshoot moved by less than 1%. The resistor adds about 9 uV to the output noise.
