@@ -1,6 +1,6 @@
 # bhal
 
-bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 6.8 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
+bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 6.5 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
 
 ```
             VREF  VCM                     IREF  TRIM[3:0]
@@ -15,7 +15,7 @@ bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequen
      |                     |                    |
 IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
      200k|  +-->[-        ]   |        +-->[-            ]   |
-        2p  |                C1 22.4p                       C2 11.5p
+        2p  |                C1 21.6p                       C2 10.7p
             +-------------------------------------------------+ (OUT to both - inputs)
 ```
 
@@ -27,24 +27,24 @@ The table gives each row of the specification with its limit and the figure at e
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.83 kHz | 19.50 kHz | 19.78 kHz | schematic |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.34% | 0.42% | 0.49% | schematic |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 121 uV | | | schematic |
-| Step overshoot, 0.4 to 0.8 V | 10% max | 5.7% | 5.3% | 6.4% | schematic |
+| f0 (natural frequency) | 19 to 21 kHz | 20.07 kHz | 19.73 kHz | 19.50 kHz | schematic |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.32% | 0.43% | 0.36% | schematic |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 125 uV | | | schematic |
+| Step overshoot, 0.4 to 0.8 V | 10% max | 5.2% | 4.8% | 5.9% | schematic |
 | Output offset sigma, 30 samples | 6 mV max, tt | 3.25 mV | | | schematic |
-| Supply power at 1.8 V | 18 uW max, tt | 6.8 uW | | | schematic |
+| Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | schematic |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | 0.000 dB | | | schematic |
-| Attenuation at 1 MHz | 50 dB min | 64.0 dB | 68.0 dB | 60.4 dB | schematic |
-| Servo phase margin | 45 deg min | 67.5 deg | 61.7 deg | 71.9 deg | schematic |
-| Start-up settling | 1000 us max | 93 us | 99 us | 87 us | schematic |
+| Attenuation at 1 MHz | 50 dB min | 62.0 dB | 66.2 dB | 58.6 dB | schematic |
+| Servo phase margin | 45 deg min | 68.1 deg | 61.1 deg | 72.2 deg | schematic |
+| Start-up settling | 1000 us max | 94 us | 100 us | 88 us | schematic |
 | Model f0 against transistors | 3% max | not built | | | model |
 | THD at 10 kHz (stretch) | 1% max | not built | | | model |
 | Dynamic range (stretch) | 62 dB min | not built | | | model |
 | OTA area | reported | not drawn | | | layout |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 9, 14 and 5.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 12 and 2.
 
-The project's own rows, from the design review, are in doc/design_review.rst. Six of them are missed and listed in signoff/pending with their figures.
+The project's own rows, from the design review, are in doc/design_review.rst. Five of them are missed and listed in signoff/pending with their figures.
 
 ## 2. Pins
 
@@ -73,7 +73,7 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | Replica of two load cells with a follower pair and a servo | sets Gm = I_T / dV over temperature, so one trim at 27 C holds |
 | 2 pF from the loads' common node to VSS | stops IN reaching OUT through the OTA's source nodes at 1 MHz |
 | 200 kOhm and 2 pF ahead of OTA1 | keeps 1 MHz ripple from overdriving OTA1, whose rectified ripple shifted OUT by 22 mV |
-| C1 and C2 at 22.4 pF and 11.5 pF node totals | the mirror poles raise the natural frequency by about 8%, so the arrays are sized to centre the trim range at 20 kHz |
+| C1 and C2 at 21.6 pF and 10.7 pF node totals | the mirror poles raise the natural frequency by about 6%, so the arrays are sized by the f0 bench to centre the trim range |
 | Trim code on pins, no logic | the host's register or fuses hold the code |
 
 ## 4. Use

@@ -24,13 +24,13 @@ Fix: every mirror in the OTA is a low-voltage cascode (N1C to N4C, P1C and P3 on
 
 The first bias block cascoded the trim segments with VBNC, and VBNC came from a PMOS copy of VBP. From a supply ramp with all nodes at zero, no segment conducted, so VBP carried no current and VBNC stayed at zero. OUT sat at 0 V after 800 us.
 
-Fix: the cascode bias is now fed from IREF alone (NPC copies IREF into the VBPC stack, and PN1 and PN2 copy that stack into the VBNC diode). The startup bench settles in 87 to 99 us at the three corners.
+Fix: the cascode bias is now fed from IREF alone (NPC copies IREF into the VBPC stack, and PN1 and PN2 copy that stack into the VBNC diode). The startup bench settles in 88 to 100 us at the three corners.
 
 ## 5. Uncascoded trim mirror and the supply
 
 Without the segment cascodes the base units ran at Vds = VBP, which follows VDD. I_T fell by 4.4% and f0 by 4.2% from 1.8 to 1.62 V at ss, 27 C, and f0 at ss_cold read 18.2 kHz with the 27 C code held.
 
-Fix: cascode units (1/2) under every mirror unit, input and output alike, so the input unit and each segment see the same Vds. f0 at ss_cold is 19.5 kHz.
+Fix: cascode units (1/2) under every mirror unit, input and output alike, so the input unit and each segment see the same Vds. f0 at ss_cold is 19.7 kHz.
 
 ## 6. Model bins
 
@@ -64,4 +64,10 @@ Vectors made with let after an analysis belong to that analysis's plot and are g
 
 With 400 mVpp at 1 MHz on IN, OUT's mean moved by -22 mV at tt. OUT barely follows the ripple, so OTA1 saw the whole 200 mV peak across its input pair, which cut off on every cycle. The IN-side source node follows IN while the OUT-side one does not, and the uneven clipping left a DC current that the loop turned into an output shift.
 
-Fix: a 200 kOhm res_high_po resistor and a 2 pF MIM capacitor ahead of OTA1's input, a pole near 400 kHz. The shift is -1.7 to -2.9 mV over the corners, the 1 MHz attenuation rose from 52.8 dB to 60.4 dB at ff_hot, and f0 and overshoot moved by less than 1%. The resistor adds about 9 uV to the output noise.
+Fix: a 200 kOhm res_high_po resistor and a 2 pF MIM capacitor ahead of OTA1's input, a pole near 400 kHz. The shift is -1.7 to -2.7 mV over the corners, the 1 MHz attenuation at ff_hot rose from 52.8 dB to 58.6 dB or more, and f0 and overshoot moved by less than 1%. The resistor adds about 9 uV to the output noise.
+
+## 12. Load gate room at the low input limit
+
+With the input pair at W/L 20 (64/3.2), the source nodes sat only one weak-inversion Vsg above IN. At IN = 0.38 V and ff_hot the load gates were 0.18 V above VSS and the gate-bias sinks had 45.6 mV above Vdsat, under the 50 mV rule.
+
+Fix: the input pair is 48/4.8 (W/L 10, 230 um2), whose larger Vsg lifts SP and SN, and MFA and MFB follow it (24/4.8 and 5.6/4.8, MFB resized so that Gm dV / I_T = 1.000 at tt). The sink margin at ff_hot is 90 mV. The ss hot crossing (1.62 V, 105 C) still reads 42 mV, recorded in doc/corners.md. The least OTA margin at ss_cold, where the larger Vsg costs tail room, is still 79 mV.
