@@ -23,7 +23,7 @@ The plan was reviewed by reading it against the specification before any design 
      - critical
      - pfet_01v8 loads need their gates below VSS at IN = 0.40 V, so R follows the common mode.
      - Load pair and gate-bias diodes in pfet_01v8_lvt.
-     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 146 mV at tt, 212 mV at ss_cold, 90 mV at ff_hot. The ss hot crossing reads 42 mV (doc/corners.md).
+     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 146 mV at tt, 212 mV at ss_cold, 90 mV at ff_hot. The ss hot crossing reads 51 mV (doc/corners.md).
    * - DR2
      - critical
      - One common tail and a 0.16 V load drop leave the tail in triode at ss_cold on every input crest.

@@ -70,4 +70,4 @@ Fix: a 200 kOhm res_high_po resistor and a 2 pF MIM capacitor ahead of OTA1's in
 
 With the input pair at W/L 20 (64/3.2), the source nodes sat only one weak-inversion Vsg above IN. At IN = 0.38 V and ff_hot the load gates were 0.18 V above VSS and the gate-bias sinks had 45.6 mV above Vdsat, under the 50 mV rule.
 
-Fix: the input pair is 48/4.8 (W/L 10, 230 um2), whose larger Vsg lifts SP and SN, and MFA and MFB follow it (24/4.8 and 5.6/4.8, MFB resized so that Gm dV / I_T = 1.000 at tt). The sink margin at ff_hot is 90 mV. The ss hot crossing (1.62 V, 105 C) still reads 42 mV, recorded in doc/corners.md. The least OTA margin at ss_cold, where the larger Vsg costs tail room, is still 79 mV.
+Fix: the input pair is 48/4.8 (W/L 10, 230 um2), whose larger Vsg lifts SP and SN, and MFA and MFB follow it (24/4.8 and 5.6/4.8, MFB resized so that Gm dV / I_T = 1.000 at tt). The sink margin at ff_hot is 90 mV. The ss hot crossing (1.62 V, 105 C), the tightest, reads 51 mV (doc/corners.md). The least OTA margin at ss_cold, where the larger Vsg costs tail room, is still 79 mV.
