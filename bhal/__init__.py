@@ -13,9 +13,7 @@ from bhal.measure import (
     phase_crossing,
     settling_time,
     thd_percent,
-    thd_window,
     window_mean,
-    worst,
 )
 
 __all__ = [
@@ -32,7 +30,5 @@ __all__ = [
     "phase_crossing",
     "settling_time",
     "thd_percent",
-    "thd_window",
     "window_mean",
-    "worst",
 ]

@@ -195,11 +195,6 @@ def thd_percent(t, v, f, periods=None, harmonics=9, settle_periods=0):
     return float(math.sqrt(harmonic_power) / fundamental * 100.0)
 
 
-def thd_window(t, v, f, settle_periods, periods=None, harmonics=9):
-    return thd_percent(t, v, f, periods=periods, harmonics=harmonics,
-                       settle_periods=settle_periods)
-
-
 def window_mean(t, v, t_from, t_to=None):
     t, v = _time_axis(t, v)
     t_to = t[-1] if t_to is None else t_to
@@ -269,20 +264,3 @@ def settling_time(t, v, target, band, t_start=0.0):
     edge = math.copysign(band, error[last])
     fraction = (edge - error[last]) / (error[last + 1] - error[last])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
-
-
-# =============================================================================
-# Selection
-# =============================================================================
-
-def worst(values, sense):
-    if sense not in ("max", "min"):
-        raise MeasureError(f"sense {sense!r} is not 'max' or 'min'")
-    items = list(values)
-    if not items:
-        raise MeasureError("no values to pick the worst from")
-    numbers = np.asarray(items, dtype=float)
-    if np.any(np.isnan(numbers)):
-        raise MeasureError(f"nan among values {numbers.tolist()}")
-    index = int(np.argmax(numbers) if sense == "max" else np.argmin(numbers))
-    return items[index], index

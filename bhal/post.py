@@ -57,12 +57,6 @@ def figures_settle(args):
     return [("settle_us", seconds * 1e6)]
 
 
-def figures_mean(args):
-    plot = last_plot(args.raw, "Transient")
-    mean = measure.window_mean(plot.scale, plot.vector(args.node), args.t_from, args.t_to)
-    return [(args.name, mean)]
-
-
 # =============================================================================
 # Command line
 # =============================================================================
@@ -97,12 +91,6 @@ def parser():
     sub.add_argument("--t-start", type=float, required=True)
     sub.add_argument("--band",    type=float, required=True)
     nodes(sub)
-
-    sub = kind("mean", figures_mean)
-    sub.add_argument("--node",   required=True)
-    sub.add_argument("--t-from", type=float, required=True)
-    sub.add_argument("--t-to",   type=float, default=None)
-    sub.add_argument("--name",   required=True)
     return top
 
 

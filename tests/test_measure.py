@@ -9,7 +9,7 @@ import pytest
 
 from bhal.measure import (MeasureError, corner_frequency, gain_db, natural_frequency,
                           natural_frequency_3pt, overshoot_percent, phase_crossing,
-                          settling_time, thd_percent, thd_window, window_mean, worst)
+                          settling_time, thd_percent, window_mean)
 
 F0_HZ      = 20e3
 Q_BUTTER   = 1 / math.sqrt(2)
@@ -138,7 +138,6 @@ def test_thd_settle_window():
     v = tone(t, third=0.01) + startup
     assert thd_percent(t, v, SIGNAL_HZ) > 1.5
     assert thd_percent(t, v, SIGNAL_HZ, settle_periods=4) == pytest.approx(1.0, abs=0.02)
-    assert thd_window(t, v, SIGNAL_HZ, 4) == thd_percent(t, v, SIGNAL_HZ, settle_periods=4)
     assert thd_percent(t, v, SIGNAL_HZ, periods=3) == pytest.approx(1.0, abs=0.02)
 
 
@@ -249,20 +248,3 @@ def test_window_mean():
     assert window_mean(t, tone(t), 2 / SIGNAL_HZ, 9 / SIGNAL_HZ) == pytest.approx(0.3, abs=1e-4)
     ramp = np.array([0.0, 1.0, 3.0])
     assert window_mean(np.array([0.0, 1.0, 3.0]), ramp, 0.5, 2.0) == pytest.approx(1.25)
-
-
-# =============================================================================
-# Worst value
-# =============================================================================
-
-def test_worst():
-    assert worst([1, 3], "max") == (3, 1)
-    assert worst([3, 1], "max") == (3, 0)
-    assert worst([1, 3], "min") == (1, 0)
-    assert worst([3, 1], "min") == (1, 1)
-    with pytest.raises(MeasureError):
-        worst([], "max")
-    with pytest.raises(MeasureError, match="nan"):
-        worst([1.0, float("nan")], "min")
-    with pytest.raises(MeasureError):
-        worst([1.0], "mean")

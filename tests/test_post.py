@@ -106,11 +106,6 @@ def test_step_settle_mean(tmp_path, raw_writer):
     envelope_us = math.log(math.sqrt(2) / 1e-3) / wd * 1e6
     assert envelope_us - math.pi / wd * 1e6 < figures["settle_us"] < envelope_us
 
-    run, figures = post("mean", "--raw", path, "--node", "in", "--t-from", 100e-6,
-                        "--name", "vin_mean_v")
-    assert run.returncode == 0, run.stderr
-    assert figures == {"vin_mean_v": pytest.approx(1.0, abs=1e-12)}
-
 
 # =============================================================================
 # Failures
