@@ -117,7 +117,7 @@ def test_missing_raw(tmp_path):
     assert "absent.raw" in run.stderr
 
 
-@pytest.mark.parametrize("case", ["truncated_binary.raw", "broken_header.raw"])
+@pytest.mark.parametrize("case", ["truncated_binary.garbled", "broken_header.garbled"])
 def test_garbled_raw(case):
     run, figures = post("step", "--raw", CASES / case, "--t-step", 1e-6)
     assert_fails(run, figures)

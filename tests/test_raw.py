@@ -99,10 +99,10 @@ def test_last_of_appended_plots(tmp_path, raw_writer):
 # =============================================================================
 
 @pytest.mark.parametrize("case, phrase", [
-    ("truncated_binary.raw",  "binary data truncated: 40 bytes for 4 points"),
-    ("broken_header.raw",     "'no. variables' is not an integer"),
-    ("truncated_ascii.raw",   "ascii data ends after 2 of 3 points"),
-    ("nonnumeric_ascii.raw",  "non-numeric value 'not-a-number'"),
+    ("truncated_binary.garbled",  "binary data truncated: 40 bytes for 4 points"),
+    ("broken_header.garbled",     "'no. variables' is not an integer"),
+    ("truncated_ascii.garbled",   "ascii data ends after 2 of 3 points"),
+    ("nonnumeric_ascii.garbled",  "non-numeric value 'not-a-number'"),
 ])
 def test_bad_file(case, phrase):
     with pytest.raises(RawFileError) as caught:
@@ -135,6 +135,6 @@ def test_trailing_garbage(tmp_path, raw_writer):
 
 def test_header_without_data(tmp_path):
     path = tmp_path / "header.raw"
-    path.write_text((CASES / "truncated_ascii.raw").read_text().split("Values:")[0])
+    path.write_text((CASES / "truncated_ascii.garbled").read_text().split("Values:")[0])
     with pytest.raises(RawFileError, match="header ends without"):
         read_raw(path)
