@@ -91,7 +91,7 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 
 `make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc` runs the sign-off tool's own fixed seeds and does not take a chosen SEED.
 
-CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. On an 8-core machine the whole run took 8.5 minutes, of which `signoff run` took 8.3.
+CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 166 s, of which the spec rows of `signoff run` took 146 s and the planted fault 14 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
 
 ## 5. Sources
 
