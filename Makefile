@@ -44,9 +44,9 @@ crossings: netlists
 	-$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at temp=-40
 	-$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at vdd=1.62
 
-# fixed-seed mismatch samples of the offset bench
+# fixed-seed mismatch samples of the offset bench; SEED=N picks another fixed draw
 mc: netlists
-	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30
+	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 
 # datasheet curves from the last signoff run
 plots:

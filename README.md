@@ -86,10 +86,10 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 | `make trim` | the trim search at each corner, read from the f0 bench |
 | `make corners` | the main benches at tt, ss_cold and ff_hot |
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
-| `make mc` | 30 fixed-seed mismatch samples of the offset bench |
+| `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset bench; without SEED, the sign-off tool's own draw |
 | `make check` | netlists from the schematics, pytest, then `signoff run` on every configuration |
 
-`make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc` runs the sign-off tool's own fixed seeds and does not take a chosen SEED.
+`make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25, schematic) drew an offset sigma of 2.92 mV against 6 mV, with the pair shares input 0.93, tail 1.38, n14 1.94, n23 2.00 and p12 1.19 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV; tail, n14 and n23 miss in this draw too, and p12, missed in the sign-off draw, just meets its share here.
 
 CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 166 s, of which the spec rows of `signoff run` took 146 s and the planted fault 14 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
 
