@@ -148,8 +148,8 @@ C {lab_pin.sym} 1410 300 0 1 {name=l24 sig_type=std_logic lab=X}
 T {mirror of the A side} 1190 370 0 0 0.25 0.25 {layer=8}
 T {gate sinks} 1620 0 0 0 0.5 0.5 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 100 0 0 {name=NA
-L=10
-W=1
+L=5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,8 +169,8 @@ C {lab_pin.sym} 1700 100 0 0 {name=l27 sig_type=std_logic lab=VCTL}
 N 1740 100 1850 100 {lab=VSS}
 C {lab_pin.sym} 1850 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 300 0 0 {name=NB
-L=10
-W=1
+L=5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,4 +189,4 @@ C {lab_pin.sym} 1740 350 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 300 0 0 {name=l31 sig_type=std_logic lab=VCTL}
 N 1740 300 1850 300 {lab=VSS}
 C {lab_pin.sym} 1850 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {L10 sink, 6 nA set by VCTL} 1630 370 0 0 0.25 0.25 {layer=8}
+T {6 nA sink, W/L 0.4 keeps VCTL low} 1630 370 0 0 0.25 0.25 {layer=8}

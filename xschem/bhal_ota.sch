@@ -198,8 +198,8 @@ N 1740 100 1850 100 {lab=VSS}
 C {lab_pin.sym} 1850 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {cascode, Vds of N1 equals N4} 1630 170 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 300 0 0 {name=N1
-L=20
-W=10
+L=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1740 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 300 0 0 {name=l43 sig_type=std_logic lab=D1}
 N 1740 300 1850 300 {lab=VSS}
 C {lab_pin.sym} 1850 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {W/L 1/2, low Vgs for input Vsd} 1630 370 0 0 0.25 0.25 {layer=8}
+T {W/L 2, low Vgs for input Vsd at fs hot} 1630 370 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 100 0 0 {name=N2C
 L=2
 W=5
@@ -241,8 +241,8 @@ C {lab_pin.sym} 2140 100 0 0 {name=l47 sig_type=std_logic lab=VBNC}
 N 2180 100 2290 100 {lab=VSS}
 C {lab_pin.sym} 2290 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 300 0 0 {name=N2
-L=20
-W=10
+L=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,8 +284,8 @@ C {lab_pin.sym} 2580 100 0 0 {name=l55 sig_type=std_logic lab=VBNC}
 N 2620 100 2730 100 {lab=VSS}
 C {lab_pin.sym} 2730 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=N3
-L=20
-W=10
+L=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -415,8 +415,8 @@ C {lab_pin.sym} 3460 500 0 0 {name=l79 sig_type=std_logic lab=VBNC}
 N 3500 500 3610 500 {lab=VSS}
 C {lab_pin.sym} 3610 500 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 700 0 0 {name=N4
-L=20
-W=10
+L=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -86,7 +86,7 @@ T {weak inversion, gm 1 uS} 1190 170 0 0 0.25 0.25 {layer=8}
 T {mirror load} 1620 0 0 0 0.5 0.5 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 100 0 0 {name=N1
 L=4
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,7 +107,7 @@ N 1740 100 1850 100 {lab=VSS}
 C {lab_pin.sym} 1850 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 100 0 0 {name=N2
 L=4
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,4 +126,4 @@ C {lab_pin.sym} 2180 150 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 100 0 0 {name=l19 sig_type=std_logic lab=D1}
 N 2180 100 2290 100 {lab=VSS}
 C {lab_pin.sym} 2290 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {W/L 0.5, Vgs 0.4 V} 2070 170 0 0 0.25 0.25 {layer=8}
+T {W/L 2, D1 near VCTL} 2070 170 0 0 0.25 0.25 {layer=8}

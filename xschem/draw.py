@@ -211,9 +211,9 @@ def load():
            why='mirror of the A side')
     x += COL
     sh.title('gate sinks', x - 100, y0 - 100)
-    sh.fet('nl', 'NA', 'GA', 'VCTL', 'VSS', 'VSS', 1, 10, x, y0)
-    sh.fet('nl', 'NB', 'GB', 'VCTL', 'VSS', 'VSS', 1, 10, x, y0 + ROW,
-           why='L10 sink, 6 nA set by VCTL')
+    sh.fet('nl', 'NA', 'GA', 'VCTL', 'VSS', 'VSS', 2, 5, x, y0)
+    sh.fet('nl', 'NB', 'GB', 'VCTL', 'VSS', 'VSS', 2, 5, x, y0 + ROW,
+           why='6 nA sink, W/L 0.4 keeps VCTL low')
     sh.write()
 
 
@@ -247,12 +247,12 @@ def ota():
         c = f'C{k + 1}'
         sh.fet('nl', f'N{k + 1}C', d, 'VBNC', c, 'VSS', 5, 2, xx, y0,
                why='cascode, Vds of N1 equals N4' if k == 0 else None)
-        sh.fet('nl', f'N{k + 1}', c, g, 'VSS', 'VSS', 10, 20, xx, y0 + ROW,
-               why='W/L 1/2, low Vgs for input Vsd' if k == 0 else None)
+        sh.fet('nl', f'N{k + 1}', c, g, 'VSS', 'VSS', 20, 10, xx, y0 + ROW,
+               why='W/L 2, low Vgs for input Vsd at fs hot' if k == 0 else None)
     x += 2 * COL
     sh.title('cross mirror', x - 100, y0 - 100)
     sh.fet('nl', 'N3C', 'P1', 'VBNC', 'C3', 'VSS', 5, 2, x, y0)
-    sh.fet('nl', 'N3', 'C3', 'D2', 'VSS', 'VSS', 10, 20, x, y0 + ROW,
+    sh.fet('nl', 'N3', 'C3', 'D2', 'VSS', 'VSS', 20, 10, x, y0 + ROW,
            why='copy of D2 into P1')
     x += COL
     sh.title('pmos mirror', x - 100, y0 - 100)
@@ -265,7 +265,7 @@ def ota():
     sh.fet('p', 'P2', 'PC', 'P1', 'VDD', 'VDD', 14, 14, x, y0)
     sh.fet('p', 'P3', 'OUT', 'VBPC', 'PC', 'VDD', 5, 2, x, y0 + ROW)
     sh.fet('nl', 'N4C', 'OUT', 'VBNC', 'NC', 'VSS', 5, 2, x, y0 + 2 * ROW)
-    sh.fet('nl', 'N4', 'NC', 'D1', 'VSS', 'VSS', 10, 20, x, y0 + 3 * ROW,
+    sh.fet('nl', 'N4', 'NC', 'D1', 'VSS', 'VSS', 20, 10, x, y0 + 3 * ROW,
            why='cascoded output, D2 minus D1 current')
     x += COL
     sh.title('wire loads', x - 100, y0 - 100)
@@ -290,9 +290,9 @@ def servo():
            why='weak inversion, gm 1 uS')
     x += 2 * COL
     sh.title('mirror load', x - 100, y0 - 100)
-    sh.fet('nl', 'N1', 'D1', 'D1', 'VSS', 'VSS', 2, 4, x, y0)
-    sh.fet('nl', 'N2', 'OUT', 'D1', 'VSS', 'VSS', 2, 4, x + COL, y0,
-           why='W/L 0.5, Vgs 0.4 V')
+    sh.fet('nl', 'N1', 'D1', 'D1', 'VSS', 'VSS', 8, 4, x, y0)
+    sh.fet('nl', 'N2', 'OUT', 'D1', 'VSS', 'VSS', 8, 4, x + COL, y0,
+           why='W/L 2, D1 near VCTL')
     sh.write()
 
 

@@ -27,22 +27,22 @@ The table gives each row of the specification with its limit and the figure at e
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 20.07 kHz | 19.73 kHz | 19.50 kHz | schematic |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.32% | 0.43% | 0.36% | schematic |
+| f0 (natural frequency) | 19 to 21 kHz | 19.84 kHz | 19.52 kHz | 19.73 kHz | schematic |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.32% | 0.42% | 0.30% | schematic |
 | Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 125 uV | | | schematic |
-| Step overshoot, 0.4 to 0.8 V | 10% max | 5.2% | 4.8% | 5.9% | schematic |
-| Output offset sigma, 30 samples | 6 mV max, tt | 3.25 mV | | | schematic |
+| Step overshoot, 0.4 to 0.8 V | 10% max | 4.9% | 4.5% | 5.5% | schematic |
+| Output offset sigma, 30 samples | 6 mV max, tt | 3.65 mV | | | schematic |
 | Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | schematic |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | 0.000 dB | | | schematic |
-| Attenuation at 1 MHz | 50 dB min | 62.0 dB | 66.2 dB | 58.6 dB | schematic |
-| Servo phase margin | 45 deg min | 68.1 deg | 61.1 deg | 72.2 deg | schematic |
-| Start-up settling | 1000 us max | 94 us | 100 us | 88 us | schematic |
+| Attenuation at 1 MHz | 50 dB min | 62.0 dB | 66.1 dB | 58.4 dB | schematic |
+| Servo phase margin | 45 deg min | 64.2 deg | 56.7 deg | 68.4 deg | schematic |
+| Start-up settling | 1000 us max | 93 us | 99 us | 85 us | schematic |
 | Model f0 against transistors | 3% max | not built | | | model |
 | THD at 10 kHz (stretch) | 1% max | not built | | | model |
 | Dynamic range (stretch) | 62 dB min | not built | | | model |
 | OTA area | reported | not drawn | | | layout |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 12 and 2.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 12 and 3.
 
 The project's own rows, from the design review, are in doc/design_review.rst. Five of them are missed and listed in signoff/pending with their figures.
 
@@ -88,8 +88,9 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset bench; without SEED, the sign-off tool's own draw |
 | `make check` | netlists from the schematics, pytest, then `signoff run` on every configuration |
+| `make plots` | the datasheet's curves from the last `signoff run`, with matplotlib (not part of CI) |
 
-`make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25, schematic) drew an offset sigma of 2.92 mV against 6 mV, with the pair shares input 0.93, tail 1.38, n14 1.94, n23 2.00 and p12 1.19 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV; tail, n14 and n23 miss in this draw too, and p12, missed in the sign-off draw, just meets its share here.
+`make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25, schematic) drew an offset sigma of 3.44 mV against 6 mV, with the pair shares input 0.93, tail 1.38, n14 2.37, n23 2.43 and p12 1.19 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV; tail, n14 and n23 miss in this draw too, and p12, missed in the sign-off draw, just meets its share here.
 
 CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 166 s, of which the spec rows of `signoff run` took 146 s and the planted fault 14 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
 

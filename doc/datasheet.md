@@ -24,20 +24,20 @@ The table gives the figures of the three sign-off corners: tt (1.8 V, 27 C), ss_
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| f0, natural frequency | 20.07 kHz | 19.73 kHz | 19.50 kHz | 19 to 21 kHz |
-| Trim code found | 7 | 12 | 2 | |
+| f0, natural frequency | 19.84 kHz | 19.52 kHz | 19.73 kHz | 19 to 21 kHz |
+| Trim code found | 7 | 12 | 3 | |
 | Gain at 1 kHz | 0.000 dB | | | -0.5 to 0.5 dB |
-| Attenuation at 1 MHz | 62.0 dB | 66.2 dB | 58.6 dB | 50 dB min |
-| THD, 400 mVpp at 5 kHz | 0.32% | 0.43% | 0.36% | 1% max |
-| Step overshoot | 5.2% | 4.8% | 5.9% | 10% max |
+| Attenuation at 1 MHz | 62.0 dB | 66.1 dB | 58.4 dB | 50 dB min |
+| THD, 400 mVpp at 5 kHz | 0.32% | 0.42% | 0.30% | 1% max |
+| Step overshoot | 4.9% | 4.5% | 5.5% | 10% max |
 | Output noise, 10 Hz to 200 kHz | 125 uV | | | 150 uV max |
-| Output offset, sigma of 30 samples | 3.25 mV | | | 6 mV max |
+| Output offset, sigma of 30 samples | 3.65 mV | | | 6 mV max |
 | Supply power, including IREF | 6.5 uW | | | 18 uW max |
-| Servo phase margin | 68.1 deg | 61.1 deg | 72.2 deg | 45 deg min |
-| Start-up, OUT within 5 mV of IN | 94 us | 100 us | 88 us | 1000 us max |
-| OUT shift under 400 mVpp at 1 MHz | -2.2 mV | -1.7 mV | -2.7 mV | 5 mV max |
+| Servo phase margin | 64.2 deg | 56.7 deg | 68.4 deg | 45 deg min |
+| Start-up, OUT within 5 mV of IN | 93 us | 99 us | 85 us | 1000 us max |
+| OUT shift under 400 mVpp at 1 MHz | -2.1 mV | -1.6 mV | -2.7 mV | 5 mV max |
 
-The magnitude response and the step response at the three corners are plotted below (scripts/plots.py, from the same run).
+The magnitude response and the step response at the three corners are plotted below (`make plots`, scripts/plots.py, from the same run).
 
 ![Magnitude response](plots/response.png)
 
@@ -47,7 +47,7 @@ Note that the response flattens near -45 dB between about 150 kHz and 400 kHz, w
 
 ## 3. Reading f0 and trimming
 
-f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do. At tt the same response reads 17.6 kHz at -90 degrees and 21.1 kHz at -3 dB.
+f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do. At tt the same response reads 17.6 kHz at -90 degrees and 20.6 kHz at -3 dB.
 
 The trim sets I_T = IREF (38 + code) / 45. One code step moves f0 by about 2.3%, and codes 0 to 15 span about -16% to +18% around code 7.
 
