@@ -92,7 +92,7 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 
 `make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25, schematic) drew an offset sigma of 3.44 mV against 6 mV, with the pair shares input 0.93, tail 1.38, n14 2.37, n23 2.43 and p12 1.19 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV; tail, n14 and n23 miss in this draw too, and p12, missed in the sign-off draw, just meets its share here.
 
-CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 166 s, of which the spec rows of `signoff run` took 146 s and the planted fault 14 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
+CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 122 s, of which the spec rows of `signoff run` took 107 s and the planted fault 8 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
 
 ## 5. Sources
 
