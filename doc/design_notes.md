@@ -74,6 +74,6 @@ Fix: the input pair is 48/4.8 (W/L 10, 230 um2), whose larger Vsg lifts SP and S
 
 ## 13. Input pair and servo at the fs hot crossing
 
-The fs process has the faster PMOS and the slower NMOS. At 1.62 V and 105 C the pfet_01v8_lvt input pair needs only about 0.12 V of Vsg, while the NMOS mirror diode D1 sat at 0.44 V. At IN = 0.38 V the input devices had Vds - Vdsat of -1.3 mV, and THD at 5 kHz was 1.44% against 1%. The replica servo met the same skew. Its PMOS input pair ran at a Vsg of 0.05 V, so its tail node sat only 0.07 V above VCTL, and M2 had 10.6 mV of room against the 50 mV rule. The servo's loop gain fell to 12 dB. The load gate-bias sinks had 48 mV of room at the ff crossing with high passives. These runs used `signoff sim benches/crossings.toml ... --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high` on 2026-12-25.
+The fs process has the faster PMOS and the slower NMOS. At 1.62 V and 105 C the pfet_01v8_lvt input pair needs only about 0.12 V of Vsg, while the NMOS mirror diode D1 sat at 0.44 V. At IN = 0.38 V the input devices had Vds - Vdsat of -1.3 mV, and THD at 5 kHz was 1.44% against 1%. The replica servo met the same skew. Its PMOS input pair ran at a Vsg of 0.05 V, so its tail node sat only 0.07 V above VCTL, and M2 had 10.6 mV of room against the 50 mV rule. The servo's loop gain fell to 12 dB. The load gate-bias sinks had 48 mV of room at the ff crossing with high passives. These runs used `signoff sim benches/crossings.toml f0 thd step servo headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high` on the schematic netlists, 2026-12-25; the figures after the fix are from `make crossings` and `signoff run signoff/bhal.toml` of the same day.
 
 Fix: the OTA's NMOS mirrors N1 to N4 are 20/10 (W/L 2, the same 200 um2), which lowers D1 to 0.37 V. The load gate-bias sinks NA and NB are 2/5 in place of 1/10 (the same area, W/L 4 times larger), which lowers VCTL by 55 mV at tt and 68 mV at fs hot. The servo mirror N1 and N2 is 8/4 in place of 2/4, so D1 follows VCTL down. At fs hot the least OTA margin is now 63 mV, THD 0.43%, the servo margin 72 mV with 25 dB of loop gain, and the sink margin 59 mV. The price is offset: the N1 to N4 share of the offset sigma rose from 1.97 to 2.40 mV, and N2 to N3 from 1.27 to 1.55 mV, which leaves the total at 3.65 mV against 6 mV. The servo phase margin at ss_cold fell from 61.1 to 56.7 degrees, since the larger servo mirror adds a pole. No device in the change needs a model bin that fails the kit's parameter check at tt, ss, ff, sf or fs and -40, 27 or 105 C (one ngspice op of each size, with the check on).
