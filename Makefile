@@ -38,13 +38,15 @@ trim: netlists
 corners: netlists
 	$(SIGNOFF) sim signoff/bhal.toml f0 ac thd step servo startup --corner tt,ss_cold,ff_hot
 
-# crossings of the ranges beyond CI, recorded in doc/corners.md
+# crossings of the ranges beyond CI, recorded in doc/corners.md; every
+# crossing runs, and the target fails if any of them missed a row
+CROSS = f0 thd step servo headroom
 crossings: netlists
 	@status=0; \
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ss_cold --at temp=105 || status=1; \
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at temp=-40 || status=1; \
-	$(SIGNOFF) sim signoff/bhal.toml f0 thd step servo headroom --corner ff_hot --at vdd=1.62 || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml f0 thd step servo headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high || status=1; \
+	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ss_cold --at temp=105 || status=1; \
+	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ff_hot --at temp=-40 || status=1; \
+	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ff_hot --at vdd=1.62 || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS) --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high || status=1; \
 	exit $$status
 
 # fixed-seed mismatch samples of the offset bench; SEED=N picks another fixed draw
