@@ -168,12 +168,17 @@ C {lab_pin.sym} 1280 240 0 1 {name=l33 sig_type=std_logic lab=VDD}
 N 1280 380 1280 400 {lab=VSS}
 C {lab_pin.sym} 1280 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {SP to SN resistance sets gm} 1210 415 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 540 0 0 {name=CX model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 540 0 0 {name=CX1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 1280 510 1280 490 {lab=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l35 sig_type=std_logic lab=X}
 N 1280 570 1280 590 {lab=VSS}
 C {lab_pin.sym} 1280 590 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {2 pF shunts X at 1 MHz} 1190 610 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 540 0 0 {name=CX2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 1400 510 1400 490 {lab=X}
+C {lab_pin.sym} 1400 490 0 1 {name=l97 sig_type=std_logic lab=X}
+N 1400 570 1400 590 {lab=VSS}
+C {lab_pin.sym} 1400 590 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {2 x 1 pF shunts X at 1 MHz} 1190 610 0 0 0.25 0.25 {layer=8}
 T {input mirrors} 1620 0 0 0 0.5 0.5 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 100 0 0 {name=N1C
 L=2
@@ -436,59 +441,3 @@ C {lab_pin.sym} 3460 700 0 0 {name=l83 sig_type=std_logic lab=D1}
 N 3500 700 3610 700 {lab=VSS}
 C {lab_pin.sym} 3610 700 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {cascoded output, D2 minus D1 current} 3390 770 0 0 0.25 0.25 {layer=8}
-T {wire loads} 3820 0 0 0 0.5 0.5 {layer=4}
-T {wire load estimate} 3830 570 0 0 0.25 0.25 {layer=8}
-C {capa.sym} 3920 100 0 0 {name=CWSP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 3920 70 3920 50 {lab=SP}
-C {lab_pin.sym} 3920 50 0 1 {name=l85 sig_type=std_logic lab=SP}
-N 3920 130 3920 150 {lab=VSS}
-C {lab_pin.sym} 3920 150 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {capa.sym} 3920 300 0 0 {name=CWSN
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 3920 270 3920 250 {lab=SN}
-C {lab_pin.sym} 3920 250 0 1 {name=l87 sig_type=std_logic lab=SN}
-N 3920 330 3920 350 {lab=VSS}
-C {lab_pin.sym} 3920 350 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {capa.sym} 3920 500 0 0 {name=CWX
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 3920 470 3920 450 {lab=X}
-C {lab_pin.sym} 3920 450 0 1 {name=l89 sig_type=std_logic lab=X}
-N 3920 530 3920 550 {lab=VSS}
-C {lab_pin.sym} 3920 550 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {capa.sym} 4120 100 0 0 {name=CWD1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 4120 70 4120 50 {lab=D1}
-C {lab_pin.sym} 4120 50 0 1 {name=l91 sig_type=std_logic lab=D1}
-N 4120 130 4120 150 {lab=VSS}
-C {lab_pin.sym} 4120 150 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {capa.sym} 4120 300 0 0 {name=CWD2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 4120 270 4120 250 {lab=D2}
-C {lab_pin.sym} 4120 250 0 1 {name=l93 sig_type=std_logic lab=D2}
-N 4120 330 4120 350 {lab=VSS}
-C {lab_pin.sym} 4120 350 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {capa.sym} 4120 500 0 0 {name=CWP1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 4120 470 4120 450 {lab=P1}
-C {lab_pin.sym} 4120 450 0 1 {name=l95 sig_type=std_logic lab=P1}
-N 4120 530 4120 550 {lab=VSS}
-C {lab_pin.sym} 4120 550 0 1 {name=l96 sig_type=std_logic lab=VSS}
