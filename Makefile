@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists sim check test signoff corners crossings mc trim plots clean
+.PHONY: all netlists sim check test signoff corners crossings codes mc trim plots clean
 
 all: netlists
 
@@ -48,6 +48,10 @@ crossings: netlists
 	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ff_hot --at vdd=1.62 || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS) --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high || status=1; \
 	exit $$status
+
+# f0 at every trim code, at the sign-off corners and the crossings' processes
+codes: netlists
+	$(SIGNOFF) sim benches/crossings.toml codes --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ss_rc_low,ff_rc_high
 
 # fixed-seed mismatch samples of the offset bench; SEED=N picks another fixed draw
 mc: netlists

@@ -13,7 +13,7 @@ RIN   vins in  10k
 .include trim.inc
 
 .control
-ac dec 20 100 2meg
+ac dec 50 100 2meg
 write ac.raw v(in) v(out)
 .endc
 .end

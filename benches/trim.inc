@@ -15,6 +15,7 @@ let vin_run   = vin_bench
 let trial     = 0
 let trim_best = 0
 let trim_err  = 1e9
+let trim_f0   = vector(16)
 alterparam vdd = 1.8
 alterparam vin_dc = 0.6
 
@@ -29,6 +30,7 @@ while trial < 16
   let q1 = (y[1]-y[0])/(u[1]-u[0]) - q2*(u[0]+u[1])
   let q0 = y[0] - q1*u[0] - q2*u[0]^2
   let trial_f0 = (q0/q2)^0.25/(2*pi)
+  let trim_f0[trial] = trial_f0
   if abs(trial_f0 - 20e3) < trim_err
     let trim_err  = abs(trial_f0 - 20e3)
     let trim_best = trial

@@ -81,8 +81,10 @@ def _quadratic_f0(c0, c2):
     return (c0 / c2) ** 0.25 / (2.0 * math.pi)
 
 
-# Default f_max: the first frequency where |H| falls under half its lowest-frequency value.
-def natural_frequency(freq, h, f_max=None):
+# 1/|H|^2 = c0 + c1 u + c2 u^2 with u = w^2, fitted by least squares up to
+# f_max. Default f_max: the first frequency where |H| falls under half its
+# lowest-frequency value.
+def magnitude_fit(freq, h, f_max=None):
     freq, h = _frequency_axis(freq, h)
     magnitude = np.abs(h)
     if np.any(magnitude == 0.0):
@@ -106,13 +108,29 @@ def natural_frequency(freq, h, f_max=None):
     y = 1.0 / magnitude[selected] ** 2
     y_scale = y[0]
     basis = np.vstack([np.ones_like(u), u, u * u]).T
-    a0, _, a2 = np.linalg.lstsq(basis, y / y_scale, rcond=None)[0]
+    a0, a1, a2 = np.linalg.lstsq(basis, y / y_scale, rcond=None)[0]
 
     # a flat response leaves rounding noise in a2, which would read as a huge f0
     if a2 <= 1e-12 * abs(a0):
         raise MeasureError(f"fit of 1/|H|^2 has no u^2 term (c2 = {a2:g} scaled): "
                            "not a second-order lowpass in this range")
-    return _quadratic_f0(a0, a2 / u_scale ** 2)
+    return (a0 * y_scale, a1 * y_scale / u_scale, a2 * y_scale / u_scale ** 2)
+
+
+def natural_frequency(freq, h, f_max=None):
+    c0, _, c2 = magnitude_fit(freq, h, f_max)
+    return _quadratic_f0(c0, c2)
+
+
+# For H = w0^2 / (s^2 + s w0/Q + w0^2), c1 / sqrt(c0 c2) = 1/Q^2 - 2.
+def quality_factor(freq, h, f_max=None):
+    c0, c1, c2 = magnitude_fit(freq, h, f_max)
+    _quadratic_f0(c0, c2)
+    inverse_q_squared = 2.0 + c1 / math.sqrt(c0 * c2)
+    if inverse_q_squared <= 0.0:
+        raise MeasureError(f"fit of 1/|H|^2 gives 1/Q^2 = {inverse_q_squared:g}: "
+                           "not a damped second-order lowpass")
+    return 1.0 / math.sqrt(inverse_q_squared)
 
 
 # Exact quadratic through three points, by divided differences; the trim
@@ -151,6 +169,20 @@ def gain_db(freq, h, f):
     if np.any(magnitude == 0.0):
         raise MeasureError("response has zero magnitude points")
     return float(np.interp(math.log10(f), np.log10(freq), 20.0 * np.log10(magnitude)))
+
+
+# Largest gain between f_low and f_high over the gain at f_ref, read on the
+# swept points; 0 where the response never rises above its f_ref gain.
+def peaking_db(freq, h, f_low, f_high, f_ref):
+    freq, h = _frequency_axis(freq, h)
+    if not f_low < f_high:
+        raise MeasureError(f"band {f_low:g} to {f_high:g} Hz is empty")
+    reference = gain_db(freq, h, f_ref)
+    band = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(band) < 2:
+        raise MeasureError(f"fewer than 2 points between {f_low:g} and {f_high:g} Hz")
+    highest = float(np.max(20.0 * np.log10(np.abs(h[band]))))
+    return max(highest - reference, 0.0)
 
 
 def corner_frequency(freq, h, drop_db=3.0103):

@@ -12,6 +12,8 @@ from bhal.raw import RawFileError, last_plot
 GAIN_FREQUENCY_HZ  = 1e3
 ATTEN_FREQUENCY_HZ = 1e6
 F0_FIT_MAX_HZ      = 15e3
+PEAK_LOW_HZ        = 100.0
+PEAK_HIGH_HZ       = 20e3
 
 
 # =============================================================================
@@ -27,6 +29,7 @@ def figures_f0(args):
     freq, h = _transfer(args)
     # The fit stops at 15 kHz, the top point of the trim search, so both read the same f0.
     return [("f0_hz",   measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ)),
+            ("q",       measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)),
             ("f90_hz",  measure.phase_crossing(freq, h, -90.0)),
             ("f3db_hz", measure.corner_frequency(freq, h, 3.0103))]
 
@@ -34,6 +37,8 @@ def figures_f0(args):
 def figures_ac(args):
     freq, h = _transfer(args)
     return [("gain_1k_db",  measure.gain_db(freq, h, GAIN_FREQUENCY_HZ)),
+            ("peak_db",     measure.peaking_db(freq, h, PEAK_LOW_HZ, PEAK_HIGH_HZ,
+                                               GAIN_FREQUENCY_HZ)),
             ("atten_1m_db", -measure.gain_db(freq, h, ATTEN_FREQUENCY_HZ))]
 
 

@@ -16,10 +16,10 @@ XCIN  INF VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 XOTA1 VDD VSS INF OUT N1  VBP VBPC VBNC VCTL bhal_ota
 XOTA2 VDD VSS N1 OUT OUT VBP VBPC VBNC VCTL bhal_ota
 
-* C1, 26 units of 0.81 pF
-* The mirror poles raise f0 about 6 percent above Gm / (2 pi sqrt(C1 C2)), so
-* the arrays are sized by the f0 bench, to about 21.6 pF and 10.7 pF node
-* totals, which centres the trim range.
+* C1, 27 units of 0.81 pF
+* The OTAs' excess phase raises f0 and Q above Gm / (2 pi sqrt(C1 C2)) and
+* sqrt(C2 / C1), so the arrays are sized by the f0 bench's fit for Q = 0.707
+* at tt with f0 centred at code 7. The 12 um unit in C2 sets the ratio.
 XC1_00 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_01 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_02 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -46,8 +46,9 @@ XC1_22 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_23 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_24 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_25 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XC1_26 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* C2, 12 units, with the 0.5 pF load at OUT
+* C2, 11 units and one of 0.29 pF, with the 0.5 pF load at OUT
 XC2_00 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_01 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_02 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -59,6 +60,6 @@ XC2_07 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_08 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_09 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_10 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XC2_11 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XC2_11 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
 .ends

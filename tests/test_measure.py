@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from bhal.measure import (MeasureError, corner_frequency, gain_db, natural_frequency,
-                          natural_frequency_3pt, overshoot_percent, phase_crossing,
-                          settling_time, thd_percent, window_mean)
+                          natural_frequency_3pt, overshoot_percent, peaking_db,
+                          phase_crossing, quality_factor, settling_time, thd_percent,
+                          window_mean)
 
 F0_HZ      = 20e3
 Q_BUTTER   = 1 / math.sqrt(2)
@@ -45,6 +46,41 @@ def test_far_poles_move_f90_not_f0(far_poles):
     assert natural_frequency(FREQ, h) == pytest.approx(F0_HZ, rel=1e-2)
     assert abs(phase_crossing(FREQ, h) / F0_HZ - 1) > 0.03
     assert phase_crossing(FREQ, biquad(FREQ)) == pytest.approx(F0_HZ, rel=1e-3)
+
+
+@pytest.mark.parametrize("q", [0.5, Q_BUTTER, 2.0])
+def test_quality_factor_biquad(q):
+    assert quality_factor(FREQ, 3.7 * biquad(FREQ, q=q)) == pytest.approx(q, rel=1e-3)
+    assert quality_factor(FREQ, biquad(FREQ, q=q), f_max=15e3) == pytest.approx(q, rel=1e-3)
+
+
+# Gm1 = Gm2 = g / (1 + s/p) in C2 s Vout = Gm2 (N1 - Vout), C1 s N1 = Gm1 (Vin - Vout)
+def biquad_excess_phase(freq, pole_ratio, f0=F0_HZ, q=Q_BUTTER):
+    s = 2j * np.pi * np.asarray(freq)
+    w0 = 2 * np.pi * f0
+    c1, c2 = 1.0, q ** 2
+    g = w0 * math.sqrt(c1 * c2)
+    gm = g / (1 + s / (pole_ratio * w0))
+    return gm * gm / (s ** 2 * c1 * c2 + s * c1 * gm + gm * gm)
+
+
+# Excess phase in the integrators lowers the damping, which the fit reads as a higher Q.
+def test_excess_phase_raises_q():
+    assert quality_factor(FREQ, biquad_excess_phase(FREQ, 1e4), f_max=15e3) == pytest.approx(
+        Q_BUTTER, rel=1e-3)
+    raised = quality_factor(FREQ, biquad_excess_phase(FREQ, 15.0), f_max=15e3)
+    assert 0.74 < raised < 0.85
+
+
+def test_quality_factor_errors():
+    with pytest.raises(MeasureError):
+        quality_factor(FREQ, np.ones_like(FREQ, dtype=complex))
+
+    # 1/|H|^2 = (1 - u/1.2)(1 - u/1.5), u = (f/f_max)^2: real roots, no damped pair
+    freq = FREQ[FREQ <= 15e3]
+    u = (freq / 15e3) ** 2
+    with pytest.raises(MeasureError, match="1/Q"):
+        quality_factor(freq, 1 / np.sqrt((1 - u / 1.2) * (1 - u / 1.5)), f_max=15e3)
 
 
 def test_three_point_agrees():
@@ -92,6 +128,35 @@ def test_gain_db():
     with pytest.raises(MeasureError, match="outside the sweep"):
         gain_db(FREQ, h, 2e7)
     assert gain_db([1e3, 1e5], [1.0, 0.01], 1e4) == pytest.approx(-20.0)
+
+
+def test_peaking():
+    dense = np.logspace(2, 5, 3001)
+
+    # Q = 1 peaks 1.25 dB at f0 sqrt(1 - 1/(2 Q^2)), above the 1 kHz reference
+    expected = 20 * math.log10(1 / math.sqrt(1 - 1 / 4))
+    reference = 20 * math.log10(abs(biquad(np.array(1e3), q=1.0)))
+    assert peaking_db(dense, biquad(dense, q=1.0), 100, 20e3, 1e3) == pytest.approx(
+        expected - reference, abs=1e-3)
+    butterworth_1k = -10 * math.log10(1 + (1e3 / F0_HZ) ** 4)
+    assert peaking_db(dense, biquad(dense), 100, 20e3, 1e3) == pytest.approx(
+        -butterworth_1k, rel=1e-2)
+
+    # a shelf whose highest gain is at the low end of the band, below the reference
+    s = 2j * np.pi * dense
+    shelf = 1 + 0.1 / (1 + s / (2 * np.pi * 300))
+    low = 20 * math.log10(abs(shelf[0])) - gain_db(dense, shelf, 1e3)
+    assert peaking_db(dense, shelf, 100, 20e3, 1e3) == pytest.approx(low, abs=1e-6)
+    assert low > 0.3
+
+    # the band limits the search
+    h = biquad(dense, q=1.0)
+    assert peaking_db(dense, h, 100, 5e3, 1e3) == pytest.approx(
+        gain_db(dense, h, 5e3) - gain_db(dense, h, 1e3), abs=3e-3)
+    with pytest.raises(MeasureError, match="empty"):
+        peaking_db(dense, biquad(dense), 20e3, 100, 1e3)
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        peaking_db(FREQ, biquad(FREQ), 1000, 1010, 1e3)
 
 
 def test_corner_frequency():

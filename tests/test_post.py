@@ -60,8 +60,9 @@ def transient_raw(path, raw_writer, t, vectors):
 def test_f0(ac_raw):
     run, figures = post("f0", "--raw", ac_raw)
     assert run.returncode == 0, run.stderr
-    assert list(figures) == ["f0_hz", "f90_hz", "f3db_hz"]
+    assert list(figures) == ["f0_hz", "q", "f90_hz", "f3db_hz"]
     assert figures["f0_hz"] == pytest.approx(F0_HZ, rel=1e-3)
+    assert figures["q"] == pytest.approx(Q, rel=1e-3)
     assert figures["f90_hz"] == pytest.approx(F0_HZ, rel=1e-3)
     assert figures["f3db_hz"] == pytest.approx(F0_HZ, rel=2e-3)
 
@@ -72,6 +73,7 @@ def test_ac(ac_raw):
     gain_1k = 20 * math.log10(abs(biquad(np.array(1e3))))
     atten_1m = -20 * math.log10(abs(biquad(np.array(1e6))))
     assert figures["gain_1k_db"] == pytest.approx(gain_1k, abs=1e-3)
+    assert figures["peak_db"] == pytest.approx(0.0, abs=1e-4)
     assert figures["atten_1m_db"] == pytest.approx(atten_1m, abs=0.01)
     assert atten_1m > 60
 
