@@ -7,20 +7,51 @@ S {}
 E {}
 T {------------------------------------------------------------
 bhal_ota.sch  degenerated transconductor for the gm-C filter
-------------------------------------------------------------} 0 -160 0 0 0.4 0.4 {}
-T {typed out by xschem/draw.py} 0 -60 0 0 0.25 0.25 {layer=8}
-T {ports} 0 20 0 0 0.5 0.5 {layer=4}
-C {iopin.sym} 60 100 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 60 140 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 60 180 0 0 {name=p3 lab=INP}
-C {ipin.sym} 60 220 0 0 {name=p4 lab=INN}
-C {opin.sym} 60 260 0 0 {name=p5 lab=OUT}
-C {ipin.sym} 60 300 0 0 {name=p6 lab=VBP}
-C {ipin.sym} 60 340 0 0 {name=p7 lab=VBPC}
-C {ipin.sym} 60 380 0 0 {name=p8 lab=VBNC}
-C {ipin.sym} 60 420 0 0 {name=p9 lab=VCTL}
-T {tails} 300 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=T1A
+------------------------------------------------------------} 0 -260 0 0 0.4 0.4 {}
+T {tails and input pair} 120 -80 0 0 0.5 0.5 {layer=4}
+T {degeneration} 680 -80 0 0 0.5 0.5 {layer=4}
+T {tails and input pair} 1180 -80 0 0 0.5 0.5 {layer=4}
+T {pmos mirror} 1740 -80 0 0 0.5 0.5 {layer=4}
+T {output} 2080 -80 0 0 0.5 0.5 {layer=4}
+T {input mirror} 200 870 0 0 0.5 0.5 {layer=4}
+T {input mirror} 1240 870 0 0 0.5 0.5 {layer=4}
+T {cross mirror} 1740 870 0 0 0.5 0.5 {layer=4}
+T {bias} 20 480 0 0 0.5 0.5 {layer=4}
+
+C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 40 840 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 120 300 0 0 {name=p3 lab=INP}
+C {ipin.sym} 1580 300 0 1 {name=p4 lab=INN}
+C {opin.sym} 2320 410 0 0 {name=p5 lab=OUT}
+C {ipin.sym} 120 560 0 0 {name=p6 lab=VBP}
+C {ipin.sym} 120 600 0 0 {name=p7 lab=VBPC}
+C {ipin.sym} 120 640 0 0 {name=p8 lab=VBNC}
+C {ipin.sym} 120 680 0 0 {name=p9 lab=VCTL}
+
+N 40 0 180 0 {lab=VDD}
+N 180 0 290 0 {lab=VDD}
+N 290 0 440 0 {lab=VDD}
+N 440 0 550 0 {lab=VDD}
+N 550 0 670 0 {lab=VDD}
+N 670 0 1030 0 {lab=VDD}
+N 1030 0 1150 0 {lab=VDD}
+N 1150 0 1260 0 {lab=VDD}
+N 1260 0 1410 0 {lab=VDD}
+N 1410 0 1520 0 {lab=VDD}
+N 1520 0 1730 0 {lab=VDD}
+N 1730 0 1840 0 {lab=VDD}
+N 1840 0 2140 0 {lab=VDD}
+N 2140 0 2250 0 {lab=VDD}
+N 40 840 310 840 {lab=VSS}
+N 310 840 420 840 {lab=VSS}
+N 420 840 1280 840 {lab=VSS}
+N 1280 840 1390 840 {lab=VSS}
+N 1390 840 1840 840 {lab=VSS}
+N 1840 840 1950 840 {lab=VSS}
+N 1950 840 2140 840 {lab=VSS}
+N 2140 840 2250 840 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=T1A
 L=14
 W=7.5
 nf=1
@@ -34,14 +65,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 420 130 420 150 {lab=SP}
-C {lab_pin.sym} 420 150 0 1 {name=l1 sig_type=std_logic lab=SP}
-N 420 70 420 50 {lab=VDD}
-C {lab_pin.sym} 420 50 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 100 0 0 {name=l3 sig_type=std_logic lab=VBP}
-N 420 100 530 100 {lab=VDD}
-C {lab_pin.sym} 530 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=T1B
+C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=T1B
 L=14
 W=7.5
 nf=1
@@ -55,58 +79,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 420 330 420 350 {lab=SP}
-C {lab_pin.sym} 420 350 0 1 {name=l5 sig_type=std_logic lab=SP}
-N 420 270 420 250 {lab=VDD}
-C {lab_pin.sym} 420 250 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 300 0 0 {name=l7 sig_type=std_logic lab=VBP}
-N 420 300 530 300 {lab=VDD}
-C {lab_pin.sym} 530 300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=T2A
-L=14
-W=7.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 420 530 420 550 {lab=SN}
-C {lab_pin.sym} 420 550 0 1 {name=l9 sig_type=std_logic lab=SN}
-N 420 470 420 450 {lab=VDD}
-C {lab_pin.sym} 420 450 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 500 0 0 {name=l11 sig_type=std_logic lab=VBP}
-N 420 500 530 500 {lab=VDD}
-C {lab_pin.sym} 530 500 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=T2B
-L=14
-W=7.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 420 730 420 750 {lab=SN}
-C {lab_pin.sym} 420 750 0 1 {name=l13 sig_type=std_logic lab=SN}
-N 420 670 420 650 {lab=VDD}
-C {lab_pin.sym} 420 650 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 700 0 0 {name=l15 sig_type=std_logic lab=VBP}
-N 420 700 530 700 {lab=VDD}
-C {lab_pin.sym} 530 700 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {2 units of 7.5/14, WL 210 um2} 310 770 0 0 0.25 0.25 {layer=8}
-T {input pair} 740 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 100 0 0 {name=M1
+C {lab_pin.sym} 140 100 0 0 {name=l1 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 400 100 0 0 {name=l2 sig_type=std_logic lab=VBP}
+N 180 70 180 0 {lab=VDD}
+N 180 100 290 100 {lab=VDD}
+N 290 100 290 0 {lab=VDD}
+N 440 70 440 0 {lab=VDD}
+N 440 100 550 100 {lab=VDD}
+N 550 100 550 0 {lab=VDD}
+N 180 130 180 180 {lab=SP}
+N 440 130 440 180 {lab=SP}
+N 180 180 310 180 {lab=SP}
+N 310 180 440 180 {lab=SP}
+N 440 180 580 180 {lab=SP}
+C {lab_wire.sym} 370 180 0 0 {name=l3 sig_type=std_logic lab=SP}
+T {2 units of 7.5/14,
+WL 210 um2} 170 130 0 1 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 290 300 0 0 {name=M1
 L=4.8
 W=48
 nf=4
@@ -120,14 +110,84 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 860 130 860 150 {lab=D1}
-C {lab_pin.sym} 860 150 0 1 {name=l17 sig_type=std_logic lab=D1}
-N 860 70 860 50 {lab=SP}
-C {lab_pin.sym} 860 50 0 1 {name=l18 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 820 100 0 0 {name=l19 sig_type=std_logic lab=INP}
-N 860 100 970 100 {lab=SP}
-C {lab_pin.sym} 970 100 0 1 {name=l20 sig_type=std_logic lab=SP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 300 0 0 {name=M2
+N 120 300 270 300 {lab=INP}
+N 310 270 310 230 {lab=SP}
+N 310 230 310 180 {lab=SP}
+N 310 300 420 300 {lab=SP}
+N 420 300 420 230 {lab=SP}
+N 420 230 310 230 {lab=SP}
+T {W/L 10 lifts SP for the load gates,
+wells at own sources} 330 345 0 0 0.25 0.25 {layer=8}
+
+C {bhal_load.sym} 670 190 0 0 {name=XL1}
+C {bhal_load.sym} 1030 190 0 1 {name=XL2}
+C {lab_pin.sym} 580 200 0 0 {name=l4 sig_type=std_logic lab=VCTL}
+C {lab_pin.sym} 1120 200 0 1 {name=l5 sig_type=std_logic lab=VCTL}
+C {lab_pin.sym} 670 250 1 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1030 250 1 0 {name=l7 sig_type=std_logic lab=VSS}
+N 670 130 670 0 {lab=VDD}
+N 1030 130 1030 0 {lab=VDD}
+N 760 190 850 190 {lab=X}
+N 850 190 940 190 {lab=X}
+C {lab_wire.sym} 810 190 0 0 {name=l8 sig_type=std_logic lab=X}
+T {SP to SN resistance
+sets gm} 690 40 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 310 0 0 {name=CX1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 930 310 0 0 {name=CX2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 850 190 850 250 {lab=X}
+N 770 250 850 250 {lab=X}
+N 850 250 930 250 {lab=X}
+N 770 250 770 280 {lab=X}
+N 930 250 930 280 {lab=X}
+C {lab_pin.sym} 770 340 1 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 930 340 1 0 {name=l10 sig_type=std_logic lab=VSS}
+T {2 x 1 pF shunts X at 1 MHz} 700 390 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1540 100 0 1 {name=T2A
+L=14
+W=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 1 {name=T2B
+L=14
+W=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1560 100 0 1 {name=l11 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1300 100 0 1 {name=l12 sig_type=std_logic lab=VBP}
+N 1520 70 1520 0 {lab=VDD}
+N 1520 100 1410 100 {lab=VDD}
+N 1410 100 1410 0 {lab=VDD}
+N 1260 70 1260 0 {lab=VDD}
+N 1260 100 1150 100 {lab=VDD}
+N 1150 100 1150 0 {lab=VDD}
+N 1520 130 1520 180 {lab=SN}
+N 1260 130 1260 180 {lab=SN}
+N 1120 180 1260 180 {lab=SN}
+N 1260 180 1390 180 {lab=SN}
+N 1390 180 1520 180 {lab=SN}
+C {lab_wire.sym} 1310 180 0 0 {name=l13 sig_type=std_logic lab=SN}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1410 300 0 1 {name=M2
 L=4.8
 W=48
 nf=4
@@ -141,46 +201,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 860 330 860 350 {lab=D2}
-C {lab_pin.sym} 860 350 0 1 {name=l21 sig_type=std_logic lab=D2}
-N 860 270 860 250 {lab=SN}
-C {lab_pin.sym} 860 250 0 1 {name=l22 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 820 300 0 0 {name=l23 sig_type=std_logic lab=INN}
-N 860 300 970 300 {lab=SN}
-C {lab_pin.sym} 970 300 0 1 {name=l24 sig_type=std_logic lab=SN}
-T {W/L 10 lifts SP for the load gates} 750 370 0 0 0.25 0.25 {layer=8}
-T {wells at own sources} 750 390 0 0 0.25 0.25 {layer=8}
-T {degeneration} 1180 0 0 0 0.5 0.5 {layer=4}
-C {bhal_load.sym} 1280 120 0 0 {name=XL1}
-C {lab_pin.sym} 1190 110 0 0 {name=l25 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1370 120 0 1 {name=l26 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1190 130 0 0 {name=l27 sig_type=std_logic lab=VCTL}
-N 1280 60 1280 40 {lab=VDD}
-C {lab_pin.sym} 1280 40 0 1 {name=l28 sig_type=std_logic lab=VDD}
-N 1280 180 1280 200 {lab=VSS}
-C {lab_pin.sym} 1280 200 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {bhal_load.sym} 1280 320 0 0 {name=XL2}
-C {lab_pin.sym} 1190 310 0 0 {name=l30 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1370 320 0 1 {name=l31 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1190 330 0 0 {name=l32 sig_type=std_logic lab=VCTL}
-N 1280 260 1280 240 {lab=VDD}
-C {lab_pin.sym} 1280 240 0 1 {name=l33 sig_type=std_logic lab=VDD}
-N 1280 380 1280 400 {lab=VSS}
-C {lab_pin.sym} 1280 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {SP to SN resistance sets gm} 1210 415 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 540 0 0 {name=CX1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 1280 510 1280 490 {lab=X}
-C {lab_pin.sym} 1280 490 0 1 {name=l35 sig_type=std_logic lab=X}
-N 1280 570 1280 590 {lab=VSS}
-C {lab_pin.sym} 1280 590 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 540 0 0 {name=CX2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 1400 510 1400 490 {lab=X}
-C {lab_pin.sym} 1400 490 0 1 {name=l97 sig_type=std_logic lab=X}
-N 1400 570 1400 590 {lab=VSS}
-C {lab_pin.sym} 1400 590 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {2 x 1 pF shunts X at 1 MHz} 1190 610 0 0 0.25 0.25 {layer=8}
-T {input mirrors} 1620 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 100 0 0 {name=N1C
+N 1430 300 1580 300 {lab=INN}
+N 1390 270 1390 230 {lab=SN}
+N 1390 230 1390 180 {lab=SN}
+N 1390 300 1280 300 {lab=SN}
+N 1280 300 1280 230 {lab=SN}
+N 1280 230 1390 230 {lab=SN}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 570 0 0 {name=N1C
 L=2
 W=5
 nf=1
@@ -194,15 +222,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1740 70 1740 50 {lab=D1}
-C {lab_pin.sym} 1740 50 0 1 {name=l37 sig_type=std_logic lab=D1}
-N 1740 130 1740 150 {lab=C1}
-C {lab_pin.sym} 1740 150 0 1 {name=l38 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 1700 100 0 0 {name=l39 sig_type=std_logic lab=VBNC}
-N 1740 100 1850 100 {lab=VSS}
-C {lab_pin.sym} 1850 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {cascode, Vds of N1 equals N4} 1630 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 300 0 0 {name=N1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 710 0 0 {name=N1
 L=10
 W=20
 nf=1
@@ -216,15 +236,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1740 270 1740 250 {lab=C1}
-C {lab_pin.sym} 1740 250 0 1 {name=l41 sig_type=std_logic lab=C1}
-N 1740 330 1740 350 {lab=VSS}
-C {lab_pin.sym} 1740 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 300 0 0 {name=l43 sig_type=std_logic lab=D1}
-N 1740 300 1850 300 {lab=VSS}
-C {lab_pin.sym} 1850 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {W/L 2, low Vgs for input Vsd at fs hot} 1630 370 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 100 0 0 {name=N2C
+C {lab_pin.sym} 270 570 0 0 {name=l14 sig_type=std_logic lab=VBNC}
+N 310 330 310 440 {lab=D1}
+N 310 440 310 540 {lab=D1}
+N 270 710 190 710 {lab=D1}
+N 190 710 190 440 {lab=D1}
+N 190 440 310 440 {lab=D1}
+N 310 440 2040 440 {lab=D1}
+C {lab_wire.sym} 560 440 0 0 {name=l15 sig_type=std_logic lab=D1}
+N 310 600 310 680 {lab=C1}
+C {lab_wire.sym} 310 640 0 0 {name=l16 sig_type=std_logic lab=C1}
+N 310 570 420 570 {lab=VSS}
+N 420 570 420 710 {lab=VSS}
+N 310 710 420 710 {lab=VSS}
+N 420 710 420 840 {lab=VSS}
+N 310 740 310 840 {lab=VSS}
+T {cascode, Vds of N1
+equals N4} 440 545 0 0 0.25 0.25 {layer=8}
+T {W/L 2, low Vgs for input
+Vsd at fs hot} 440 685 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 570 0 1 {name=N2C
 L=2
 W=5
 nf=1
@@ -238,14 +270,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2180 70 2180 50 {lab=D2}
-C {lab_pin.sym} 2180 50 0 1 {name=l45 sig_type=std_logic lab=D2}
-N 2180 130 2180 150 {lab=C2}
-C {lab_pin.sym} 2180 150 0 1 {name=l46 sig_type=std_logic lab=C2}
-C {lab_pin.sym} 2140 100 0 0 {name=l47 sig_type=std_logic lab=VBNC}
-N 2180 100 2290 100 {lab=VSS}
-C {lab_pin.sym} 2290 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 300 0 0 {name=N2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 710 0 1 {name=N2
 L=10
 W=20
 nf=1
@@ -259,15 +284,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2180 270 2180 250 {lab=C2}
-C {lab_pin.sym} 2180 250 0 1 {name=l49 sig_type=std_logic lab=C2}
-N 2180 330 2180 350 {lab=VSS}
-C {lab_pin.sym} 2180 350 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2140 300 0 0 {name=l51 sig_type=std_logic lab=D2}
-N 2180 300 2290 300 {lab=VSS}
-C {lab_pin.sym} 2290 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {cross mirror} 2500 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 100 0 0 {name=N3C
+C {lab_pin.sym} 1430 570 0 1 {name=l17 sig_type=std_logic lab=VBNC}
+N 1390 330 1390 480 {lab=D2}
+N 1390 480 1390 540 {lab=D2}
+N 1430 710 1510 710 {lab=D2}
+N 1510 710 1510 480 {lab=D2}
+N 1510 480 1390 480 {lab=D2}
+N 1510 710 1800 710 {lab=D2}
+C {lab_wire.sym} 1440 480 0 0 {name=l18 sig_type=std_logic lab=D2}
+N 1390 600 1390 680 {lab=C2}
+C {lab_wire.sym} 1390 640 0 0 {name=l19 sig_type=std_logic lab=C2}
+N 1390 570 1280 570 {lab=VSS}
+N 1280 570 1280 710 {lab=VSS}
+N 1390 710 1280 710 {lab=VSS}
+N 1280 710 1280 840 {lab=VSS}
+N 1390 740 1390 840 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 570 0 0 {name=N3C
 L=2
 W=5
 nf=1
@@ -281,14 +314,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2620 70 2620 50 {lab=P1}
-C {lab_pin.sym} 2620 50 0 1 {name=l53 sig_type=std_logic lab=P1}
-N 2620 130 2620 150 {lab=C3}
-C {lab_pin.sym} 2620 150 0 1 {name=l54 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 2580 100 0 0 {name=l55 sig_type=std_logic lab=VBNC}
-N 2620 100 2730 100 {lab=VSS}
-C {lab_pin.sym} 2730 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=N3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 710 0 0 {name=N3
 L=10
 W=20
 nf=1
@@ -302,16 +328,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2620 270 2620 250 {lab=C3}
-C {lab_pin.sym} 2620 250 0 1 {name=l57 sig_type=std_logic lab=C3}
-N 2620 330 2620 350 {lab=VSS}
-C {lab_pin.sym} 2620 350 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2580 300 0 0 {name=l59 sig_type=std_logic lab=D2}
-N 2620 300 2730 300 {lab=VSS}
-C {lab_pin.sym} 2730 300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {copy of D2 into P1} 2510 370 0 0 0.25 0.25 {layer=8}
-T {pmos mirror} 2940 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 100 0 0 {name=P1
+C {lab_pin.sym} 1800 570 0 0 {name=l20 sig_type=std_logic lab=VBNC}
+N 1840 600 1840 680 {lab=C3}
+C {lab_wire.sym} 1840 640 0 0 {name=l21 sig_type=std_logic lab=C3}
+N 1840 570 1950 570 {lab=VSS}
+N 1950 570 1950 710 {lab=VSS}
+N 1840 710 1950 710 {lab=VSS}
+N 1950 710 1950 840 {lab=VSS}
+N 1840 740 1840 840 {lab=VSS}
+T {copy of D2 into P1} 1560 630 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 1 {name=P1
 L=14
 W=14
 nf=1
@@ -325,15 +352,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3060 130 3060 150 {lab=PD}
-C {lab_pin.sym} 3060 150 0 1 {name=l61 sig_type=std_logic lab=PD}
-N 3060 70 3060 50 {lab=VDD}
-C {lab_pin.sym} 3060 50 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 100 0 0 {name=l63 sig_type=std_logic lab=P1}
-N 3060 100 3170 100 {lab=VDD}
-C {lab_pin.sym} 3170 100 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {WL 196 um2, matches tails} 2950 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 300 0 0 {name=P1C
+C {sky130_fd_pr/pfet_01v8.sym} 1860 220 0 1 {name=P1C
 L=2
 W=5
 nf=1
@@ -347,16 +366,27 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3060 330 3060 350 {lab=P1}
-C {lab_pin.sym} 3060 350 0 1 {name=l65 sig_type=std_logic lab=P1}
-N 3060 270 3060 250 {lab=PD}
-C {lab_pin.sym} 3060 250 0 1 {name=l66 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3020 300 0 0 {name=l67 sig_type=std_logic lab=VBPC}
-N 3060 300 3170 300 {lab=VDD}
-C {lab_pin.sym} 3170 300 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {cascode, Vds of P1 equals P2} 2950 370 0 0 0.25 0.25 {layer=8}
-T {output} 3380 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 100 0 0 {name=P2
+C {lab_pin.sym} 1880 220 0 1 {name=l22 sig_type=std_logic lab=VBPC}
+N 1840 70 1840 0 {lab=VDD}
+N 1840 100 1730 100 {lab=VDD}
+N 1730 100 1730 0 {lab=VDD}
+N 1840 220 1730 220 {lab=VDD}
+N 1730 220 1730 100 {lab=VDD}
+N 1840 130 1840 190 {lab=PD}
+C {lab_wire.sym} 1840 160 0 0 {name=l23 sig_type=std_logic lab=PD}
+N 1880 100 1980 100 {lab=P1}
+N 1980 100 2100 100 {lab=P1}
+N 1980 100 1980 410 {lab=P1}
+N 1980 410 1840 410 {lab=P1}
+N 1840 250 1840 410 {lab=P1}
+N 1840 410 1840 540 {lab=P1}
+C {lab_wire.sym} 1900 410 0 0 {name=l24 sig_type=std_logic lab=P1}
+T {WL 196 um2,
+matches tails} 1715 130 0 1 0.25 0.25 {layer=8}
+T {cascode, Vds of
+P1 equals P2} 1715 240 0 1 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2120 100 0 0 {name=P2
 L=14
 W=14
 nf=1
@@ -370,14 +400,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3500 130 3500 150 {lab=PC}
-C {lab_pin.sym} 3500 150 0 1 {name=l69 sig_type=std_logic lab=PC}
-N 3500 70 3500 50 {lab=VDD}
-C {lab_pin.sym} 3500 50 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3460 100 0 0 {name=l71 sig_type=std_logic lab=P1}
-N 3500 100 3610 100 {lab=VDD}
-C {lab_pin.sym} 3610 100 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 300 0 0 {name=P3
+C {sky130_fd_pr/pfet_01v8.sym} 2120 220 0 0 {name=P3
 L=2
 W=5
 nf=1
@@ -391,14 +414,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3500 330 3500 350 {lab=OUT}
-C {lab_pin.sym} 3500 350 0 1 {name=l73 sig_type=std_logic lab=OUT}
-N 3500 270 3500 250 {lab=PC}
-C {lab_pin.sym} 3500 250 0 1 {name=l74 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 3460 300 0 0 {name=l75 sig_type=std_logic lab=VBPC}
-N 3500 300 3610 300 {lab=VDD}
-C {lab_pin.sym} 3610 300 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 500 0 0 {name=N4C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 570 0 0 {name=N4C
 L=2
 W=5
 nf=1
@@ -412,14 +428,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 3500 470 3500 450 {lab=OUT}
-C {lab_pin.sym} 3500 450 0 1 {name=l77 sig_type=std_logic lab=OUT}
-N 3500 530 3500 550 {lab=NC}
-C {lab_pin.sym} 3500 550 0 1 {name=l78 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 3460 500 0 0 {name=l79 sig_type=std_logic lab=VBNC}
-N 3500 500 3610 500 {lab=VSS}
-C {lab_pin.sym} 3610 500 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 700 0 0 {name=N4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 710 0 0 {name=N4
 L=10
 W=20
 nf=1
@@ -433,11 +442,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 3500 670 3500 650 {lab=NC}
-C {lab_pin.sym} 3500 650 0 1 {name=l81 sig_type=std_logic lab=NC}
-N 3500 730 3500 750 {lab=VSS}
-C {lab_pin.sym} 3500 750 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3460 700 0 0 {name=l83 sig_type=std_logic lab=D1}
-N 3500 700 3610 700 {lab=VSS}
-C {lab_pin.sym} 3610 700 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {cascoded output, D2 minus D1 current} 3390 770 0 0 0.25 0.25 {layer=8}
+C {lab_pin.sym} 2100 220 0 0 {name=l25 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2100 570 0 0 {name=l26 sig_type=std_logic lab=VBNC}
+N 2140 70 2140 0 {lab=VDD}
+N 2140 100 2250 100 {lab=VDD}
+N 2250 100 2250 0 {lab=VDD}
+N 2140 220 2250 220 {lab=VDD}
+N 2250 220 2250 100 {lab=VDD}
+N 2140 130 2140 190 {lab=PC}
+C {lab_wire.sym} 2140 160 0 0 {name=l27 sig_type=std_logic lab=PC}
+N 2140 250 2140 410 {lab=OUT}
+N 2140 410 2140 540 {lab=OUT}
+N 2140 410 2320 410 {lab=OUT}
+N 2140 600 2140 680 {lab=NC}
+C {lab_wire.sym} 2140 640 0 0 {name=l28 sig_type=std_logic lab=NC}
+N 2040 440 2040 710 {lab=D1}
+N 2040 710 2100 710 {lab=D1}
+N 2140 570 2250 570 {lab=VSS}
+N 2250 570 2250 710 {lab=VSS}
+N 2140 710 2250 710 {lab=VSS}
+N 2250 710 2250 840 {lab=VSS}
+N 2140 740 2140 840 {lab=VSS}
+T {cascoded output,
+D2 minus D1 current} 2270 600 0 0 0.25 0.25 {layer=8}
