@@ -7,17 +7,26 @@ S {}
 E {}
 T {------------------------------------------------------------
 bhal_servo.sch  servo amplifier of the VCTL tuning loop
-------------------------------------------------------------} 0 -160 0 0 0.4 0.4 {}
-T {typed out by xschem/draw.py} 0 -60 0 0 0.25 0.25 {layer=8}
-T {ports} 0 20 0 0 0.5 0.5 {layer=4}
-C {iopin.sym} 60 100 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 60 140 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 60 180 0 0 {name=p3 lab=INP}
-C {ipin.sym} 60 220 0 0 {name=p4 lab=INN}
-C {opin.sym} 60 260 0 0 {name=p5 lab=OUT}
-C {ipin.sym} 60 300 0 0 {name=p6 lab=VBP}
-T {tail} 300 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=TS
+------------------------------------------------------------} 0 -220 0 0 0.4 0.4 {}
+T {tail} 300 40 0 0 0.5 0.5 {layer=4}
+T {input pair} 60 190 0 0 0.5 0.5 {layer=4}
+T {mirror load} 400 590 0 0 0.5 0.5 {layer=4}
+
+C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 40 560 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 120 280 0 0 {name=p3 lab=INP}
+C {ipin.sym} 880 280 0 1 {name=p4 lab=INN}
+C {opin.sym} 900 360 0 0 {name=p5 lab=OUT}
+C {ipin.sym} 120 100 0 0 {name=p6 lab=VBP}
+
+N 40 0 500 0 {lab=VDD}
+N 500 0 610 0 {lab=VDD}
+N 40 560 210 560 {lab=VSS}
+N 210 560 320 560 {lab=VSS}
+N 320 560 680 560 {lab=VSS}
+N 680 560 790 560 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 480 100 0 0 {name=TS
 L=14
 W=3.5
 nf=1
@@ -31,16 +40,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 420 130 420 150 {lab=TS}
-C {lab_pin.sym} 420 150 0 1 {name=l1 sig_type=std_logic lab=TS}
-N 420 70 420 50 {lab=VDD}
-C {lab_pin.sym} 420 50 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 100 0 0 {name=l3 sig_type=std_logic lab=VBP}
-N 420 100 530 100 {lab=VDD}
-C {lab_pin.sym} 530 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {quarter of PD, 70 nA} 310 170 0 0 0.25 0.25 {layer=8}
-T {input pair} 740 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 100 0 0 {name=M1
+N 120 100 460 100 {lab=VBP}
+N 500 70 500 0 {lab=VDD}
+N 500 100 610 100 {lab=VDD}
+N 610 100 610 0 {lab=VDD}
+N 500 130 500 180 {lab=TS}
+N 320 180 500 180 {lab=TS}
+N 500 180 680 180 {lab=TS}
+C {lab_wire.sym} 400 180 0 0 {name=l1 sig_type=std_logic lab=TS}
+T {quarter of PD, 70 nA} 630 90 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 280 0 0 {name=M1
 L=2
 W=10
 nf=1
@@ -54,14 +64,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 860 130 860 150 {lab=D1}
-C {lab_pin.sym} 860 150 0 1 {name=l5 sig_type=std_logic lab=D1}
-N 860 70 860 50 {lab=TS}
-C {lab_pin.sym} 860 50 0 1 {name=l6 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 820 100 0 0 {name=l7 sig_type=std_logic lab=INP}
-N 860 100 970 100 {lab=TS}
-C {lab_pin.sym} 970 100 0 1 {name=l8 sig_type=std_logic lab=TS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 100 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 280 0 1 {name=M2
 L=2
 W=10
 nf=1
@@ -75,16 +78,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 1300 130 1300 150 {lab=OUT}
-C {lab_pin.sym} 1300 150 0 1 {name=l9 sig_type=std_logic lab=OUT}
-N 1300 70 1300 50 {lab=TS}
-C {lab_pin.sym} 1300 50 0 1 {name=l10 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 1260 100 0 0 {name=l11 sig_type=std_logic lab=INN}
-N 1300 100 1410 100 {lab=TS}
-C {lab_pin.sym} 1410 100 0 1 {name=l12 sig_type=std_logic lab=TS}
-T {weak inversion, gm 1 uS} 1190 170 0 0 0.25 0.25 {layer=8}
-T {mirror load} 1620 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 100 0 0 {name=N1
+N 120 280 280 280 {lab=INP}
+N 720 280 880 280 {lab=INN}
+N 320 250 320 210 {lab=TS}
+N 320 210 320 180 {lab=TS}
+N 320 280 430 280 {lab=TS}
+N 430 280 430 210 {lab=TS}
+N 430 210 320 210 {lab=TS}
+N 680 250 680 210 {lab=TS}
+N 680 210 680 180 {lab=TS}
+N 680 280 570 280 {lab=TS}
+N 570 280 570 210 {lab=TS}
+N 570 210 680 210 {lab=TS}
+T {weak inversion,
+gm 1 uS} 740 200 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 440 0 1 {name=N1
 L=4
 W=8
 nf=1
@@ -98,14 +107,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1740 70 1740 50 {lab=D1}
-C {lab_pin.sym} 1740 50 0 1 {name=l13 sig_type=std_logic lab=D1}
-N 1740 130 1740 150 {lab=VSS}
-C {lab_pin.sym} 1740 150 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 100 0 0 {name=l15 sig_type=std_logic lab=D1}
-N 1740 100 1850 100 {lab=VSS}
-C {lab_pin.sym} 1850 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 100 0 0 {name=N2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 440 0 0 {name=N2
 L=4
 W=8
 nf=1
@@ -119,11 +121,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2180 70 2180 50 {lab=OUT}
-C {lab_pin.sym} 2180 50 0 1 {name=l17 sig_type=std_logic lab=OUT}
-N 2180 130 2180 150 {lab=VSS}
-C {lab_pin.sym} 2180 150 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2140 100 0 0 {name=l19 sig_type=std_logic lab=D1}
-N 2180 100 2290 100 {lab=VSS}
-C {lab_pin.sym} 2290 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {W/L 2, D1 near VCTL} 2070 170 0 0 0.25 0.25 {layer=8}
+N 320 310 320 360 {lab=D1}
+N 320 360 320 410 {lab=D1}
+N 360 440 500 440 {lab=D1}
+N 500 440 640 440 {lab=D1}
+N 500 440 500 360 {lab=D1}
+N 500 360 320 360 {lab=D1}
+C {lab_wire.sym} 400 360 0 0 {name=l2 sig_type=std_logic lab=D1}
+N 680 310 680 360 {lab=OUT}
+N 680 360 680 410 {lab=OUT}
+N 680 360 900 360 {lab=OUT}
+N 320 440 210 440 {lab=VSS}
+N 210 440 210 560 {lab=VSS}
+N 320 470 320 560 {lab=VSS}
+N 680 440 790 440 {lab=VSS}
+N 790 440 790 560 {lab=VSS}
+N 680 470 680 560 {lab=VSS}
+T {W/L 2, D1 near VCTL} 810 430 0 0 0.25 0.25 {layer=8}
