@@ -7,22 +7,69 @@ S {}
 E {}
 T {------------------------------------------------------------
 bhal_bias.sch  trimmed bias currents and cascode voltages
-------------------------------------------------------------} 0 -160 0 0 0.4 0.4 {}
-T {typed out by xschem/draw.py} 0 -60 0 0 0.25 0.25 {layer=8}
-T {ports} 0 20 0 0 0.5 0.5 {layer=4}
-C {iopin.sym} 60 100 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 60 140 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 60 180 0 0 {name=p3 lab=IREF}
-C {ipin.sym} 60 220 0 0 {name=p4 lab=TRIM3}
-C {ipin.sym} 60 260 0 0 {name=p5 lab=TRIM2}
-C {ipin.sym} 60 300 0 0 {name=p6 lab=TRIM1}
-C {ipin.sym} 60 340 0 0 {name=p7 lab=TRIM0}
-C {opin.sym} 60 380 0 0 {name=p8 lab=VBP}
-C {opin.sym} 60 420 0 0 {name=p9 lab=VBPC}
-C {opin.sym} 60 460 0 0 {name=p10 lab=VBNC}
-C {opin.sym} 60 500 0 0 {name=p11 lab=VBN}
-T {reference} 300 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MCI[44:0]
+------------------------------------------------------------} 0 -240 0 0 0.4 0.4 {}
+T {reference} 180 -80 0 0 0.5 0.5 {layer=4}
+T {VBP sink} 500 -80 0 0 0.5 0.5 {layer=4}
+T {trim segments} 1060 -80 0 0 0.5 0.5 {layer=4}
+T {VBP diode} 1960 -80 0 0 0.5 0.5 {layer=4}
+T {level shift} 2420 -80 0 0 0.5 0.5 {layer=4}
+T {cascode bias} 2760 -80 0 0 0.5 0.5 {layer=4}
+
+C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 40 800 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 100 460 0 0 {name=p3 lab=IREF}
+C {ipin.sym} 1660 400 0 0 {name=p4 lab=TRIM3}
+C {ipin.sym} 1380 400 0 0 {name=p5 lab=TRIM2}
+C {ipin.sym} 1100 400 0 0 {name=p6 lab=TRIM1}
+C {ipin.sym} 820 400 0 0 {name=p7 lab=TRIM0}
+C {opin.sym} 2360 360 0 0 {name=p8 lab=VBP}
+C {opin.sym} 2860 520 0 0 {name=p9 lab=VBPC}
+C {opin.sym} 3140 450 0 0 {name=p10 lab=VBNC}
+C {opin.sym} 2580 450 0 0 {name=p11 lab=VBN}
+
+N 40 0 2000 0 {lab=VDD}
+N 2000 0 2110 0 {lab=VDD}
+N 2110 0 2260 0 {lab=VDD}
+N 2260 0 2370 0 {lab=VDD}
+N 2370 0 2520 0 {lab=VDD}
+N 2520 0 2630 0 {lab=VDD}
+N 2630 0 2800 0 {lab=VDD}
+N 2800 0 2910 0 {lab=VDD}
+N 2910 0 3080 0 {lab=VDD}
+N 3080 0 3190 0 {lab=VDD}
+N 40 800 320 800 {lab=VSS}
+N 320 800 430 800 {lab=VSS}
+N 430 800 600 800 {lab=VSS}
+N 600 800 710 800 {lab=VSS}
+N 710 800 880 800 {lab=VSS}
+N 880 800 990 800 {lab=VSS}
+N 990 800 1160 800 {lab=VSS}
+N 1160 800 1270 800 {lab=VSS}
+N 1270 800 1440 800 {lab=VSS}
+N 1440 800 1550 800 {lab=VSS}
+N 1550 800 1720 800 {lab=VSS}
+N 1720 800 1830 800 {lab=VSS}
+N 1830 800 2520 800 {lab=VSS}
+N 2520 800 2630 800 {lab=VSS}
+N 2630 800 2800 800 {lab=VSS}
+N 2800 800 2910 800 {lab=VSS}
+N 2910 800 3080 800 {lab=VSS}
+N 3080 800 3190 800 {lab=VSS}
+
+N 600 300 880 300 {lab=VBP}
+N 880 300 1160 300 {lab=VBP}
+N 1160 300 1440 300 {lab=VBP}
+N 1440 300 1720 300 {lab=VBP}
+N 1720 300 1940 300 {lab=VBP}
+N 1940 300 2000 300 {lab=VBP}
+N 2000 300 2200 300 {lab=VBP}
+N 2200 300 2260 300 {lab=VBP}
+N 2260 300 2330 300 {lab=VBP}
+N 2330 300 2460 300 {lab=VBP}
+N 2330 300 2330 360 {lab=VBP}
+N 2330 360 2360 360 {lab=VBP}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=MCI[44:0]
 L=2
 W=1
 nf=1
@@ -36,15 +83,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 420 70 420 50 {lab=IREF}
-C {lab_pin.sym} 420 50 0 1 {name=l1 sig_type=std_logic lab=IREF}
-N 420 130 420 150 {lab=NI}
-C {lab_pin.sym} 420 150 0 1 {name=l2 sig_type=std_logic lab=NI}
-C {lab_pin.sym} 380 100 0 0 {name=l3 sig_type=std_logic lab=VBNC}
-N 420 100 530 100 {lab=VSS}
-C {lab_pin.sym} 530 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {cascode units, Vds of MI equals MO} 310 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MI[44:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 680 0 0 {name=MI[44:0]
 L=16
 W=2
 nf=1
@@ -58,16 +97,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 420 270 420 250 {lab=NI}
-C {lab_pin.sym} 420 250 0 1 {name=l5 sig_type=std_logic lab=NI}
-N 420 330 420 350 {lab=VSS}
-C {lab_pin.sym} 420 350 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 300 0 0 {name=l7 sig_type=std_logic lab=IREF}
-N 420 300 530 300 {lab=VSS}
-C {lab_pin.sym} 530 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {45 units of 2/16, 6 nA each} 310 370 0 0 0.25 0.25 {layer=8}
-T {VBP sink} 740 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 100 0 0 {name=MC0[37:0]
+C {lab_pin.sym} 280 540 0 0 {name=l1 sig_type=std_logic lab=VBNC}
+N 100 460 200 460 {lab=IREF}
+N 200 460 320 460 {lab=IREF}
+N 320 460 320 510 {lab=IREF}
+N 280 680 200 680 {lab=IREF}
+N 200 680 200 460 {lab=IREF}
+N 320 570 320 650 {lab=NI}
+C {lab_wire.sym} 320 610 0 0 {name=l2 sig_type=std_logic lab=NI}
+N 320 540 430 540 {lab=VSS}
+N 430 540 430 680 {lab=VSS}
+N 320 680 430 680 {lab=VSS}
+N 430 680 430 800 {lab=VSS}
+N 320 710 320 800 {lab=VSS}
+T {cascode units, Vds
+of MI equals MO} 190 510 0 1 0.25 0.25 {layer=8}
+T {45 units of 2/16,
+6 nA each} 190 700 0 1 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 540 0 0 {name=MC0[37:0]
 L=2
 W=1
 nf=1
@@ -81,14 +129,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 860 70 860 50 {lab=VBP}
-C {lab_pin.sym} 860 50 0 1 {name=l9 sig_type=std_logic lab=VBP}
-N 860 130 860 150 {lab=O0}
-C {lab_pin.sym} 860 150 0 1 {name=l10 sig_type=std_logic lab=O0}
-C {lab_pin.sym} 820 100 0 0 {name=l11 sig_type=std_logic lab=VBNC}
-N 860 100 970 100 {lab=VSS}
-C {lab_pin.sym} 970 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 300 0 0 {name=MO0[37:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 680 0 0 {name=MO0[37:0]
 L=16
 W=2
 nf=1
@@ -102,16 +143,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 860 270 860 250 {lab=O0}
-C {lab_pin.sym} 860 250 0 1 {name=l13 sig_type=std_logic lab=O0}
-N 860 330 860 350 {lab=VSS}
-C {lab_pin.sym} 860 350 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 300 0 0 {name=l15 sig_type=std_logic lab=IREF}
-N 860 300 970 300 {lab=VSS}
-C {lab_pin.sym} 970 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {38 units, base current before trim} 750 370 0 0 0.25 0.25 {layer=8}
-T {trim segments} 1180 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 100 0 0 {name=MS1
+C {lab_pin.sym} 560 540 0 0 {name=l3 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 560 680 0 0 {name=l4 sig_type=std_logic lab=IREF}
+N 600 510 600 300 {lab=VBP}
+N 600 570 600 650 {lab=O0}
+C {lab_wire.sym} 600 610 0 0 {name=l5 sig_type=std_logic lab=O0}
+N 600 540 710 540 {lab=VSS}
+N 710 540 710 680 {lab=VSS}
+N 600 680 710 680 {lab=VSS}
+N 710 680 710 800 {lab=VSS}
+N 600 710 600 800 {lab=VSS}
+T {38 units, base
+current before trim} 540 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=MS1
 L=0.5
 W=1
 nf=1
@@ -125,15 +170,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1300 70 1300 50 {lab=VBP}
-C {lab_pin.sym} 1300 50 0 1 {name=l17 sig_type=std_logic lab=VBP}
-N 1300 130 1300 150 {lab=S1}
-C {lab_pin.sym} 1300 150 0 1 {name=l18 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1260 100 0 0 {name=l19 sig_type=std_logic lab=TRIM0}
-N 1300 100 1410 100 {lab=VSS}
-C {lab_pin.sym} 1410 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {switch, Ron small against unit} 1190 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 300 0 0 {name=MC1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 540 0 0 {name=MC1
 L=2
 W=1
 nf=1
@@ -147,14 +184,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1300 270 1300 250 {lab=S1}
-C {lab_pin.sym} 1300 250 0 1 {name=l21 sig_type=std_logic lab=S1}
-N 1300 330 1300 350 {lab=O1}
-C {lab_pin.sym} 1300 350 0 1 {name=l22 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1260 300 0 0 {name=l23 sig_type=std_logic lab=VBNC}
-N 1300 300 1410 300 {lab=VSS}
-C {lab_pin.sym} 1410 300 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 500 0 0 {name=MO1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 680 0 0 {name=MO1
 L=16
 W=2
 nf=1
@@ -168,15 +198,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1300 470 1300 450 {lab=O1}
-C {lab_pin.sym} 1300 450 0 1 {name=l25 sig_type=std_logic lab=O1}
-N 1300 530 1300 550 {lab=VSS}
-C {lab_pin.sym} 1300 550 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 500 0 0 {name=l27 sig_type=std_logic lab=IREF}
-N 1300 500 1410 500 {lab=VSS}
-C {lab_pin.sym} 1410 500 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {1 unit, binary weight} 1190 570 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 100 0 0 {name=MS2
+C {lab_pin.sym} 840 540 0 0 {name=l6 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 840 680 0 0 {name=l7 sig_type=std_logic lab=IREF}
+N 820 400 840 400 {lab=TRIM0}
+N 880 370 880 300 {lab=VBP}
+N 880 430 880 510 {lab=S1}
+C {lab_wire.sym} 880 470 0 0 {name=l8 sig_type=std_logic lab=S1}
+N 880 570 880 650 {lab=O1}
+C {lab_wire.sym} 880 610 0 0 {name=l9 sig_type=std_logic lab=O1}
+N 880 400 990 400 {lab=VSS}
+N 990 400 990 540 {lab=VSS}
+N 880 540 990 540 {lab=VSS}
+N 990 540 990 680 {lab=VSS}
+N 880 680 990 680 {lab=VSS}
+N 990 680 990 800 {lab=VSS}
+N 880 710 880 800 {lab=VSS}
+T {switch, Ron small
+against unit} 900 315 0 0 0.25 0.25 {layer=8}
+T {1 unit,
+binary weight} 820 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=MS2
 L=0.5
 W=1
 nf=1
@@ -190,14 +232,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1740 70 1740 50 {lab=VBP}
-C {lab_pin.sym} 1740 50 0 1 {name=l29 sig_type=std_logic lab=VBP}
-N 1740 130 1740 150 {lab=S2}
-C {lab_pin.sym} 1740 150 0 1 {name=l30 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1700 100 0 0 {name=l31 sig_type=std_logic lab=TRIM1}
-N 1740 100 1850 100 {lab=VSS}
-C {lab_pin.sym} 1850 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 300 0 0 {name=MC2[1:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 540 0 0 {name=MC2[1:0]
 L=2
 W=1
 nf=1
@@ -211,14 +246,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1740 270 1740 250 {lab=S2}
-C {lab_pin.sym} 1740 250 0 1 {name=l33 sig_type=std_logic lab=S2}
-N 1740 330 1740 350 {lab=O2}
-C {lab_pin.sym} 1740 350 0 1 {name=l34 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1700 300 0 0 {name=l35 sig_type=std_logic lab=VBNC}
-N 1740 300 1850 300 {lab=VSS}
-C {lab_pin.sym} 1850 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 500 0 0 {name=MO2[1:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 680 0 0 {name=MO2[1:0]
 L=16
 W=2
 nf=1
@@ -232,15 +260,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1740 470 1740 450 {lab=O2}
-C {lab_pin.sym} 1740 450 0 1 {name=l37 sig_type=std_logic lab=O2}
-N 1740 530 1740 550 {lab=VSS}
-C {lab_pin.sym} 1740 550 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 500 0 0 {name=l39 sig_type=std_logic lab=IREF}
-N 1740 500 1850 500 {lab=VSS}
-C {lab_pin.sym} 1850 500 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {2 units, binary weight} 1630 570 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 100 0 0 {name=MS3
+C {lab_pin.sym} 1120 540 0 0 {name=l10 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1120 680 0 0 {name=l11 sig_type=std_logic lab=IREF}
+N 1100 400 1120 400 {lab=TRIM1}
+N 1160 370 1160 300 {lab=VBP}
+N 1160 430 1160 510 {lab=S2}
+C {lab_wire.sym} 1160 470 0 0 {name=l12 sig_type=std_logic lab=S2}
+N 1160 570 1160 650 {lab=O2}
+C {lab_wire.sym} 1160 610 0 0 {name=l13 sig_type=std_logic lab=O2}
+N 1160 400 1270 400 {lab=VSS}
+N 1270 400 1270 540 {lab=VSS}
+N 1160 540 1270 540 {lab=VSS}
+N 1270 540 1270 680 {lab=VSS}
+N 1160 680 1270 680 {lab=VSS}
+N 1270 680 1270 800 {lab=VSS}
+N 1160 710 1160 800 {lab=VSS}
+T {2 units,
+binary weight} 1100 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1420 400 0 0 {name=MS3
 L=0.5
 W=1
 nf=1
@@ -254,14 +292,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2180 70 2180 50 {lab=VBP}
-C {lab_pin.sym} 2180 50 0 1 {name=l41 sig_type=std_logic lab=VBP}
-N 2180 130 2180 150 {lab=S3}
-C {lab_pin.sym} 2180 150 0 1 {name=l42 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 2140 100 0 0 {name=l43 sig_type=std_logic lab=TRIM2}
-N 2180 100 2290 100 {lab=VSS}
-C {lab_pin.sym} 2290 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 300 0 0 {name=MC3[3:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 540 0 0 {name=MC3[3:0]
 L=2
 W=1
 nf=1
@@ -275,14 +306,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2180 270 2180 250 {lab=S3}
-C {lab_pin.sym} 2180 250 0 1 {name=l45 sig_type=std_logic lab=S3}
-N 2180 330 2180 350 {lab=O3}
-C {lab_pin.sym} 2180 350 0 1 {name=l46 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2140 300 0 0 {name=l47 sig_type=std_logic lab=VBNC}
-N 2180 300 2290 300 {lab=VSS}
-C {lab_pin.sym} 2290 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 500 0 0 {name=MO3[3:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 680 0 0 {name=MO3[3:0]
 L=16
 W=2
 nf=1
@@ -296,15 +320,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2180 470 2180 450 {lab=O3}
-C {lab_pin.sym} 2180 450 0 1 {name=l49 sig_type=std_logic lab=O3}
-N 2180 530 2180 550 {lab=VSS}
-C {lab_pin.sym} 2180 550 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2140 500 0 0 {name=l51 sig_type=std_logic lab=IREF}
-N 2180 500 2290 500 {lab=VSS}
-C {lab_pin.sym} 2290 500 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {4 units, binary weight} 2070 570 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MS4
+C {lab_pin.sym} 1400 540 0 0 {name=l14 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1400 680 0 0 {name=l15 sig_type=std_logic lab=IREF}
+N 1380 400 1400 400 {lab=TRIM2}
+N 1440 370 1440 300 {lab=VBP}
+N 1440 430 1440 510 {lab=S3}
+C {lab_wire.sym} 1440 470 0 0 {name=l16 sig_type=std_logic lab=S3}
+N 1440 570 1440 650 {lab=O3}
+C {lab_wire.sym} 1440 610 0 0 {name=l17 sig_type=std_logic lab=O3}
+N 1440 400 1550 400 {lab=VSS}
+N 1550 400 1550 540 {lab=VSS}
+N 1440 540 1550 540 {lab=VSS}
+N 1550 540 1550 680 {lab=VSS}
+N 1440 680 1550 680 {lab=VSS}
+N 1550 680 1550 800 {lab=VSS}
+N 1440 710 1440 800 {lab=VSS}
+T {4 units,
+binary weight} 1380 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MS4
 L=0.5
 W=1
 nf=1
@@ -318,14 +352,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2620 70 2620 50 {lab=VBP}
-C {lab_pin.sym} 2620 50 0 1 {name=l53 sig_type=std_logic lab=VBP}
-N 2620 130 2620 150 {lab=S4}
-C {lab_pin.sym} 2620 150 0 1 {name=l54 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 2580 100 0 0 {name=l55 sig_type=std_logic lab=TRIM3}
-N 2620 100 2730 100 {lab=VSS}
-C {lab_pin.sym} 2730 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=MC4[7:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 540 0 0 {name=MC4[7:0]
 L=2
 W=1
 nf=1
@@ -339,14 +366,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2620 270 2620 250 {lab=S4}
-C {lab_pin.sym} 2620 250 0 1 {name=l57 sig_type=std_logic lab=S4}
-N 2620 330 2620 350 {lab=O4}
-C {lab_pin.sym} 2620 350 0 1 {name=l58 sig_type=std_logic lab=O4}
-C {lab_pin.sym} 2580 300 0 0 {name=l59 sig_type=std_logic lab=VBNC}
-N 2620 300 2730 300 {lab=VSS}
-C {lab_pin.sym} 2730 300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 500 0 0 {name=MO4[7:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 680 0 0 {name=MO4[7:0]
 L=16
 W=2
 nf=1
@@ -360,16 +380,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2620 470 2620 450 {lab=O4}
-C {lab_pin.sym} 2620 450 0 1 {name=l61 sig_type=std_logic lab=O4}
-N 2620 530 2620 550 {lab=VSS}
-C {lab_pin.sym} 2620 550 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2580 500 0 0 {name=l63 sig_type=std_logic lab=IREF}
-N 2620 500 2730 500 {lab=VSS}
-C {lab_pin.sym} 2730 500 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {8 units, binary weight} 2510 570 0 0 0.25 0.25 {layer=8}
-T {VBP diode} 2940 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 100 0 0 {name=PDA
+C {lab_pin.sym} 1680 540 0 0 {name=l18 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1680 680 0 0 {name=l19 sig_type=std_logic lab=IREF}
+N 1660 400 1680 400 {lab=TRIM3}
+N 1720 370 1720 300 {lab=VBP}
+N 1720 430 1720 510 {lab=S4}
+C {lab_wire.sym} 1720 470 0 0 {name=l20 sig_type=std_logic lab=S4}
+N 1720 570 1720 650 {lab=O4}
+C {lab_wire.sym} 1720 610 0 0 {name=l21 sig_type=std_logic lab=O4}
+N 1720 400 1830 400 {lab=VSS}
+N 1830 400 1830 540 {lab=VSS}
+N 1720 540 1830 540 {lab=VSS}
+N 1830 540 1830 680 {lab=VSS}
+N 1720 680 1830 680 {lab=VSS}
+N 1830 680 1830 800 {lab=VSS}
+N 1720 710 1720 800 {lab=VSS}
+T {8 units,
+binary weight} 1660 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1980 100 0 0 {name=PDA
 L=14
 W=7.5
 nf=1
@@ -383,14 +412,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3060 130 3060 150 {lab=VBP}
-C {lab_pin.sym} 3060 150 0 1 {name=l65 sig_type=std_logic lab=VBP}
-N 3060 70 3060 50 {lab=VDD}
-C {lab_pin.sym} 3060 50 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 100 0 0 {name=l67 sig_type=std_logic lab=VBP}
-N 3060 100 3170 100 {lab=VDD}
-C {lab_pin.sym} 3170 100 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 300 0 0 {name=PDB
+C {sky130_fd_pr/pfet_01v8.sym} 2240 100 0 0 {name=PDB
 L=14
 W=7.5
 nf=1
@@ -404,149 +426,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3060 330 3060 350 {lab=VBP}
-C {lab_pin.sym} 3060 350 0 1 {name=l69 sig_type=std_logic lab=VBP}
-N 3060 270 3060 250 {lab=VDD}
-C {lab_pin.sym} 3060 250 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 300 0 0 {name=l71 sig_type=std_logic lab=VBP}
-N 3060 300 3170 300 {lab=VDD}
-C {lab_pin.sym} 3170 300 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {2 units, as each OTA tail} 2950 370 0 0 0.25 0.25 {layer=8}
-T {cascode bias} 3380 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 500 0 0 {name=NPC[10:0]
-L=16
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 3500 470 3500 450 {lab=VBPC}
-C {lab_pin.sym} 3500 450 0 1 {name=l73 sig_type=std_logic lab=VBPC}
-N 3500 530 3500 550 {lab=VSS}
-C {lab_pin.sym} 3500 550 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3460 500 0 0 {name=l75 sig_type=std_logic lab=IREF}
-N 3500 500 3610 500 {lab=VSS}
-C {lab_pin.sym} 3610 500 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {11 units, 66 nA} 3390 570 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 300 0 0 {name=DPC1
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3500 330 3500 350 {lab=VBPC}
-C {lab_pin.sym} 3500 350 0 1 {name=l77 sig_type=std_logic lab=VBPC}
-N 3500 270 3500 250 {lab=DP}
-C {lab_pin.sym} 3500 250 0 1 {name=l78 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 3460 300 0 0 {name=l79 sig_type=std_logic lab=VBPC}
-N 3500 300 3610 300 {lab=VDD}
-C {lab_pin.sym} 3610 300 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 100 0 0 {name=DPC2
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3500 130 3500 150 {lab=DP}
-C {lab_pin.sym} 3500 150 0 1 {name=l81 sig_type=std_logic lab=DP}
-N 3500 70 3500 50 {lab=VDD}
-C {lab_pin.sym} 3500 50 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3460 100 0 0 {name=l83 sig_type=std_logic lab=VBPC}
-N 3500 100 3610 100 {lab=VDD}
-C {lab_pin.sym} 3610 100 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {2 x L20 stack, VDD - 1.25 V} 3390 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 100 0 0 {name=PN2
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3940 130 3940 150 {lab=QN}
-C {lab_pin.sym} 3940 150 0 1 {name=l85 sig_type=std_logic lab=QN}
-N 3940 70 3940 50 {lab=VDD}
-C {lab_pin.sym} 3940 50 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3900 100 0 0 {name=l87 sig_type=std_logic lab=VBPC}
-N 3940 100 4050 100 {lab=VDD}
-C {lab_pin.sym} 4050 100 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 300 0 0 {name=PN1
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3940 330 3940 350 {lab=VBNC}
-C {lab_pin.sym} 3940 350 0 1 {name=l89 sig_type=std_logic lab=VBNC}
-N 3940 270 3940 250 {lab=QN}
-C {lab_pin.sym} 3940 250 0 1 {name=l90 sig_type=std_logic lab=QN}
-C {lab_pin.sym} 3900 300 0 0 {name=l91 sig_type=std_logic lab=VBPC}
-N 3940 300 4050 300 {lab=VDD}
-C {lab_pin.sym} 4050 300 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {copy of DPC stack, no loop via VBP} 3830 370 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 500 0 0 {name=DNC
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 3940 470 3940 450 {lab=VBNC}
-C {lab_pin.sym} 3940 450 0 1 {name=l93 sig_type=std_logic lab=VBNC}
-N 3940 530 3940 550 {lab=VSS}
-C {lab_pin.sym} 3940 550 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3900 500 0 0 {name=l95 sig_type=std_logic lab=VBNC}
-N 3940 500 4050 500 {lab=VSS}
-C {lab_pin.sym} 4050 500 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {narrow diode sets VBNC} 3830 570 0 0 0.25 0.25 {layer=8}
-T {VBNC is fed from IREF alone, so the cascoded
-mirror cannot hold itself off at power-up} 3830 700 0 0 0.25 0.25 {layer=8}
-T {level shift} 4260 0 0 0 0.5 0.5 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 4360 100 0 0 {name=PV
+N 2000 70 2000 0 {lab=VDD}
+N 2000 100 2110 100 {lab=VDD}
+N 2110 100 2110 0 {lab=VDD}
+N 2000 130 2000 300 {lab=VBP}
+N 1960 100 1940 100 {lab=VBP}
+N 1940 100 1940 300 {lab=VBP}
+N 2260 70 2260 0 {lab=VDD}
+N 2260 100 2370 100 {lab=VDD}
+N 2370 100 2370 0 {lab=VDD}
+N 2260 130 2260 300 {lab=VBP}
+N 2220 100 2200 100 {lab=VBP}
+N 2200 100 2200 300 {lab=VBP}
+T {2 units, as
+each OTA tail} 2020 170 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2500 100 0 0 {name=PV
 L=14
 W=3.5
 nf=1
@@ -560,15 +455,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 4380 130 4380 150 {lab=VBN}
-C {lab_pin.sym} 4380 150 0 1 {name=l97 sig_type=std_logic lab=VBN}
-N 4380 70 4380 50 {lab=VDD}
-C {lab_pin.sym} 4380 50 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4340 100 0 0 {name=l99 sig_type=std_logic lab=VBP}
-N 4380 100 4490 100 {lab=VDD}
-C {lab_pin.sym} 4490 100 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {quarter of PD, 70 nA} 4270 170 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4360 300 0 0 {name=DVN[7:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 680 0 0 {name=DVN[7:0]
 L=16
 W=2
 nf=1
@@ -582,11 +469,160 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 4380 270 4380 250 {lab=VBN}
-C {lab_pin.sym} 4380 250 0 1 {name=l101 sig_type=std_logic lab=VBN}
-N 4380 330 4380 350 {lab=VSS}
-C {lab_pin.sym} 4380 350 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 300 0 0 {name=l103 sig_type=std_logic lab=VBN}
-N 4380 300 4490 300 {lab=VSS}
-C {lab_pin.sym} 4490 300 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {8 units, VBN for follower sinks} 4270 370 0 0 0.25 0.25 {layer=8}
+N 2480 100 2460 100 {lab=VBP}
+N 2460 100 2460 300 {lab=VBP}
+N 2520 70 2520 0 {lab=VDD}
+N 2520 100 2630 100 {lab=VDD}
+N 2630 100 2630 0 {lab=VDD}
+N 2520 130 2520 450 {lab=VBN}
+N 2520 450 2520 560 {lab=VBN}
+N 2520 560 2520 650 {lab=VBN}
+N 2520 450 2580 450 {lab=VBN}
+N 2480 680 2440 680 {lab=VBN}
+N 2440 680 2440 560 {lab=VBN}
+N 2440 560 2520 560 {lab=VBN}
+N 2520 680 2630 680 {lab=VSS}
+N 2630 680 2630 800 {lab=VSS}
+N 2520 710 2520 800 {lab=VSS}
+T {quarter of PD,
+70 nA} 2540 170 0 0 0.25 0.25 {layer=8}
+T {8 units, VBN for
+follower sinks} 2440 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2780 100 0 0 {name=DPC2
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 220 0 0 {name=DPC1
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 680 0 0 {name=NPC[10:0]
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2760 680 0 0 {name=l22 sig_type=std_logic lab=IREF}
+N 2800 70 2800 0 {lab=VDD}
+N 2800 100 2910 100 {lab=VDD}
+N 2910 100 2910 0 {lab=VDD}
+N 2800 220 2910 220 {lab=VDD}
+N 2910 220 2910 100 {lab=VDD}
+N 2800 130 2800 190 {lab=DP}
+C {lab_wire.sym} 2800 160 0 0 {name=l23 sig_type=std_logic lab=DP}
+N 2760 100 2720 100 {lab=VBPC}
+N 2720 100 2720 220 {lab=VBPC}
+N 2760 220 2720 220 {lab=VBPC}
+N 2720 220 2720 400 {lab=VBPC}
+N 2720 400 2800 400 {lab=VBPC}
+N 2800 250 2800 400 {lab=VBPC}
+N 2800 400 2800 460 {lab=VBPC}
+N 2800 460 2800 520 {lab=VBPC}
+N 2800 520 2800 650 {lab=VBPC}
+N 2800 520 2860 520 {lab=VBPC}
+N 2800 680 2910 680 {lab=VSS}
+N 2910 680 2910 800 {lab=VSS}
+N 2800 710 2800 800 {lab=VSS}
+T {2 x L20 stack,
+VDD - 1.25 V} 2820 290 0 0 0.25 0.25 {layer=8}
+T {11 units, 66 nA} 2720 830 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3060 100 0 0 {name=PN2
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 220 0 0 {name=PN1
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 680 0 0 {name=DNC
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2800 460 3000 460 {lab=VBPC}
+N 3000 460 3000 220 {lab=VBPC}
+N 3000 220 3040 220 {lab=VBPC}
+N 3000 220 3000 100 {lab=VBPC}
+N 3000 100 3040 100 {lab=VBPC}
+N 3080 70 3080 0 {lab=VDD}
+N 3080 100 3190 100 {lab=VDD}
+N 3190 100 3190 0 {lab=VDD}
+N 3080 220 3190 220 {lab=VDD}
+N 3190 220 3190 100 {lab=VDD}
+N 3080 130 3080 190 {lab=QN}
+C {lab_wire.sym} 3080 160 0 0 {name=l24 sig_type=std_logic lab=QN}
+N 3080 250 3080 450 {lab=VBNC}
+N 3080 450 3080 560 {lab=VBNC}
+N 3080 560 3080 650 {lab=VBNC}
+N 3080 450 3140 450 {lab=VBNC}
+N 3040 680 3000 680 {lab=VBNC}
+N 3000 680 3000 560 {lab=VBNC}
+N 3000 560 3080 560 {lab=VBNC}
+N 3080 680 3190 680 {lab=VSS}
+N 3190 680 3190 800 {lab=VSS}
+N 3080 710 3080 800 {lab=VSS}
+T {copy of DPC stack,
+no loop via VBP} 3100 290 0 0 0.25 0.25 {layer=8}
+T {narrow diode
+sets VBNC} 3000 830 0 0 0.25 0.25 {layer=8}
+T {VBNC is fed from IREF alone, so the cascoded
+mirror cannot hold itself off at power-up} 2720 900 0 0 0.25 0.25 {layer=8}
