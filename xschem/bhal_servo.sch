@@ -7,7 +7,7 @@ S {}
 E {}
 T {------------------------------------------------------------
 bhal_servo.sch  servo amplifier of the VCTL tuning loop
-------------------------------------------------------------} 0 -220 0 0 0.4 0.4 {}
+------------------------------------------------------------} 0 -80 0 0 0.4 0.4 {}
 T {tail} 300 40 0 0 0.5 0.5 {layer=4}
 T {input pair} 60 190 0 0 0.5 0.5 {layer=4}
 T {mirror load} 400 590 0 0 0.5 0.5 {layer=4}
