@@ -19,7 +19,7 @@ all: netlists
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
-$(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch scripts/netlist.sh
+$(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wildcard xschem/*.sym) scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
 
 # =============================================================================
