@@ -40,22 +40,27 @@ corners: netlists
 
 # crossings of the ranges beyond CI, recorded in doc/corners.md; every
 # crossing runs, and the target fails if any of them missed a row
-CROSS = f0 thd step servo headroom
+CROSS        = f0 ac thd step servo
+CROSS_REVIEW = headroom
+CROSSINGS    = sf_cold,fs_hot,ss_rc_low,ff_rc_high
 crossings: netlists
 	@status=0; \
-	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ss_cold --at temp=105 || status=1; \
-	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ff_hot --at temp=-40 || status=1; \
-	$(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner ff_hot --at vdd=1.62 || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS) --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high || status=1; \
+	for at in "ss_cold --at temp=105" "ff_hot --at temp=-40" "ff_hot --at vdd=1.62"; do \
+	    $(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner $$at || status=1; \
+	    $(SIGNOFF) sim signoff/bhal_review.toml $(CROSS_REVIEW) --corner $$at || status=1; \
+	done; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS) --corner $(CROSSINGS) || status=1; \
+	$(SIGNOFF) sim benches/crossings_review.toml $(CROSS_REVIEW) --corner $(CROSSINGS) || status=1; \
 	exit $$status
 
 # f0 at every trim code, at the sign-off corners and the crossings' processes
 codes: netlists
-	$(SIGNOFF) sim benches/crossings.toml codes --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ss_rc_low,ff_rc_high
+	$(SIGNOFF) sim benches/crossings.toml codes --corner tt,ss_cold,ff_hot,$(CROSSINGS)
 
 # fixed-seed mismatch samples of the offset bench; SEED=N picks another fixed draw
 mc: netlists
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
+	$(SIGNOFF) sim signoff/bhal_review.toml pairs --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 
 # datasheet curves from the last signoff run
 plots:
