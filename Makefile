@@ -8,8 +8,13 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+MAGIC   ?= magic
+LAYOUT  := build/layout/bhal_ota.gds
 
-.PHONY: all netlists sim check test signoff corners crossings mc trim plots clean
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all netlists layout sim check test signoff corners crossings mc trim plots clean
 
 all: netlists
 
@@ -21,6 +26,23 @@ netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
+
+# =============================================================================
+# Layout
+# =============================================================================
+
+# Magic returns 0 after a script error, so the GDS is removed first and
+# its absence is the failure
+$(LAYOUT): layout/bhal_ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/bhal_ota.tcl </dev/null >$(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# DRC, LVS and extraction of the drawn OTA core
+layout: netlists $(LAYOUT)
+	$(SIGNOFF) run signoff/bhal_ota.toml --only drc,lvs,pex
 
 # =============================================================================
 # Simulation
@@ -64,7 +86,7 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
