@@ -446,7 +446,7 @@ select cell CX2
 move to [um 2.0] [um [expr {$yCap - $height}]]
 select clear
 
-# the X trunk keeps 1.34 um from the plates
+# the X trunk runs between the plates, over 1.34 um from each
 set yX [expr {$yCap - $height / 2}]
 vwire m3 0.0 $yMB $yX
 via3 0.0 $yX
