@@ -8,7 +8,7 @@ bhal design review
 1. Findings on the plan
 -----------------------
 
-The plan was reviewed by reading it against the specification before any design work. The table below keeps each finding with its severity, the fix and the bench that now covers it. Results are from ``signoff run signoff/bhal.toml`` on the schematic netlists, run on 2026-12-25 at tt, ss_cold and ff_hot.
+The plan was reviewed by reading it against the specification before any design work. The table below keeps each finding with its severity, the fix and the bench that now covers it. Results are from runs of 2026-12-25 at tt, ss_cold and ff_hot. The rows that read device operating points (headroom, rload, well, gm and the offset split) come from ``signoff run signoff/bhal_review.toml`` on the schematic netlists, because the extracted core keeps no device names (design note 16). The others come from ``signoff run signoff/bhal.toml`` with both OTAs from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -23,32 +23,32 @@ The plan was reviewed by reading it against the specification before any design 
      - critical
      - pfet_01v8 loads need their gates below VSS at IN = 0.40 V, so R follows the common mode.
      - Load pair and gate-bias diodes in pfet_01v8_lvt.
-     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 150 mV at tt, 214 mV at ss_cold, 93 mV at ff_hot. The crossings read 58 mV or more (doc/corners.md).
+     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 150 mV at tt, 214 mV at ss_cold, 95 mV at ff_hot. The crossings read 58 mV or more (doc/corners.md).
    * - DR2
      - critical
      - One common tail and a 0.16 V load drop leave the tail in triode at ss_cold on every input crest.
      - Two tails, one load in each source lead, no DC load current.
-     - headroom bench, row headroom_ota: least margin 102 mV at tt, 79 mV at ss_cold, 68 mV at ff_hot. The thd and step rows pass at ss_cold. The sf cold crossing, the tightest, reads 55 mV (doc/corners.md).
+     - headroom bench, row headroom_ota: least margin 98 mV at tt, 77 mV at ss_cold, 69 mV at ff_hot. The thd and step rows pass at ss_cold. The sf cold crossing, the tightest, reads 55 mV (doc/corners.md).
    * - DR3
      - critical
      - An NMOS-input servo sensing 1.1 to 1.45 V has no gain at ss_cold.
      - nfet_01v8_lvt followers shift both inputs down, and a PMOS-input five-transistor servo drives VCTL.
-     - servo bench: phase margin 64.2, 56.7 and 68.4 degrees at tt, ss_cold and ff_hot. headroom rows headroom_servo (187 mV or more) and headroom_replica (164 mV or more). Startup settles in 85 to 99 us. At the sf cold and fs hot crossings the servo margin is 71 and 72 mV (doc/corners.md).
+     - servo bench: phase margin 64.6, 57.0 and 68.8 degrees at tt, ss_cold and ff_hot. headroom rows headroom_servo (187 mV or more) and headroom_replica (165 mV or more). Startup settles in 86 to 98 us. At the sf cold and fs hot crossings the servo margin is 71 and 72 mV (doc/corners.md).
    * - DR4
      - major
      - Degeneration refers each mirror's current mismatch to the input times dV, and 20 um2 devices exceed the offset row.
      - dV of 0.15 V, mirrors and tails of about 200 um2, zero-bias loads.
-     - offset bench, 30 fixed-seed samples at tt: total sigma 3.65 mV against 6 mV. The split rows hold each pair to the plan's share: input pair 0.99 mV (met), tails 1.32 mV, N1 to N4 2.40 mV, N2 to N3 1.55 mV and P1 to P2 1.38 mV, the last four over their 1.2 mV share and listed in signoff/pending.
+     - offset bench, 30 fixed-seed samples at tt with the core extracted: total sigma 3.07 mV against 6 mV. The pairs bench splits it on the schematic and holds each pair to the plan's share: input pair 1.08 mV (met), tails 1.31 mV, N1 to N4 2.01 mV, N2 to N3 2.27 mV and P1 to P2 1.59 mV, the last four over their 1.2 mV share and listed in signoff/pending.
    * - DR5
      - major
      - The gate-bias diode current, drawn from the input branch, moves Gm by 2 to 6% at ff_hot.
      - Diode current kept near 2% of I_T (6 nA at tt, 8 nA at 105 C).
-     - f0 bench prints I_T and the diode current (266 nA and 5.7 nA at tt). Row f0_drift, tt with the 27 C code held: 19.73 kHz at -40 C and 19.39 kHz at 105 C against 19.84 kHz at 27 C.
+     - f0 bench prints I_T at the bias diode and the diode current of a replica load cell (270 nA and 5.9 nA at tt). Row f0_drift, tt with the 27 C code held: 19.82 kHz at -40 C and 19.47 kHz at 105 C against 19.93 kHz at 27 C.
    * - DR6
      - major
      - The bias PMOS diode leaves too little room for the NMOS mirror, cascode and switch at ss_cold.
      - Cascode bias fed from IREF, headroom checked at codes 0 and 15.
-     - headroom bench, row headroom_bias: 190 mV at tt, 164 mV at ss_cold, 218 mV at ff_hot.
+     - headroom bench, row headroom_bias: 181 mV at tt, 156 mV at ss_cold, 208 mV at ff_hot.
    * - DR7
      - minor
      - The replica's large-signal R differs from the OTA's zero-bias R by 6 to 9%.
@@ -75,10 +75,36 @@ Two further cases were raised by reading the plan. Each was checked by simulatio
      - Test and result
    * - R1
      - f0 had no measurement definition, and the -90 degree point, the -3 dB point and the pole-pair magnitude differ by several percent once the mirror poles add excess phase.
-     - f0 is the natural frequency of the second-order magnitude fit of 1/abs(H)^2 up to 15 kHz, in the trim search and in the f0 bench alike. At tt the same response reads 17.6 kHz at -90 degrees and 20.6 kHz at -3 dB, both printed by the f0 bench for the host.
-     - f0 row: 19.84, 19.52 and 19.73 kHz at tt, ss_cold and ff_hot.
+     - f0 is the natural frequency of the second-order magnitude fit of 1/abs(H)^2 up to 15 kHz, in the trim search and in the f0 bench alike. At tt the same response reads 17.7 kHz at -90 degrees and 19.8 kHz at -3 dB, both printed by the f0 bench for the host.
+     - f0 row, core extracted: 19.93, 19.51 and 19.47 kHz at tt, ss_cold and ff_hot.
    * - R2
      - No bench applied real ripple, so a DC shift of OUT from ripple rectified in OTA1 could pass the small-signal ripple row.
      - Transient row with 400 mVpp at 1 MHz on IN, holding the shift of OUT's mean within 5 mV. The case held: the shift was -22 mV at tt. A 200 kOhm poly resistor and a 2 pF MIM capacitor now sit ahead of OTA1, a pole near 400 kHz, so OTA1 is no longer overdriven by the ripple.
-     - ripple bench, row ripple_dc: -2.13, -1.60 and -2.67 mV at tt, ss_cold and ff_hot. The prefilter also raised the 1 MHz attenuation to 58.4 dB or more.
+     - ripple bench, row ripple_dc, core extracted: -2.25, -1.67 and -2.84 mV at tt, ss_cold and ff_hot. The prefilter also raised the 1 MHz attenuation, now 60.3 dB or more.
 
+
+3. Repairs from the review of the first build
+---------------------------------------------
+
+The first build, which met every binding row on the schematic netlists, was reviewed before its OTA core was drawn. Three repairs came out of that review. The table keeps each with its fix and the run that shows it. Runs are of 2026-12-25. Figures marked extracted come from ``signoff run signoff/bhal.toml`` with both OTAs from the drawn core's extracted netlist and the bias and replica from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test and result
+   * - V1
+     - The schematics were typed out by a script and joined their devices by scattered labels, with no wire between any two devices, so the circuit could not be read from them.
+     - The script is retired. Each block's schematic is drawn and kept by hand, with supplies at the top and bottom, the signal from left to right, wires between the devices that connect, labels only on ports and bias rails, and the reason for each size beside its device.
+     - The netlists that xschem writes from the schematics before and after the redraw were compared for bhal_bias, bhal_ota and bhal_replica, which hold bhal_load and bhal_servo as subcircuits. Continuation lines were joined, comments and the subcircuit lines dropped, and the device lines sorted and compared with diff, as were the .subckt port lines. Every diff was empty.
+   * - V2
+     - The specification sets Q at 0.707 so that the filter does not peak. The f0 bench's magnitude fit read Q = 0.741 at tt and code 7, and the gain rose 0.032 dB above its 1 kHz value near 6 kHz (0.015 dB at ss_cold and 0.061 dB at ff_hot). The OTAs' excess phase raises Q as it raises f0 (design note 9).
+     - C1 is 27 units of 0.81 pF and C2 is 11 units and one 12 um unit of 0.29 pF, which lowers C2 / C1 by about 8%. The f0 bench prints q from its fit, and the project row peaking holds the largest gain from 100 Hz to 20 kHz to 0.01 dB above the 1 kHz gain at every corner.
+     - f0 bench, extracted: q = 0.705, 0.695 and 0.717 at tt, ss_cold and ff_hot. Row peaking: 0.0002, 0.0009 and 0.0020 dB. f0 stays centred at code 7 at tt (19.93 kHz).
+   * - V3
+     - At the passives crossings the trim search found codes 1 (ss_rc_low) and 15 (ff_rc_high), the ends of the range, which left nothing for the bias mirrors' mismatch or the reference current's tolerance.
+     - The trim mirror is rescaled to I_T = IREF (31 + code) / 38, still four binary-weighted bits on pins. One step moves f0 by 2.5% at code 7, and codes 0 to 15 span I_T from 0.82 to 1.21 times IREF.
+     - ``make codes`` (f0 at every code at 27 C and 1.8 V) finds codes 7, 11, 3, 6, 8, 2 and 14 at tt, ss_cold, ff_hot, sf_cold, fs_hot, ss_rc_low and ff_rc_high, all within 1 to 14. The step, the range and f0 at each corner and crossing are in doc/corners.md.

@@ -15,36 +15,37 @@ bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequen
      |                     |                    |
 IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
      200k|  +-->[-        ]   |        +-->[-            ]   |
-        2p  |                C1 21.6p                       C2 10.7p
+        2p  |                C1 22.4p                       C2 10.2p
             +-------------------------------------------------+ (OUT to both - inputs)
 ```
 
 ## 1. Results
 
-Every figure below is from the schematic netlists (xschem, with the kit's junction areas and estimated wire loads), simulated by `signoff run signoff/bhal.toml` on 2026-12-25. No layout is drawn yet, so no figure comes from an extracted layout, and the model is not built. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise. The model is not built yet. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.84 kHz | 19.52 kHz | 19.73 kHz | schematic |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.32% | 0.42% | 0.30% | schematic |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 125 uV | | | schematic |
-| Step overshoot, 0.4 to 0.8 V | 10% max | 4.9% | 4.5% | 5.5% | schematic |
-| Output offset sigma, 30 samples | 6 mV max, tt | 3.65 mV | | | schematic |
-| Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | schematic |
-| Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | 0.000 dB | | | schematic |
-| Attenuation at 1 MHz | 50 dB min | 62.0 dB | 66.1 dB | 58.4 dB | schematic |
-| Servo phase margin | 45 deg min | 64.2 deg | 56.7 deg | 68.4 deg | schematic |
-| Start-up settling | 1000 us max | 93 us | 99 us | 85 us | schematic |
+| f0 (natural frequency) | 19 to 21 kHz | 19.93 kHz | 19.51 kHz | 19.47 kHz | extracted core |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.34% | 0.43% | 0.33% | extracted core |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 125.6 uV | | | extracted core |
+| Step overshoot, 0.4 to 0.8 V | 10% max | 3.6% | 3.3% | 4.1% | extracted core |
+| Output offset sigma, 30 samples | 6 mV max, tt | 3.07 mV | | | extracted core |
+| Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | extracted core |
+| Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted core |
+| Attenuation at 1 MHz | 50 dB min | 63.5 dB | 67.7 dB | 60.3 dB | extracted core |
+| Servo phase margin | 45 deg min | 64.6 deg | 57.0 deg | 68.8 deg | extracted core |
+| Start-up settling | 1000 us max | 92 us | 98 us | 86 us | extracted core |
+| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.93 kHz | 19.51 kHz | 19.47 kHz | extracted core |
+| OTA area | reported | 7863 um2 | | | layout |
 | Model f0 against transistors | 3% max | not built | | | model |
 | THD at 10 kHz (stretch) | 1% max | not built | | | model |
 | Dynamic range (stretch) | 62 dB min | not built | | | model |
-| OTA area | reported | not drawn | | | layout |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 12 and 3.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 3. doc/layout.md sets each row on the schematic beside the extracted core, and the shifts are 0.4% or less in f0.
 
-The project's own rows, from the design review, are in doc/design_review.rst. Five of them are missed and listed in signoff/pending with their figures.
+The project's own rows come from the design review (doc/design_review.rst). Those that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Five of them are missed and listed in signoff/pending with their figures. The others, among them peaking (at most 0.01 dB above the 1 kHz gain from 100 Hz to 20 kHz, read 0.002 dB or less) and Q (0.705 at tt), run on the extracted core.
 
 ## 2. Pins
 
@@ -73,37 +74,43 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | Replica of two load cells with a follower pair and a servo | sets Gm = I_T / dV over temperature, so one trim at 27 C holds |
 | 2 pF from the loads' common node to VSS | stops IN reaching OUT through the OTA's source nodes at 1 MHz |
 | 200 kOhm and 2 pF ahead of OTA1 | keeps 1 MHz ripple from overdriving OTA1, whose rectified ripple shifted OUT by 22 mV |
-| C1 and C2 at 21.6 pF and 10.7 pF node totals | the mirror poles raise the natural frequency by about 6%, so the arrays are sized by the f0 bench to centre the trim range |
+| C1 and C2 at about 22.4 pF and 10.2 pF node totals | the OTAs' excess phase raises f0 and Q, so the arrays are sized by the f0 bench's fit for Q = 0.707 at tt with the trim range centred |
 | Trim code on pins, no logic | the host's register or fuses hold the code |
 
 ## 4. Use
 
-The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the run ends SIGNOFF OPEN.
+The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the run ends SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | AC, step and 5 kHz THD of the whole filter at one corner |
 | `make trim` | the trim search at each corner, read from the f0 bench |
+| `make codes` | f0 at every trim code at the sign-off corners and the crossings' processes |
 | `make corners` | the main benches at tt, ss_cold and ff_hot |
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
-| `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset bench; without SEED, the sign-off tool's own draw |
-| `make check` | netlists from the schematics, pytest, then `signoff run` on every configuration |
+| `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
+| `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
+| `make check` | netlists, layout, pytest, then `signoff run` on every configuration |
 | `make plots` | the datasheet's curves from the last `signoff run`, with matplotlib (not part of CI) |
 
-`make model`, `make layout` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25, schematic) drew an offset sigma of 3.44 mV against 6 mV, with the pair shares input 0.93, tail 1.38, n14 2.37, n23 2.43 and p12 1.19 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV; tail, n14 and n23 miss in this draw too, and p12, missed in the sign-off draw, just meets its share here.
+`make model` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
 
-CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 122 s, of which the spec rows of `signoff run` took 107 s and the planted fault 8 s; it ended SIGNOFF OPEN, with the open rows those of signoff/pending. CI aims at 30 minutes.
+The trim sets I_T = IREF (31 + code) / 38. One code moves f0 by 2.5% at code 7, and the codes found at the sign-off corners and the crossings lie within 2 to 14 (doc/corners.md).
+
+CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. CI_SENTENCE CI aims at 30 minutes.
 
 ## 5. Sources
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one schematic and symbol per leaf cell, typed out by xschem/draw.py |
+| xschem/ | one hand-drawn schematic and symbol per leaf cell |
 | spice/bhal.spice | the biquad above the leaf cells |
+| layout/ | the Magic script that draws the OTA core |
 | benches/ | ngspice decks, with the shared fixture and trim search |
 | bhal/ | raw-file reader, measurements and the post-processing command |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (bhal, bhal_ota, bhal_review), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
-| doc/ | design review, design notes, crossings and datasheet |
+| doc/ | design review, design notes, crossings, layout and datasheet |
+| scripts/ | netlisting, the datasheet curves and the layout plot |
 
 The reference documents are Peterson and Geiger, 1984, on OTAs with improved common-mode and differential-mode input characteristics, and the lecture notes on operational transconductance amplifiers and current mirrors (translated title).

@@ -2,7 +2,7 @@
 
 bhal is a second-order gm-C lowpass with a trimmed natural frequency of 20 kHz and a Q near 0.7, for cleaning switching ripple from a current-sense or telemetry signal ahead of a slow ADC on SKY130. Two source-degenerated OTAs integrate onto MIM capacitors. Each OTA's input pair has an inverted-parallel pfet_01v8_lvt load pair in its source leads, whose gates follow the load's own terminals through diodes, and a replica servo sets the loads so that Gm = I_T / dV.
 
-All figures are from the schematic netlists, simulated by `signoff run signoff/bhal.toml` on 2026-12-25. No layout is drawn yet and the model is not built.
+All figures are from `signoff run signoff/bhal.toml` on 2026-12-25, with both OTAs from the extracted netlist of the drawn core and the bias and replica from their schematics, unless a line says otherwise. The model is not built yet.
 
 ## 1. Operating conditions
 
@@ -24,18 +24,20 @@ The table gives the figures of the three sign-off corners: tt (1.8 V, 27 C), ss_
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| f0, natural frequency | 19.84 kHz | 19.52 kHz | 19.73 kHz | 19 to 21 kHz |
-| Trim code found | 7 | 12 | 3 | |
-| Gain at 1 kHz | 0.000 dB | | | -0.5 to 0.5 dB |
-| Attenuation at 1 MHz | 62.0 dB | 66.1 dB | 58.4 dB | 50 dB min |
-| THD, 400 mVpp at 5 kHz | 0.32% | 0.42% | 0.30% | 1% max |
-| Step overshoot | 4.9% | 4.5% | 5.5% | 10% max |
-| Output noise, 10 Hz to 200 kHz | 125 uV | | | 150 uV max |
-| Output offset, sigma of 30 samples | 3.65 mV | | | 6 mV max |
+| f0, natural frequency | 19.93 kHz | 19.51 kHz | 19.47 kHz | 19 to 21 kHz |
+| Q, from the same fit | 0.705 | 0.695 | 0.717 | |
+| Trim code found | 7 | 11 | 3 | |
+| Gain at 1 kHz | -0.003 dB | | | -0.5 to 0.5 dB |
+| Peaking, 100 Hz to 20 kHz, over the 1 kHz gain | 0.0002 dB | 0.0009 dB | 0.0020 dB | 0.01 dB max |
+| Attenuation at 1 MHz | 63.5 dB | 67.7 dB | 60.3 dB | 50 dB min |
+| THD, 400 mVpp at 5 kHz | 0.34% | 0.43% | 0.33% | 1% max |
+| Step overshoot | 3.6% | 3.3% | 4.1% | 10% max |
+| Output noise, 10 Hz to 200 kHz | 125.6 uV | | | 150 uV max |
+| Output offset, sigma of 30 samples | 3.07 mV | | | 6 mV max |
 | Supply power, including IREF | 6.5 uW | | | 18 uW max |
-| Servo phase margin | 64.2 deg | 56.7 deg | 68.4 deg | 45 deg min |
-| Start-up, OUT within 5 mV of IN | 93 us | 99 us | 85 us | 1000 us max |
-| OUT shift under 400 mVpp at 1 MHz | -2.1 mV | -1.6 mV | -2.7 mV | 5 mV max |
+| Servo phase margin | 64.6 deg | 57.0 deg | 68.8 deg | 45 deg min |
+| Start-up, OUT within 5 mV of IN | 92 us | 98 us | 86 us | 1000 us max |
+| OUT shift under 400 mVpp at 1 MHz | -2.3 mV | -1.7 mV | -2.8 mV | 5 mV max |
 
 The magnitude response and the step response at the three corners are plotted below (`make plots`, scripts/plots.py, from the same run).
 
@@ -43,13 +45,15 @@ The magnitude response and the step response at the three corners are plotted be
 
 ![Step response, 0.4 to 0.8 V](plots/step.png)
 
-Note that the response flattens near -45 dB between about 150 kHz and 400 kHz, where the OTAs' own feedthrough takes over from the integrators. Ripple in that band is attenuated by 45 dB, not by the 60 dB or more seen at 1 MHz.
+Note that the response rises again to a local peak between about 150 kHz and 400 kHz, where the OTAs' own feedthrough takes over from the integrators. Ripple in that band is attenuated by about 43 dB at ff_hot and 48 dB at tt, not by the 60 dB or more seen at 1 MHz.
+
+The output noise row holds at tt. The same bench on the schematic netlists reads 106.7 uV at ss_cold and 147.9 uV at ff_hot (`signoff sim signoff/bhal.toml noise --schematic --corner tt,ss_cold,ff_hot`, 2026-12-25), so the noise at ff_hot lies close to the typical limit.
 
 ## 3. Reading f0 and trimming
 
-f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do. At tt the same response reads 17.6 kHz at -90 degrees and 20.6 kHz at -3 dB.
+f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do. At tt the same response reads 17.7 kHz at -90 degrees and 19.8 kHz at -3 dB.
 
-The trim sets I_T = IREF (38 + code) / 45. One code step moves f0 by about 2.3%, and codes 0 to 15 span about -16% to +18% around code 7.
+The trim sets I_T = IREF (31 + code) / 38. One code step moves f0 by about 2.5% at code 7, and codes 0 to 15 span I_T from 0.82 to 1.21 times IREF (16.3 to 23.9 kHz at tt). The code found lies within 2 to 14 at every sign-off corner and crossing (doc/corners.md).
 
 ## 4. Pins
 
@@ -64,3 +68,9 @@ The table lists the pins.
 | VREF | input | degeneration reference, dV = VREF - VCM |
 | IREF | input | reference current into the pin |
 | TRIM3 to TRIM0 | input | trim code, 0 or VDD |
+
+## 5. Layout
+
+The OTA core is drawn in Magic by layout/bhal_ota.tcl and measures about 65 by 120 um (7863 um2). It passes DRC, LVS and capacitance extraction in `signoff run signoff/bhal_ota.toml` (2026-12-25). doc/layout.md gives the floorplan, the matching and the shift of every row between the schematic and the extracted core.
+
+![Layout of the OTA core](plots/bhal_ota_layout.png)

@@ -77,3 +77,27 @@ Fix: the input pair is 48/4.8 (W/L 10, 230 um2), whose larger Vsg lifts SP and S
 The fs process has the faster PMOS and the slower NMOS. At 1.62 V and 105 C the pfet_01v8_lvt input pair needs only about 0.12 V of Vsg, while the NMOS mirror diode D1 sat at 0.44 V. At IN = 0.38 V the input devices had Vds - Vdsat of -1.3 mV, and THD at 5 kHz was 1.44% against 1%. The replica servo met the same skew. Its PMOS input pair ran at a Vsg of 0.05 V, so its tail node sat only 0.07 V above VCTL, and M2 had 10.6 mV of room against the 50 mV rule. The servo's loop gain fell to 12 dB. The load gate-bias sinks had 48 mV of room at the ff crossing with high passives. These runs used `signoff sim benches/crossings.toml f0 thd step servo headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high` on the schematic netlists, 2026-12-25; the figures after the fix are from `make crossings` and `signoff run signoff/bhal.toml` of the same day.
 
 Fix: the OTA's NMOS mirrors N1 to N4 are 20/10 (W/L 2, the same 200 um2), which lowers D1 to 0.37 V. The load gate-bias sinks NA and NB are 2/5 in place of 1/10 (the same area, W/L 4 times larger), which lowers VCTL by 55 mV at tt and 68 mV at fs hot. The servo mirror N1 and N2 is 8/4 in place of 2/4, so D1 follows VCTL down. At fs hot the least OTA margin is now 63 mV, THD 0.43%, the servo margin 72 mV with 25 dB of loop gain, and the sink margin 59 mV. The price is offset: the N1 to N4 share of the offset sigma rose from 1.97 to 2.40 mV, and N2 to N3 from 1.27 to 1.55 mV, which leaves the total at 3.65 mV against 6 mV. The servo phase margin at ss_cold fell from 61.1 to 56.7 degrees, since the larger servo mirror adds a pole. No device in the change needs a model bin that fails the kit's parameter check at tt, ss, ff, sf or fs and -40, 27 or 105 C (one ngspice op of each size, with the check on).
+
+## 14. Q raised by the OTAs' excess phase
+
+With C1 and C2 sized for f0 alone, the f0 bench's magnitude fit read Q = 0.741 at tt, 0.730 at ss_cold and 0.755 at ff_hot, and the gain rose 0.032, 0.015 and 0.061 dB above its 1 kHz value. The mirror poles lag the integrators' phase, which takes damping out of the loop through OTA2, so Q sits above sqrt(C2 / C1) as f0 sits above Gm / (2 pi sqrt(C1 C2)).
+
+Fix: C1 is 27 units and C2 is 11 units and one 12 um unit, about 8% less C2 / C1. Q reads 0.705, 0.695 and 0.717 with the core extracted, and the largest rise is 0.002 dB at ff_hot. Whole units alone gave 0.693 (27 and 11) or 0.709 with code 9 (28 and 12), so the smaller unit sets the ratio. These runs used `signoff sim signoff/bhal.toml f0 ac --corner tt,ss_cold,ff_hot` on 2026-12-25.
+
+## 15. Trim codes at the ends of the range
+
+With I_T = IREF (38 + code) / 45 the passives crossings found codes 1 (ss_rc_low, low R and C against slow transistors) and 15 (ff_rc_high). f0 at 27 C needs I_T from 0.85 to 1.17 times IREF over the seven process and passives sets, and the range of 0.84 to 1.18 just covered it.
+
+Fix: I_T = IREF (31 + code) / 38. The input and base units keep their size, so only their counts changed (38 input units, 31 base units), and the cascode bias copy went from 11 to 9 units to keep its 64 nA. The step is 2.5% at code 7 and the codes found lie within 1 to 13 (doc/corners.md).
+
+## 16. Device probes on the extracted core
+
+The extracted netlist of bhal_ota names its devices X0 to X45, one line for each finger, so probes such as @m.xdut.xota1.xt1a fail once the filter runs on it. The headroom, load resistance, Gm and offset split benches read Vds - Vdsat, gds, Id and Vth of named OTA devices.
+
+Fix: those rows are judged in signoff/bhal_review.toml on the schematic netlists. The extraction adds capacitance only, so the DC operating points and the 100 Hz Gm that they read are unchanged. The offset bench of the binding row reads node voltages only and runs on the extracted core, and the split by pair moved to its own bench (pairs). The f0 bench reads I_T at the bias diode and the diode current in a replica load cell, both schematic blocks.
+
+## 17. Substrate ties in the NMOS mirror group
+
+The first core drawn had one guard ring around all the NMOS devices, and part of the mirror row lay more than 15 um from a substrate tie, too far for latch-up protection.
+
+Fix: the NMOS devices are in two groups, each in its own ring, so every device lies within 15 um of a tie, and an outer substrate ring surrounds the whole core. The core is 7863 um2 (`make layout`, 2026-12-25).
