@@ -8,6 +8,7 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   ?= magic
 LAYOUT  := build/layout/bhal_ota.gds
 
@@ -84,9 +85,10 @@ mc: netlists
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 	$(SIGNOFF) sim signoff/bhal_review.toml pairs --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 
-# datasheet curves from the last signoff run
-plots:
+# datasheet curves from the last signoff run, and the layout plot
+plots: $(LAYOUT)
 	$(PYTHON) scripts/plots.py
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py
 
 # =============================================================================
 # Checks

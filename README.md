@@ -91,7 +91,7 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
 | `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
 | `make check` | netlists, layout, pytest, then `signoff run` on every configuration |
-| `make plots` | the datasheet's curves from the last `signoff run`, with matplotlib (not part of CI) |
+| `make plots` | the datasheet's curves from the last `signoff run`, with matplotlib, and the layout plot, with KLayout's Python module (not part of CI) |
 
 `make model` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
 
