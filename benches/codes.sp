@@ -19,6 +19,9 @@ while code < 16
   echo "f0_code$&code = $&f0_code"
   let code = code + 1
 end
+
+* The search ran at 27 C. One op at the corner's own temperature follows, so
+* the run is not taken for a deck that overrides the corner.
 op
 .endc
 .end
