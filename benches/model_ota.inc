@@ -1,0 +1,93 @@
+* -----------------------------------------------------------------------------
+* model_ota.inc  one OTA with its bias, for the model fit
+* -----------------------------------------------------------------------------
+
+* Included after the corner's header and cells, with the vectors corner_vdd,
+* corner_temp and corner_code, and the parameters of the transfer sweep
+* (vid_limit, vc_low, vc_step, vc_levels, settle, ramp). The OTA's inputs
+* straddle VC by VID/2 and OUT is held at VC, so the sweep gives Iout(Vid, Vc)
+* with every terminal where the biquad keeps it.
+
+.param vdd=1.8 code=7 vid_ac=1 vc_ac=0 out_ac=0
+
+VDD   vdd   0    {vdd}
+VCM   vcms  0    0.6
+RCM   vcms  vcm  1k
+VREF  vrefs 0    0.75
+RREF  vrefs vref 1k
+IREF  vdd   iref 270n
+VT3   trim3 0    {vdd*floor(code/8)}
+VT2   trim2 0    {vdd*(floor(code/4)-2*floor(code/8))}
+VT1   trim1 0    {vdd*(floor(code/2)-2*floor(code/4))}
+VT0   trim0 0    {vdd*(code-2*floor(code/2))}
+
+* differential and common-mode drive
+* In the transient VC climbs a staircase from vc_low, one level a period,
+* and VID ramps up and down across the range at every level.
+.param period = {settle + 2*ramp}
+.csparam sweep_stop = {vc_levels*period}
+
+VC    vcx   0    dc 0.6 ac {vc_ac}
+BVS   vc    vcx  v = time <= 0 ? 0 : (floor(time/{period}) < 1 ? 0.6 : {vc_low} + (floor(time/{period}) - 1)*{vc_step})
++                    + ({vc_low} + floor(time/{period})*{vc_step} - (floor(time/{period}) < 1 ? 0.6 : {vc_low} + (floor(time/{period}) - 1)*{vc_step}))
++                    * min(1, (time - floor(time/{period})*{period})/(0.5*{settle})) - 0.6
+VID   vid   0    dc 0   ac {vid_ac} pulse({-vid_limit} {vid_limit} {settle} {ramp} {ramp} 1n {period})
+BINP  inps  0    v = v(vc) + 0.5*v(vid)
+VSP   inp   inps dc 0
+BINN  inns  0    v = v(vc) - 0.5*v(vid)
+VSN   inn   inns dc 0
+BOUT  outs  0    v = v(vc)
+VOUT  out   outs dc 0   ac {out_ac}
+
+XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn bhal_bias
+XREP  vdd 0 vcm vref vbp vbn vctl bhal_replica
+XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl bhal_ota
+
+.control
+option temp = $&corner_temp
+alterparam vdd = $&corner_vdd
+
+* Gm(f) at every code, one plot each
+set appendwrite
+let trial = 0
+while trial < 16
+  alterparam code = $&trial
+  reset
+  ac dec 20 100 1meg
+  write ota_codes.raw i(vout)
+  let trial = trial + 1
+end
+unset appendwrite
+
+* held code
+alterparam code = $&corner_code
+reset
+
+* Gm(f) and the pins' currents, VID, VC and OUT driven in turn
+ac dec 20 100 100meg
+write ota_vid.raw i(vout) i(vsp) i(vsn)
+
+alterparam vid_ac = 0
+alterparam vc_ac = 1
+reset
+ac dec 20 100 100meg
+write ota_vc.raw i(vout) i(vsp) i(vsn)
+
+alterparam vc_ac = 0
+alterparam out_ac = 1
+reset
+ac dec 20 100 100meg
+write ota_out.raw i(vout) i(vsp) i(vsn)
+
+* Iout(Vid, Vc)
+* The kit's HSPICE compatibility sends every point of a DC sweep of this OTA
+* through gmin and source stepping, minutes a corner, so the transfer is
+* swept in a slow transient instead and read on both ramps.
+alterparam out_ac = 0
+reset
+tran 1u $&sweep_stop 0 2u
+write ota_sweep.raw v(vid) v(vc) i(vout)
+
+* corner temperature last, so the run reads as the corner's
+op
+.endc

@@ -1,0 +1,485 @@
+# -----------------------------------------------------------------------------
+# fit.py  model bench, block runs and the coefficients file
+# -----------------------------------------------------------------------------
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bhal import measure
+from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, ModelError, Noise, Offset, Ota,
+                        TransferPolynomial, fit_excess_phase, fit_transfer)
+from bhal.raw import RawFileError, last_plot, read_raw
+
+ROOT          = Path(__file__).resolve().parent.parent
+BENCHES       = ROOT / "benches"
+COEFFICIENTS  = ROOT / "bhal" / "coefficients.json"
+CORNERS       = ("tt", "ss_cold", "ff_hot")
+
+VID_LIMIT     = 0.3
+VID_STEP      = 0.01
+VC_LOW        = 0.1
+VC_STEP       = 0.05
+SETTLE_S      = 100e-6
+RAMP_S        = 400e-6
+PHASE_FIT_HZ  = 100e3
+ADMITTANCE_HZ = 10e3
+TRIM_POINTS_HZ = (5e3, 10e3, 15e3)
+CAP_TEST_HZ   = 10e3
+THD_VPP       = 0.4
+THD_POINTS    = {1e3: (0.4, 0.8, 1.2), 5e3: (0.2, 0.4, 0.6), 10e3: (0.2, 0.4, 0.6)}
+CURVE_VPP     = np.round(np.geomspace(0.05, 1.6, 16), 4)
+
+_FIGURE  = re.compile(r"^\s*(model_\w+)\s*=\s*(\S+)\s*$")
+_ERROR   = re.compile(r"\berror\b", re.IGNORECASE)
+_NUMBER  = r"([0-9.eE+-]+)([a-zA-Z]*)"
+_SUFFIX  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+# =============================================================================
+# ngspice
+# =============================================================================
+
+def run_deck(folder, name, lines):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if _ERROR.search(line)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
+        raise ModelError(f"{deck}: ngspice failed ({detail.strip()}), see {log}")
+
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{log}: unreadable figure line '{line.strip()}'") from None
+    return figures
+
+
+def deck_head(title, corner, extra=()):
+    return [f"* bhal model {title}",
+            f".include {corner['header']}",
+            f".include {corner['netlist']}",
+            f".csparam corner_vdd={corner['vdd']}",
+            f".csparam corner_temp={corner['temp']}",
+            *extra]
+
+
+def need(figures, name, log):
+    if name not in figures:
+        raise ModelError(f"{log}: no '{name}' line")
+    return figures[name]
+
+
+# =============================================================================
+# Passives of the biquad
+# =============================================================================
+
+def _value(text):
+    match = re.fullmatch(_NUMBER, text.strip())
+    if not match or match.group(2).lower()[:1] not in _SUFFIX:
+        raise ModelError(f"unreadable value '{text}'")
+    return float(match.group(1)) * _SUFFIX[match.group(2).lower()[:1]]
+
+
+def _parameters(tokens):
+    values = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            values[key.lower()] = _value(value)
+    return values
+
+
+# Capacitors of subcircuit bhal by node, and its prefilter resistor
+def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixture.inc"):
+    caps, resistors, inside = {}, [], False
+    for line in Path(spice).read_text().splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = tokens[1] == "bhal"
+        elif tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens[0][0] in "Xx":
+            if "sky130_fd_pr__cap_mim_m3_1" in tokens:
+                size = _parameters(tokens[4:])
+                if "w" not in size or "l" not in size:
+                    raise ModelError(f"{spice}: capacitor without W and L: {line}")
+                units = int(size.get("mf", 1) * size.get("m", 1) * size.get("mult", 1))
+                caps.setdefault(tokens[1].upper(), []).extend([(size["w"], size["l"])] * units)
+            elif "sky130_fd_pr__res_high_po_0p35" in tokens:
+                size = _parameters(tokens[5:])
+                resistors.append((tokens[1].upper(), tokens[2].upper(), size["l"]))
+
+    load = None
+    for line in Path(fixture).read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0].upper() == "CL":
+            load = _value(tokens[3])
+    for node in ("N1", "OUT"):
+        if node not in caps:
+            raise ModelError(f"{spice}: no capacitor on {node}")
+    if load is None:
+        raise ModelError(f"{fixture}: no load CL at OUT")
+    if len(resistors) != 1:
+        raise ModelError(f"{spice}: {len(resistors)} prefilter resistors, 1 expected")
+    return caps, resistors[0], load
+
+
+# Each distinct capacitor and the resistor once, at the corner
+def measure_passives(folder, corner):
+    caps, (_, node_after, length), load = read_passives()
+    sizes = sorted({size for units in caps.values() for size in units})
+    lines = deck_head("passives", corner)
+    for k, (width, height) in enumerate(sizes):
+        lines += [f"VC{k} pc{k} 0 dc 0.6 ac 1",
+                  f"XC{k} pc{k} 0 sky130_fd_pr__cap_mim_m3_1 W={width:g} L={height:g} MF=1"]
+    lines += ["VRA pra 0 dc 0.6 ac 1",
+              "VRB prb 0 dc 0.6",
+              f"XR pra prb 0 sky130_fd_pr__res_high_po_0p35 L={length:g} mult=1",
+              ".control",
+              "option temp = $&corner_temp",
+              f"ac lin 1 {CAP_TEST_HZ:g} {CAP_TEST_HZ:g}"]
+    for k in range(len(sizes)):
+        lines.append(f'let c = -imag(i(vc{k}))/(2*pi*{CAP_TEST_HZ:g})\necho "model_cap{k} = $&c"')
+    lines += ['let g = -real(i(vra))', 'echo "model_res = $&g"', ".endc"]
+    figures = run_deck(folder, "passives", lines)
+
+    unit = {size: need(figures, f"model_cap{k}", folder / "passives.log")
+            for k, size in enumerate(sizes)}
+    total = {node: sum(unit[size] for size in units) for node, units in caps.items()}
+    return {"c1_pf": total["N1"] * 1e12,
+            "c2_pf": total["OUT"] * 1e12,
+            "cl_pf": load * 1e12,
+            "r_pre_kohm": 1e-3 / need(figures, "model_res", folder / "passives.log"),
+            "c_pre_pf": total.get(node_after, 0.0) * 1e12}
+
+
+# =============================================================================
+# Block runs
+# =============================================================================
+
+def run_filter(folder, corner):
+    lines = deck_head("filter", corner) + [f".include {BENCHES / 'model_filter.inc'}"]
+    figures = run_deck(folder, "filter", lines)
+    log = folder / "filter.log"
+    code = int(need(figures, "model_held", log))
+    by_code = [need(figures, f"model_f0_code{k}", log) for k in range(CODES)]
+
+    plot = last_plot(folder / "filter_ac.raw", "AC")
+    h = plot.vector("out") / plot.vector("in")
+    spectrum = last_plot(folder / "filter_noise.raw", "Noise Spectral Density Curves")
+    return {"code": code,
+            "f0_hz_by_code": by_code,
+            "freq_hz": plot.scale,
+            "h": h,
+            "noise_freq_hz": spectrum.scale,
+            "noise_density": np.abs(spectrum.vector("onoise_spectrum"))}
+
+
+# Iout as a Vc by Vid table, the mean of the rising and falling ramps at
+# each level, so the OTA's own lag cancels to first order
+def read_sweep(path, vid, vc, settle, ramp):
+    plot = last_plot(path, "Transient")
+    time = plot.scale
+    drive, common, current = (np.real(plot.vector(name)) for name in ("vid", "vc", "i(vout)"))
+    limit = vid[-1]
+    period = settle + 2.0 * ramp
+    if time[-1] < vc.size * period * (1.0 - 1e-9):
+        raise ModelError(f"{path}: ends at {time[-1]:g} s, the sweep needs {vc.size * period:g} s")
+
+    fraction = (vid + limit) / (2.0 * limit)
+    table = np.empty((vc.size, vid.size))
+    spread = 0.0
+    for n, level in enumerate(vc):
+        up = n * period + settle + fraction * ramp
+        down = n * period + settle + ramp + (1.0 - fraction) * ramp
+        for times in (up, down):
+            if (np.abs(np.interp(times, time, drive) - vid).max() > 1e-3
+                    or np.abs(np.interp(times, time, common) - level).max() > 1e-3):
+                raise ModelError(f"{path}: the drive at {level:g} V is not the expected "
+                                 "staircase and ramps")
+        rising, falling = np.interp(up, time, current), np.interp(down, time, current)
+        table[n] = 0.5 * (rising + falling)
+        spread = max(spread, float(np.abs(rising - falling).max()))
+    return table, spread
+
+
+def run_ota(folder, corner, code):
+    vc = np.round(np.arange(VC_LOW, float(corner["vdd"]) + 1e-6, VC_STEP), 6)
+    lines = deck_head("OTA", corner, [f".csparam corner_code={code}",
+                                      f".param vid_limit={VID_LIMIT} vc_low={VC_LOW} "
+                                      f"vc_step={VC_STEP} vc_levels={vc.size}",
+                                      f".param settle={SETTLE_S:g} ramp={RAMP_S:g}"])
+    lines.append(f".include {BENCHES / 'model_ota.inc'}")
+    run_deck(folder, "ota", lines)
+    codes = read_raw(folder / "ota_codes.raw")
+    if len(codes) != CODES:
+        raise ModelError(f"{folder / 'ota_codes.raw'}: {len(codes)} plots, {CODES} expected")
+    fits = np.array([fit_excess_phase(plot.scale, plot.vector("i(vout)"), PHASE_FIT_HZ)
+                     for plot in codes])
+
+    runs = {drive: last_plot(folder / f"ota_{drive}.raw", "AC") for drive in ("vid", "vc", "out")}
+    freq = runs["vid"].scale
+
+    # admittances as G + sC, read at one frequency in the band
+    at = int(np.argmin(np.abs(freq - ADMITTANCE_HZ)))
+    omega = 2.0 * math.pi * freq[at]
+
+    def admittance(value):
+        return Admittance(float(value.real), float(value.imag / omega))
+
+    def pin(name):
+        return tuple(admittance(-runs[drive].vector(name)[at]) for drive in ("vid", "vc", "out"))
+
+    vid = np.round(np.arange(-VID_LIMIT, VID_LIMIT + VID_STEP / 2, VID_STEP), 6)
+    current, spread = read_sweep(folder / "ota_sweep.raw", vid, vc, SETTLE_S, RAMP_S)
+    transfer = fit_transfer(vid, vc, current, VID_LIMIT)
+
+    ota = Ota(gm_by_code=fits[:, 0], code=code, tau_pole_by_code=fits[:, 1],
+              tau_zero_by_code=fits[:, 2],
+              output=admittance(-runs["out"].vector("i(vout)")[at]),
+              common=admittance(runs["vc"].vector("i(vout)")[at]),
+              plus_pin=pin("i(vsp)"), minus_pin=pin("i(vsn)"), transfer=transfer)
+    held = abs(runs["vid"].vector("i(vout)")[0]) / ota.gm0 - 1.0
+    if abs(held) > 1e-3:
+        raise ModelError(f"Gm at the held code differs by {100 * held:.2f}% between the "
+                         "code sweep and the pin runs")
+    return ota, spread
+
+
+# =============================================================================
+# Model bench
+# =============================================================================
+
+def corner_from_environment():
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
+    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    corner["folder"] = Path(corner.pop("dir"))
+    return corner
+
+
+def build_biquad(ota, passives, noise):
+    return Biquad(ota=ota, c1=passives["c1_pf"] * 1e-12, c2=passives["c2_pf"] * 1e-12,
+                  cl=passives["cl_pf"] * 1e-12, r_pre=passives["r_pre_kohm"] * 1e3,
+                  c_pre=passives["c_pre_pf"] * 1e-12, noise=noise)
+
+
+# f0 from |H| at 5, 10 and 15 kHz, as the trim search and a host read it
+def trim_f0(biquad, code):
+    points = np.array(TRIM_POINTS_HZ)
+    return measure.natural_frequency_3pt(*biquad.response(points, code), *points)
+
+
+def characterise(corner):
+    folder = corner["folder"]
+    filter_run = run_filter(folder, corner)
+    ota, spread = run_ota(folder, corner, filter_run["code"])
+    passives = measure_passives(folder, corner)
+    noise = Noise(filter_run["noise_freq_hz"], filter_run["noise_density"])
+    biquad = build_biquad(ota, passives, noise)
+
+    freq, h = filter_run["freq_hz"], filter_run["h"]
+    f0_transistor = measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ)
+    q_transistor = measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)
+    f0_model, q_model = biquad.f0_q(freq)
+    thd5k, thd10k = (float(biquad.thd_percent(f, THD_VPP)[0]) for f in (5e3, 10e3))
+    dr_db, dr_vpp = biquad.dynamic_range_db()
+
+    return {
+        "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+        "run": f"signoff sim signoff/bhal.toml model --corner {corner['corner']}",
+        "code": filter_run["code"],
+        "ota": dict(ota_record(ota), sweep_spread_na=spread * 1e9),
+        "passives": passives,
+        "noise": {"freq_hz": list(map(float, noise.freq)),
+                  "density_nv": list(map(float, noise.density * 1e9))},
+        "transistor": {"f0_hz": f0_transistor, "q": q_transistor,
+                       "f0_hz_by_code": filter_run["f0_hz_by_code"],
+                       "ac": {"freq_hz": list(map(float, freq)),
+                              "mag_db": list(map(float, 20 * np.log10(np.abs(h))))}},
+        "model": {"f0_hz": f0_model, "q": q_model,
+                  "f0_error_pct": 100.0 * abs(f0_model / f0_transistor - 1.0),
+                  "thd5k_pct": thd5k, "thd10k_pct": thd10k,
+                  "dr_db": dr_db, "dr_vpp": dr_vpp,
+                  "noise_uv": biquad.noise_rms() * 1e6,
+                  "f0_hz_by_code": [trim_f0(biquad, code) for code in range(CODES)]},
+    }
+
+
+def ota_record(ota):
+    transfer = ota.transfer
+    return {"gm_us": list(map(float, ota.gm_by_code * 1e6)),
+            "pole_hz": ota.pole_hz, "zero_hz": ota.zero_hz,
+            "tau_pole_s": list(map(float, ota.tau_pole_by_code)),
+            "tau_zero_s": list(map(float, ota.tau_zero_by_code)),
+            "go_us": ota.output.g * 1e6, "c_out_pf": ota.output.c * 1e12,
+            "g_cm_us": ota.common.g * 1e6, "c_cm_pf": ota.common.c * 1e12,
+            "c_in_pf": ota.plus_pin[0].c * 1e12,
+            "pins": {name: [[y.g, y.c] for y in pin]
+                     for name, pin in (("plus", ota.plus_pin), ("minus", ota.minus_pin))},
+            "poly": {"vid_order": transfer.order,
+                     "vc": list(map(float, transfer.vc)),
+                     "vid_range": [-transfer.vid_limit, transfer.vid_limit],
+                     "vc_range": [float(transfer.vc[0]), float(transfer.vc[-1])],
+                     "coefficients": transfer.coefficients.tolist()}}
+
+
+def biquad_from_record(record):
+    ota = record["ota"]
+    poly = ota["poly"]
+    transfer = TransferPolynomial(np.array(poly["vc"]), np.array(poly["coefficients"]),
+                                  poly["vid_range"][1])
+    pins = {name: tuple(Admittance(g, c) for g, c in values)
+            for name, values in ota["pins"].items()}
+    model_ota = Ota(gm_by_code=np.array(ota["gm_us"]) * 1e-6, code=record["code"],
+                    tau_pole_by_code=ota["tau_pole_s"], tau_zero_by_code=ota["tau_zero_s"],
+                    output=Admittance(ota["go_us"] * 1e-6, ota["c_out_pf"] * 1e-12),
+                    common=Admittance(ota["g_cm_us"] * 1e-6, ota["c_cm_pf"] * 1e-12),
+                    plus_pin=pins["plus"], minus_pin=pins["minus"], transfer=transfer)
+    noise = Noise(np.array(record["noise"]["freq_hz"]),
+                  np.array(record["noise"]["density_nv"]) * 1e-9)
+    return build_biquad(model_ota, record["passives"], noise)
+
+
+def command_bench(_):
+    corner = corner_from_environment()
+    record = characterise(corner)
+    (corner["folder"] / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
+    model = record["model"]
+    print(f"f0_error_pct = {model['f0_error_pct']:.4f}")
+    print(f"thd10k_pct = {model['thd10k_pct']:.4f}")
+    print(f"dr_db = {model['dr_db']:.2f}")
+    print(f"f0_hz = {model['f0_hz']:.1f}")
+    print(f"q = {model['q']:.4f}")
+    print(f"thd5k_pct = {model['thd5k_pct']:.4f}")
+
+
+# =============================================================================
+# Transistor THD points and the coefficients file
+# =============================================================================
+
+def transistor_thd(folder, corner_name, points=THD_POINTS):
+    folder = Path(folder)
+    record = json.loads((folder / "fit.json").read_text())
+    corner = {"header": folder / "header.spice", "netlist": folder / "cells.spice",
+              "vdd": record["vdd"], "temp": record["temp"]}
+    results = {}
+    for freq, amplitudes in points.items():
+        key = f"{freq:g}"
+        results[key] = {"vpp": [], "thd_pct": []}
+        for vpp in amplitudes:
+            name = f"thd_{key}_{vpp:g}".replace(".", "p")
+            period = 1.0 / freq
+            stop = 6 * period
+            lines = deck_head(f"THD {key} Hz {vpp:g} Vpp", corner,
+                              [f".param thd_freq={freq:g} thd_amp={vpp / 2:g}",
+                               f".csparam corner_code={record['code']}",
+                               f".include {BENCHES / 'model_thd.inc'}",
+                               ".control",
+                               f"tran {period / 1000:g} {stop:g} 0 {period / 1000:g}",
+                               f"write {name}.raw v(out)",
+                               ".endc"])
+            run_deck(folder, name, lines)
+            plot = last_plot(folder / f"{name}.raw", "Transient")
+            thd = measure.thd_percent(plot.scale, plot.vector("out"), freq, settle_periods=2)
+            results[key]["vpp"].append(vpp)
+            results[key]["thd_pct"].append(thd)
+            print(f"{corner_name} {key} Hz {vpp:g} Vpp: THD {thd:.4f}%", flush=True)
+    return results
+
+
+def offset_from_log(paths):
+    values = []
+    for path in paths:
+        match = re.search(r"^\s*offset_mv\s*=\s*(\S+)", Path(path).read_text(), re.MULTILINE)
+        if not match:
+            raise ModelError(f"{path}: no offset_mv line")
+        values.append(float(match.group(1)))
+    if len(values) < 2:
+        raise ModelError(f"{len(values)} offset samples, 2 or more needed")
+    values = np.array(values)
+    return Offset(float(values.mean()), float(values.std(ddof=1)), values.size)
+
+
+def command_write(args):
+    corners = {}
+    for corner, folder in zip(CORNERS, args.runs):
+        record = json.loads((Path(folder) / "fit.json").read_text())
+        biquad = biquad_from_record(record)
+        curves = {}
+        for freq in (1e3, 5e3, 10e3):
+            curves[f"{freq:g}"] = {"vpp": list(map(float, CURVE_VPP)),
+                                   "thd_pct": list(map(float, biquad.thd_percent(freq, CURVE_VPP)))}
+        record["model"]["thd"] = curves
+        if corner == "tt":
+            record["transistor"]["thd"] = transistor_thd(folder, corner)
+        corners[corner] = record
+
+    runs = sorted(Path(args.offset).glob("*/run.log"))
+    offset = offset_from_log(runs)
+    date = datetime.date.today().isoformat()
+    document = {
+        "generated": "Generated by make model (python3 -m bhal.fit write) from "
+                     "signoff sim runs of the model and offset benches, with the OTA "
+                     "core extracted. Do not edit.",
+        "date": date,
+        "offset": {"mean_mv": offset.mean, "sigma_mv": offset.sigma, "samples": offset.samples,
+                   "corner": "tt",
+                   "run": "signoff sim signoff/bhal.toml offset --corner tt --samples 30"},
+        "corners": corners,
+    }
+    Path(args.out).write_text(json.dumps(document, indent=1) + "\n")
+    print(f"wrote {args.out}")
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m bhal.fit")
+    commands = top.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench").set_defaults(handler=command_bench)
+    write = commands.add_parser("write")
+    write.add_argument("--runs", nargs=3, required=True, metavar="FOLDER",
+                       help="model bench folders of tt, ss_cold and ff_hot")
+    write.add_argument("--offset", required=True, help="folder of the offset samples")
+    write.add_argument("--out", default=str(COEFFICIENTS))
+    write.set_defaults(handler=command_write)
+
+    args = top.parse_args(argv)
+    try:
+        args.handler(args)
+    except (ModelError, RawFileError, measure.MeasureError, OSError, KeyError,
+            ValueError) as error:
+        print(f"bhal.fit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

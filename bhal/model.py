@@ -1,0 +1,377 @@
+# -----------------------------------------------------------------------------
+# model.py  biquad model fitted from block simulations
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from bhal import measure
+
+CODES          = 16
+F0_TARGET_HZ   = 20e3
+F0_FIT_MAX_HZ  = 15e3
+NOISE_BAND_HZ  = (10.0, 200e3)
+DR_FREQ_HZ     = 1e3
+DR_THD_PCT     = 1.0
+THD_HARMONICS  = 9
+VCM            = 0.6
+F0_FREQ        = np.geomspace(200.0, 200e3, 121)
+
+
+class ModelError(Exception):
+    pass
+
+
+# =============================================================================
+# OTA
+# =============================================================================
+
+# Iout(Vid, Vc) = sum_k a_k(Vc) Vid^k, one polynomial per common level of the
+# DC sweep, with a_k interpolated linearly between levels. Beyond the swept
+# Vid the current is held at its end value, as the saturated pair holds it.
+@dataclass
+class TransferPolynomial:
+    vc:           np.ndarray
+    coefficients: np.ndarray
+    vid_limit:    float
+
+    @property
+    def order(self):
+        return self.coefficients.shape[1] - 1
+
+    def current(self, vid, vc):
+        vid = np.clip(vid, -self.vid_limit, self.vid_limit)
+        vc = np.clip(vc, self.vc[0], self.vc[-1])
+        position = np.interp(vc, self.vc, np.arange(self.vc.size))
+        lower = np.minimum(np.floor(position).astype(int), self.vc.size - 2)
+        weight = position - lower
+        a = ((1.0 - weight)[..., None] * self.coefficients[lower]
+             + weight[..., None] * self.coefficients[lower + 1])
+        total = a[..., -1]
+        for k in range(self.order - 1, -1, -1):
+            total = total * vid + a[..., k]
+        return total
+
+    def gm(self, vc):
+        return float(np.interp(vc, self.vc, self.coefficients[:, 1]))
+
+
+@dataclass
+class Admittance:
+    g: float = 0.0
+    c: float = 0.0
+
+    def __call__(self, s):
+        return self.g + s * self.c
+
+
+# Small-signal OTA between its pins P, N and O, with Vid = VP - VN,
+# Vc = (VP + VN)/2 and Vr = VO - Vc:
+#   into O:      Gm(s) Vid + Ycm Vc - Yout Vr
+#   drawn at P:  Yp[0] Vid + Yp[1] Vc + Yp[2] Vr, and at N alike
+@dataclass
+class Ota:
+    gm_by_code:       np.ndarray
+    code:             int
+    tau_pole_by_code: np.ndarray = None
+    tau_zero_by_code: np.ndarray = None
+    output:           Admittance = field(default_factory=Admittance)
+    common:           Admittance = field(default_factory=Admittance)
+    plus_pin:         tuple = (Admittance(), Admittance(), Admittance())
+    minus_pin:        tuple = (Admittance(), Admittance(), Admittance())
+    transfer:         TransferPolynomial = None
+
+    def __post_init__(self):
+        self.gm_by_code = np.asarray(self.gm_by_code, dtype=float)
+        for name in ("tau_pole_by_code", "tau_zero_by_code"):
+            value = getattr(self, name)
+            setattr(self, name, np.zeros(self.gm_by_code.size) if value is None
+                    else np.asarray(value, dtype=float))
+
+    @property
+    def gm0(self):
+        return float(self.gm_by_code[self.code])
+
+    @property
+    def pole_hz(self):
+        tau = self.tau_pole_by_code[self.code]
+        return 1.0 / (2.0 * math.pi * tau) if tau > 0 else math.inf
+
+    @property
+    def zero_hz(self):
+        tau = self.tau_zero_by_code[self.code]
+        return 1.0 / (2.0 * math.pi * tau) if tau != 0 else math.inf
+
+    # Gm(s) = Gm0 (1 + s tz) / (1 + s tp), each fitted at its code
+    def gm(self, s, code=None):
+        code = self.code if code is None else code
+        return (self.gm_by_code[code] * (1.0 + s * self.tau_zero_by_code[code])
+                / (1.0 + s * self.tau_pole_by_code[code]))
+
+    # currents leaving P, N and O per volt at P, N and O, one 3 x 3 block per s
+    def stamp(self, s, code=None):
+        s = np.asarray(s)
+        vid, vc, vr = np.array([1.0, -1.0, 0.0]), np.array([0.5, 0.5, 0.0]), np.array([-0.5, -0.5, 1.0])
+        block = np.zeros(s.shape + (3, 3), dtype=complex)
+        for row, pin in ((0, self.plus_pin), (1, self.minus_pin)):
+            block[..., row, :] = (pin[0](s)[..., None] * vid + pin[1](s)[..., None] * vc
+                                  + pin[2](s)[..., None] * vr)
+        block[..., 2, :] = -(self.gm(s, code)[..., None] * vid + self.common(s)[..., None] * vc
+                             - self.output(s)[..., None] * vr)
+        return block
+
+
+# =============================================================================
+# Fits
+# =============================================================================
+
+def _finite(name, *arrays):
+    for array in arrays:
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise ModelError(f"{name}: empty or non-finite data")
+
+
+# Levy's linearisation of Gm (1 + s tp) = Gm0 (1 + s tz), solved by least
+# squares on the real and imaginary parts up to f_max.
+def fit_excess_phase(freq, gm, f_max):
+    freq = np.asarray(freq, dtype=float)
+    gm = np.asarray(gm, dtype=complex)
+    _finite("excess-phase fit", freq, gm)
+    selected = freq <= f_max
+    if np.count_nonzero(selected) < 4:
+        raise ModelError(f"excess-phase fit: {np.count_nonzero(selected)} points "
+                         f"up to {f_max:g} Hz, 4 needed")
+
+    s = 2j * math.pi * freq[selected]
+    y = gm[selected]
+    basis = np.column_stack([np.ones_like(s), s, -s * y])
+    rows = np.vstack([basis.real, basis.imag])
+    target = np.concatenate([y.real, y.imag])
+    scale = np.abs(rows).max(axis=0)
+    gm0, gm0_tau_zero, tau_pole = np.linalg.lstsq(rows / scale, target, rcond=None)[0] / scale
+    if gm0 <= 0.0 or tau_pole < -1e-12:
+        raise ModelError(f"excess-phase fit gives Gm0 = {gm0:g} S and tp = {tau_pole:g} s")
+    return float(gm0), max(float(tau_pole), 0.0), float(gm0_tau_zero / gm0)
+
+
+# The order is the lowest whose rms residual, over every common level, falls
+# under tolerance times the largest current in the fitted Vid range.
+def fit_transfer(vid, vc, current, vid_limit, tolerance=2e-3, max_order=15):
+    vid = np.asarray(vid, dtype=float)
+    vc = np.asarray(vc, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _finite("transfer fit", vid, vc, current)
+    if current.shape != (vc.size, vid.size):
+        raise ModelError(f"transfer fit: current is {current.shape}, "
+                         f"expected {(vc.size, vid.size)} (Vc by Vid)")
+    if vc.size < 2 or np.any(np.diff(vc) <= 0.0):
+        raise ModelError("transfer fit: Vc must rise through at least two levels")
+
+    selected = np.abs(vid) <= vid_limit + 1e-12
+    x = vid[selected] / vid_limit
+    y = current[:, selected]
+    full_scale = np.abs(y).max()
+    if full_scale == 0.0:
+        raise ModelError("transfer fit: the OTA gives no current")
+
+    for order in range(1, max_order + 1):
+        if np.count_nonzero(selected) <= order + 1:
+            break
+        basis = np.vander(x, order + 1, increasing=True)
+        scaled = np.linalg.lstsq(basis, y.T, rcond=None)[0].T
+        residual = y - scaled @ basis.T
+        if math.sqrt(np.mean(residual ** 2)) <= tolerance * full_scale:
+            coefficients = scaled / vid_limit ** np.arange(order + 1)
+            return TransferPolynomial(vc.copy(), coefficients, float(vid_limit))
+    raise ModelError(f"transfer fit: no order up to {max_order} meets a residual of "
+                     f"{tolerance:g} of full scale")
+
+
+# =============================================================================
+# Noise and offset
+# =============================================================================
+
+@dataclass
+class Noise:
+    freq:    np.ndarray
+    density: np.ndarray
+
+    # rms over the band, trapezoids on the density squared
+    def integrated(self, f_low=NOISE_BAND_HZ[0], f_high=NOISE_BAND_HZ[1]):
+        if f_low < self.freq[0] * (1 - 1e-9) or f_high > self.freq[-1] * (1 + 1e-9):
+            raise ModelError(f"noise band {f_low:g} to {f_high:g} Hz lies outside the "
+                             f"table ({self.freq[0]:g} to {self.freq[-1]:g} Hz)")
+        grid = np.unique(np.concatenate([[f_low, f_high],
+                                         self.freq[(self.freq > f_low) & (self.freq < f_high)]]))
+        power = np.exp(np.interp(np.log(grid), np.log(self.freq), np.log(self.density ** 2)))
+        return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+@dataclass
+class Offset:
+    mean:    float
+    sigma:   float
+    samples: int
+
+
+# =============================================================================
+# Biquad
+# =============================================================================
+
+# OTA1 integrates IN - OUT onto C1 at N1, OTA2 integrates N1 - OUT onto C2 at
+# OUT, and IN reaches OTA1 through the prefilter R_pre, C_pre.
+@dataclass
+class Biquad:
+    ota:   Ota
+    c1:    float
+    c2:    float
+    cl:    float
+    r_pre: float = 0.0
+    c_pre: float = 0.0
+    noise: Noise = None
+
+    # nodal equations Y V = I in (INF, N1, OUT), H = V_OUT / V_IN
+    def response(self, freq, code=None):
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        inf, n1, out = 0, 1, 2
+        matrix = np.zeros(s.shape + (3, 3), dtype=complex)
+        source = np.zeros(s.shape + (3,), dtype=complex)
+
+        stamp = self.ota.stamp(s, code)
+        for nodes in ((inf, out, n1), (n1, out, out)):
+            for row in range(3):
+                for column in range(3):
+                    matrix[..., nodes[row], nodes[column]] += stamp[..., row, column]
+
+        if self.r_pre > 0.0:
+            matrix[..., inf, inf] += 1.0 / self.r_pre + s * self.c_pre
+            source[..., inf] = 1.0 / self.r_pre
+        else:
+            matrix[..., inf, :] = 0.0
+            matrix[..., inf, inf] = 1.0
+            source[..., inf] = 1.0
+        matrix[..., n1, n1] += s * self.c1
+        matrix[..., out, out] += s * (self.c2 + self.cl)
+        return np.linalg.solve(matrix, source[..., None])[..., out, 0]
+
+    # f0 and Q as the f0 bench reads them, from the magnitude fit to 15 kHz
+    def f0_q(self, freq, code=None):
+        h = self.response(freq, code)
+        return (measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ),
+                measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ))
+
+    # f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2 / C1), ideal integrators
+    def ideal_f0_q(self, code=None):
+        gm = self.ota.gm0 if code is None else float(self.ota.gm_by_code[code])
+        c2 = self.c2 + self.cl
+        return gm / (2.0 * math.pi * math.sqrt(self.c1 * c2)), math.sqrt(c2 / self.c1)
+
+    # Integrators that give the two state equations the f0 and Q of the full
+    # response, which holds the excess phase: C1e = Gm / (w0 Q), C2e = Gm Q / w0
+    def effective_capacitors(self, freq):
+        f0, q = self.f0_q(freq)
+        gm = self.ota.transfer.gm(VCM)
+        return gm / (2.0 * math.pi * f0 * q), gm * q / (2.0 * math.pi * f0)
+
+    # C1e dV1/dt = I(Vin - Vout) and C2e dVout/dt = I(V1 - Vout), each OTA at
+    # the mean of its inputs, with go for its output's distance from there
+    def derivatives(self, vin, v1, vout, c1, c2):
+        transfer = self.ota.transfer
+        go = self.ota.output.g
+        common1 = 0.5 * (vin + vout)
+        common2 = 0.5 * (v1 + vout)
+        i1 = transfer.current(vin - vout, common1) - go * (v1 - common1)
+        i2 = transfer.current(v1 - vout, common2) - go * (vout - common2)
+        return i1 / c1, i2 / c2
+
+    # RK4 on a grid of whole periods, every amplitude at once
+    def sine_response(self, freq, amplitudes, vcm=VCM, settle_periods=3, periods=4,
+                      steps_per_period=2 * measure.POINTS_PER_PERIOD):
+        if self.ota.transfer is None:
+            raise ModelError("the model has no Gm(Vid) polynomial for a transient")
+        c1, c2 = self.effective_capacitors(F0_FREQ)
+        amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
+        dt = 1.0 / (freq * steps_per_period)
+        count = (settle_periods + periods) * steps_per_period
+        t = np.arange(count + 1) * dt
+        omega = 2.0 * math.pi * freq
+        v1 = np.full_like(amplitudes, vcm)
+        vout = np.full_like(amplitudes, vcm)
+        trace = np.empty((count + 1, amplitudes.size))
+        trace[0] = vout
+
+        for n in range(count):
+            time = t[n]
+            vin_0 = vcm + amplitudes * math.sin(omega * time)
+            vin_h = vcm + amplitudes * math.sin(omega * (time + 0.5 * dt))
+            vin_1 = vcm + amplitudes * math.sin(omega * (time + dt))
+            k1 = self.derivatives(vin_0, v1, vout, c1, c2)
+            k2 = self.derivatives(vin_h, v1 + 0.5 * dt * k1[0], vout + 0.5 * dt * k1[1], c1, c2)
+            k3 = self.derivatives(vin_h, v1 + 0.5 * dt * k2[0], vout + 0.5 * dt * k2[1], c1, c2)
+            k4 = self.derivatives(vin_1, v1 + dt * k3[0], vout + dt * k3[1], c1, c2)
+            v1 = v1 + dt / 6.0 * (k1[0] + 2.0 * k2[0] + 2.0 * k3[0] + k4[0])
+            vout = vout + dt / 6.0 * (k1[1] + 2.0 * k2[1] + 2.0 * k3[1] + k4[1])
+            trace[n + 1] = vout
+        if not np.all(np.isfinite(trace)):
+            raise ModelError(f"transient at {freq:g} Hz diverged")
+        return t, trace
+
+    # THD of OUT for peak-to-peak inputs, over whole periods as the benches read it
+    def thd_percent(self, freq, vpp, settle_periods=3, periods=4):
+        vpp = np.atleast_1d(np.asarray(vpp, dtype=float))
+        t, trace = self.sine_response(freq, 0.5 * vpp, settle_periods=settle_periods,
+                                      periods=periods)
+        return np.array([measure.thd_percent(t, trace[:, k], freq,
+                                             settle_periods=settle_periods,
+                                             harmonics=THD_HARMONICS)
+                         for k in range(vpp.size)])
+
+    def noise_rms(self, f_low=NOISE_BAND_HZ[0], f_high=NOISE_BAND_HZ[1]):
+        if self.noise is None:
+            raise ModelError("the model has no noise table")
+        return self.noise.integrated(f_low, f_high)
+
+    # input sine rms at 1% THD over the integrated output noise, gain near one at 1 kHz
+    def dynamic_range_db(self):
+        def thd(vpp):
+            return self.thd_percent(DR_FREQ_HZ, vpp, settle_periods=1, periods=3)
+        vpp = largest_input_vpp(thd)
+        return dynamic_range_db(vpp, self.noise_rms()), vpp
+
+
+# =============================================================================
+# Dynamic range
+# =============================================================================
+
+# Largest input at which thd(vpp) reaches the limit, from a coarse sweep and
+# then interval shrinking; thd takes and returns arrays.
+def largest_input_vpp(thd, thd_limit=DR_THD_PCT, vpp_low=0.05, vpp_high=3.0, points=24,
+                      rounds=6):
+    grid = np.geomspace(vpp_low, vpp_high, points)
+    values = np.asarray(thd(grid))
+    if values[0] >= thd_limit:
+        raise ModelError(f"THD is {values[0]:.3g}% already at {vpp_low:g} Vpp")
+    over = np.flatnonzero(values >= thd_limit)
+    if over.size == 0:
+        raise ModelError(f"THD stays under {thd_limit:g}% up to {vpp_high:g} Vpp, "
+                         "the end of the sweep")
+    low, high = grid[over[0] - 1], grid[over[0]]
+
+    for _ in range(rounds):
+        trial = np.geomspace(low, high, 5)[1:-1]
+        above = np.flatnonzero(np.asarray(thd(trial)) >= thd_limit)
+        if above.size == 0:
+            low = trial[-1]
+        else:
+            high = trial[above[0]]
+            low = trial[above[0] - 1] if above[0] > 0 else low
+    return math.sqrt(low * high)
+
+
+# DR = 20 log10(sine rms / noise rms)
+def dynamic_range_db(vpp, noise_rms):
+    if noise_rms <= 0.0:
+        raise ModelError(f"noise of {noise_rms:g} V rms")
+    return 20.0 * math.log10(vpp / (2.0 * math.sqrt(2.0)) / noise_rms)
