@@ -11,11 +11,12 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   ?= magic
 LAYOUT  := build/layout/bhal_ota.gds
+COEFFICIENTS ?= bhal/coefficients.json
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlists layout sim check test signoff corners crossings codes mc trim plots clean
+.PHONY: all netlists layout sim check test signoff corners crossings codes mc trim datasheet plots clean
 
 all: netlists
 
@@ -85,10 +86,19 @@ mc: netlists
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 	$(SIGNOFF) sim signoff/bhal_review.toml pairs --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 
-# datasheet curves from the last signoff run, and the layout plot
-plots: $(LAYOUT)
-	$(PYTHON) scripts/plots.py
+# =============================================================================
+# Datasheet
+# =============================================================================
+
+# doc/datasheet.md and doc/plots from the last signoff run of every
+# configuration and the model file. It runs no simulation, so the figures
+# are those of the runs left in build/signoff.
+datasheet: $(LAYOUT)
+	@test -f $(COEFFICIENTS) || { echo "datasheet: $(COEFFICIENTS) is missing; run make model first" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/layout_plot.py
+	$(PYTHON) scripts/datasheet.py --coefficients $(COEFFICIENTS)
+
+plots: datasheet
 
 # =============================================================================
 # Checks

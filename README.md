@@ -79,7 +79,7 @@ The table lists what differs from the published OTA and biquad, with the reason.
 
 ## 4. Use
 
-The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the run ends SIGNOFF OPEN.
+The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and the sign-off command `signoff`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the run ends SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
@@ -91,13 +91,14 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
 | `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
 | `make check` | netlists, layout, pytest, then `signoff run` on every configuration |
-| `make plots` | the datasheet's curves from the last `signoff run`, with matplotlib, and the layout plot, with KLayout's Python module (not part of CI) |
+| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module (not part of CI) |
+| `make plots` | the same as `make datasheet` |
 
-`make model` and `make datasheet` are not built yet and are listed in signoff/pending. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
+`make model` is not built yet and is listed in signoff/pending with the datasheet. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
 
 The trim sets I_T = IREF (31 + code) / 38. One code moves f0 by 2.5% at code 7, and the codes found at the sign-off corners and the crossings lie within 2 to 14 (doc/corners.md).
 
-CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 231 s. The spec rows of `signoff run signoff/bhal.toml` took 135 s and its planted fault 18 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, and the design review rows of signoff/bhal_review.toml 53 s. The runs of bhal and bhal_review ended SIGNOFF OPEN, with the open rows those of signoff/pending, and that of bhal_ota ended SIGNOFF PASS. CI aims at 30 minutes.
+CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 231 s. The spec rows of `signoff run signoff/bhal.toml` took 135 s and its planted fault 18 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, and the design review rows of signoff/bhal_review.toml 53 s. The runs of bhal and bhal_review ended SIGNOFF OPEN, with the open rows those of signoff/pending, and that of bhal_ota ended SIGNOFF PASS. CI aims at 30 minutes.
 
 ## 5. Sources
 
@@ -111,6 +112,6 @@ CI runs `.ci/run`, which installs numpy and pytest and calls `make check`. Its r
 | signoff/ | the configurations (bhal, bhal_ota, bhal_review), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, crossings, layout and datasheet |
-| scripts/ | netlisting, the datasheet curves and the layout plot |
+| scripts/ | netlisting, the datasheet generator and the layout plot |
 
 The reference documents are Peterson and Geiger, 1984, on OTAs with improved common-mode and differential-mode input characteristics, and the lecture notes on operational transconductance amplifiers and current mirrors (translated title).

@@ -4,7 +4,7 @@ The drawn core is one bhal_ota with its two bhal_load cells and the two 1 pF MIM
 
 ![Layout of bhal_ota](plots/bhal_ota_layout.png)
 
-The plot is drawn from the built GDS by scripts/layout_plot.py with KLayout's Python module (`make plots`).
+The plot is drawn from the built GDS by scripts/layout_plot.py with KLayout's Python module (`make datasheet`).
 
 ## 1. Floorplan
 
