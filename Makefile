@@ -16,7 +16,7 @@ COEFFICIENTS ?= bhal/coefficients.json
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlists layout sim check test signoff corners crossings codes mc trim datasheet plots clean
+.PHONY: all netlists layout sim check test signoff corners crossings codes mc trim model datasheet plots clean
 
 all: netlists
 
@@ -93,6 +93,20 @@ mc: netlists
 # doc/datasheet.md and doc/plots from the last signoff run of every
 # configuration and the model file. It runs no simulation, so the figures
 # are those of the runs left in build/signoff.
+# =============================================================================
+# Model and datasheet
+# =============================================================================
+
+# the model bench at the three corners and the offset samples, fitted and
+# written with the transistor THD points to the coefficients file
+MODEL_RUNS  := build/signoff/bhal.sim.model/spec/model
+OFFSET_RUNS := build/signoff/bhal.sim.offset/spec/offset
+model: netlists $(LAYOUT)
+	$(SIGNOFF) sim signoff/bhal.toml model --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30
+	$(PYTHON) -m bhal.fit write --runs $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
+	    --offset $(OFFSET_RUNS) --out $(COEFFICIENTS)
+
 datasheet: $(LAYOUT)
 	@test -f $(COEFFICIENTS) || { echo "datasheet: $(COEFFICIENTS) is missing; run make model first" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/layout_plot.py

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -382,33 +383,35 @@ def command_bench(_):
 # Transistor THD points and the coefficients file
 # =============================================================================
 
-def transistor_thd(folder, corner_name, points=THD_POINTS):
-    folder = Path(folder)
+def transistor_thd(folder, points=THD_POINTS, workers=3):
+    folder = Path(folder).resolve()
     record = json.loads((folder / "fit.json").read_text())
     corner = {"header": folder / "header.spice", "netlist": folder / "cells.spice",
               "vdd": record["vdd"], "temp": record["temp"]}
+
+    def one(freq, vpp):
+        name = f"thd_{freq:g}_{vpp:g}".replace(".", "p")
+        period = 1.0 / freq
+        lines = deck_head(f"THD {freq:g} Hz {vpp:g} Vpp", corner,
+                          [f".param thd_freq={freq:g} thd_amp={vpp / 2:g}",
+                           f".csparam corner_code={record['code']}",
+                           f".include {BENCHES / 'model_thd.inc'}",
+                           ".control",
+                           f"tran {period / 1000:g} {6 * period:g} 0 {period / 1000:g}",
+                           f"write {name}.raw v(out)",
+                           ".endc"])
+        run_deck(folder, name, lines)
+        plot = last_plot(folder / f"{name}.raw", "Transient")
+        return measure.thd_percent(plot.scale, plot.vector("out"), freq, settle_periods=2)
+
+    jobs = [(freq, vpp) for freq, amplitudes in points.items() for vpp in amplitudes]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        values = list(pool.map(lambda job: one(*job), jobs))
     results = {}
-    for freq, amplitudes in points.items():
-        key = f"{freq:g}"
-        results[key] = {"vpp": [], "thd_pct": []}
-        for vpp in amplitudes:
-            name = f"thd_{key}_{vpp:g}".replace(".", "p")
-            period = 1.0 / freq
-            stop = 6 * period
-            lines = deck_head(f"THD {key} Hz {vpp:g} Vpp", corner,
-                              [f".param thd_freq={freq:g} thd_amp={vpp / 2:g}",
-                               f".csparam corner_code={record['code']}",
-                               f".include {BENCHES / 'model_thd.inc'}",
-                               ".control",
-                               f"tran {period / 1000:g} {stop:g} 0 {period / 1000:g}",
-                               f"write {name}.raw v(out)",
-                               ".endc"])
-            run_deck(folder, name, lines)
-            plot = last_plot(folder / f"{name}.raw", "Transient")
-            thd = measure.thd_percent(plot.scale, plot.vector("out"), freq, settle_periods=2)
-            results[key]["vpp"].append(vpp)
-            results[key]["thd_pct"].append(thd)
-            print(f"{corner_name} {key} Hz {vpp:g} Vpp: THD {thd:.4f}%", flush=True)
+    for (freq, vpp), thd in zip(jobs, values):
+        entry = results.setdefault(f"{freq:g}", {"vpp": [], "thd_pct": []})
+        entry["vpp"].append(vpp)
+        entry["thd_pct"].append(thd)
     return results
 
 
@@ -436,7 +439,7 @@ def command_write(args):
                                    "thd_pct": list(map(float, biquad.thd_percent(freq, CURVE_VPP)))}
         record["model"]["thd"] = curves
         if corner == "tt":
-            record["transistor"]["thd"] = transistor_thd(folder, corner)
+            record["transistor"]["thd"] = transistor_thd(folder)
         corners[corner] = record
 
     runs = sorted(Path(args.offset).glob("*/run.log"))
