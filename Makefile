@@ -127,7 +127,7 @@ signoff: netlists $(LAYOUT)
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: netlists test signoff
+check: netlists test signoff model datasheet
 
 clean:
 	rm -rf build

@@ -27,7 +27,7 @@ CORNERS       = ("tt", "ss_cold", "ff_hot")
 
 VID_LIMIT     = 0.3
 VID_STEP      = 0.01
-VC_LOW        = 0.1
+VC_LOW        = 0.0
 VC_STEP       = 0.05
 SETTLE_S      = 100e-6
 RAMP_S        = 400e-6
@@ -438,8 +438,8 @@ def command_write(args):
             curves[f"{freq:g}"] = {"vpp": list(map(float, CURVE_VPP)),
                                    "thd_pct": list(map(float, biquad.thd_percent(freq, CURVE_VPP)))}
         record["model"]["thd"] = curves
-        if corner == "tt":
-            record["transistor"]["thd"] = transistor_thd(folder)
+        points = THD_POINTS if corner == "tt" else {10e3: (THD_VPP,)}
+        record["transistor"]["thd"] = transistor_thd(folder, points)
         corners[corner] = record
 
     runs = sorted(Path(args.offset).glob("*/run.log"))

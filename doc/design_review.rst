@@ -108,3 +108,59 @@ The first build, which met every binding row on the schematic netlists, was revi
      - At the passives crossings the trim search found codes 1 (ss_rc_low) and 15 (ff_rc_high), the ends of the range, which left nothing for the bias mirrors' mismatch or the reference current's tolerance.
      - The trim mirror is rescaled to I_T = IREF (31 + code) / 38, still four binary-weighted bits on pins. One step moves f0 by 2.5% at code 7, and codes 0 to 15 span I_T from 0.82 to 1.21 times IREF.
      - ``make codes`` (f0 at every code at 27 C and 1.8 V) finds codes 7, 11, 3, 6, 8, 2 and 14 at tt, ss_cold, ff_hot, sf_cold, fs_hot, ss_rc_low and ff_rc_high, all within 1 to 14. The step, the range and f0 at each corner and crossing are in doc/corners.md.
+
+
+4. Planted faults
+-----------------
+
+Each planted fault is a slip that a designer could make, kept as a patch in tests/faults and applied by ``signoff run`` to a copy of the project. The table gives the slip and the row that must catch it. The design is the same with or without these entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 14 24
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the fault
+   * - swapped_capacitors
+     - The C1 and C2 arrays are swapped between N1 and OUT in spice/bhal.spice, so Q becomes about sqrt(C1 / C2).
+     - spec:overshoot
+     - overshoot 46.8 to 54.7%, against 3.3 to 4.1%
+   * - mfb_sized_as_mfa
+     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (24/4.8 in two fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. With equal current densities the replica cells take the whole of VREF - VCM, the servo sets a higher load R, and Gm falls by about a third, beyond the trim's reach.
+     - spec:f0
+     - f0 15.68, 13.93 and 17.23 kHz at code 15
+   * - pair_drain_on_sn
+     - In layout/bhal_ota.tcl the SN strap over the input pair takes its first via on contact 1 of M2, a D2 drain, in place of contact 0, an off-by-one slip in the contact index. D2 is shorted to SN and M2's outer source is left open. This entry is in signoff/bhal_ota.toml.
+     - lvs
+     - LVS reports the mismatch
+
+The second fault must also move a figure of the model. The table compares the model bench's figures with and without it. Both runs used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` on 2026-12-25 with both OTAs extracted, the faulty one in a copy of the project with the patch applied. The trim search of the faulty copy stops at code 15 at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model f0, without the fault
+     - 19.99 kHz (code 7)
+     - 19.57 kHz (code 11)
+     - 19.54 kHz (code 3)
+   * - model f0, with the fault
+     - 15.72 kHz
+     - 13.97 kHz
+     - 17.28 kHz
+   * - model THD at 5 kHz, without and with
+     - 0.26% and 0.51%
+     - 0.38% and 0.81%
+     - 0.23% and 0.41%
+   * - model f0 error against the transistors, with the fault
+     - 0.28%
+     - 0.27%
+     - 0.28%
+
+The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.3%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (13.65 to 18.23 kHz).

@@ -397,7 +397,7 @@ class Coefficients:
             base = f"corners.{corner}"
             self.get(f"{base}.run", "text")
             self.get(f"{base}.process", "text")
-            for key in ("vdd", "temp", "ota.pole_hz", "ota.go_us", "transistor.f0_hz",
+            for key in ("vdd", "temp", "ota.pole_hz", "ota.zero_hz", "ota.go_us", "transistor.f0_hz",
                         "transistor.q", "model.f0_hz", "model.q", "model.f0_error_pct",
                         "model.thd5k_pct", "model.thd10k_pct", "model.dr_db", "model.noise_uv"):
                 self.get(f"{base}.{key}")
@@ -411,6 +411,7 @@ class Coefficients:
             self.get(f"{base}.noise.density_nv", "numbers", len(frequency))
             for tone in THD_FREQS:
                 self.curve(f"{base}.model.thd.{tone}")
+            self.curve(f"{base}.transistor.thd.10000")
         for tone in THD_FREQS:
             self.curve(f"corners.tt.transistor.thd.{tone}")
 
@@ -607,7 +608,8 @@ def thd_curve(model, path):
     axis.set_ylabel("THD (%)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
-    save(figure, path, f"{model.cite()}, tt, run: {model.runs(['tt'])}")
+    save(figure, path, f"{model.cite()}, tt, model: {model.runs(['tt'])}, "
+                       "transistor points: make model")
 
 
 def noise_curve(model, path):
@@ -871,7 +873,9 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
         parameter_lines.append(
             f"| {corner} | {model.corner(corner, 'process', 'text')}, {model.corner(corner, 'vdd'):g} V, "
             f"{model.corner(corner, 'temp'):g} C | {code} | {gm:.3f} uS | "
-            f"{model.corner(corner, 'ota.pole_hz') / 1e6:.3g} MHz | {model.corner(corner, 'ota.go_us'):.3g} uS |")
+            f"{model.corner(corner, 'ota.pole_hz') / 1e6:.3g} MHz | "
+            f"{model.corner(corner, 'ota.zero_hz') / 1e6:.3g} MHz | "
+            f"{model.corner(corner, 'ota.go_us') * 1e3:.3g} nS |")
         compare_lines.append(
             f"| {corner} | {quantity(model.corner(corner, 'model.f0_hz'), 'Hz')} | "
             f"{quantity(model.corner(corner, 'transistor.f0_hz'), 'Hz')} | "
@@ -880,17 +884,37 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
             f"{quantity(model.corner(corner, 'model.thd5k_pct'), '%')} | "
             f"{quantity(model.corner(corner, 'model.thd10k_pct'), '%')} | "
             f"{model.corner(corner, 'model.dr_db'):.1f} dB |")
+    thd_lines = []
+    for tone in THD_FREQS:
+        amplitudes, measured = model.curve(f"corners.tt.transistor.thd.{tone}")
+        curve_vpp, curve_thd = model.curve(f"corners.tt.model.thd.{tone}")
+        for vpp, thd in zip(amplitudes, measured):
+            predicted = float(np.exp(np.interp(np.log(vpp), np.log(curve_vpp), np.log(curve_thd))))
+            thd_lines.append(f"| {float(tone) / 1000:g} kHz | {vpp * 1000:.0f} mVpp | "
+                             f"{quantity(thd, '%')} | {quantity(predicted, '%')} |")
+    ten_khz_parts = []
+    for corner in CORNERS:
+        amplitudes, measured = model.curve(f"corners.{corner}.transistor.thd.10000")
+        match = np.flatnonzero(np.isclose(amplitudes, 0.4))
+        if match.size:
+            ten_khz_parts.append(f"{quantity(measured[match[0]], '%')} at {corner}")
+    if len(ten_khz_parts) != len(CORNERS):
+        fail(f"{show(model.path)}: a transistor THD point at 10 kHz and 400 mVpp is missing")
+    ten_khz = ", ".join(ten_khz_parts[:-1]) + " and " + ten_khz_parts[-1]
+    ten_khz += (", against the model's " + ", ".join(
+        quantity(model.corner(corner, "model.thd10k_pct"), "%") for corner in CORNERS[:-1])
+        + " and " + quantity(model.corner(CORNERS[-1], "model.thd10k_pct"), "%"))
     thd_png = plots / "thd.png"
     thd_curve(model, staging / thd_png.name)
     offset_row = quantity(single(bhal, "offset"), "mV")
     parts.append(f"""## 5. Model
 
-The model file {model.cite()} holds, at each corner, one OTA's Gm against trim code, its gm(Vid) polynomial, an excess-phase pole, the passives and the output noise density, with the model's predictions beside the transistor figures that it was fitted to (run: {model.runs()}).
+The model file {model.cite()} holds, at each corner, one OTA's Gm against trim code, its Gm(Vid) polynomial at every common level, the pole and zero of its excess phase at every code, its pin and output admittances, the passives and the output noise density, with the model's predictions beside the transistor figures that it was fitted to (run: {model.runs()}).
 
 The table gives the OTA's parameters at the code found at each corner.
 
-| Corner | Conditions | Code | Gm | Excess-phase pole | Output conductance |
-|---|---|---|---|---|---|
+| Corner | Conditions | Code | Gm | Excess-phase pole | Zero | Output conductance |
+|---|---|---|---|---|---|---|
 {chr(10).join(parameter_lines)}
 
 The table compares the model's predictions with the transistor-level filter at the same corner and code. THD is for a 400 mVpp input, and the dynamic range runs from the largest 1 kHz input at 1% THD to the integrated output noise.
@@ -901,7 +925,13 @@ The table compares the model's predictions with the transistor-level filter at t
 
 The model's output offset has a mean of {model.get('offset.mean_mv'):.3g} mV and a sigma of {model.get('offset.sigma_mv'):.3g} mV over {model.get('offset.samples'):.0f} mismatch samples at {model.get('offset.corner', 'text')} (run: {model.get('offset.run', 'text')}), against {offset_row} in the offset row of `{bhal.command}`.
 
-{image(out, thd_png, "THD against input amplitude at 1, 5 and 10 kHz", f"at tt, model as lines and transistors as dots, from {model.cite()} (run: {model.runs(['tt'])})", next(figure_count))}""")
+The table sets the transistor THD points that `make model` ran at tt, at the code found, beside the model's curve at the same amplitude. The model reads low, by a part that grows with frequency (design note 20). At 10 kHz and 400 mVpp the transistors read {ten_khz}.
+
+| Tone | Input | THD, transistors | THD, model |
+|---|---|---|---|
+{chr(10).join(thd_lines)}
+
+{image(out, thd_png, "THD against input amplitude at 1, 5 and 10 kHz", f"at tt, model as lines and transistors as dots, from {model.cite()} (model: {model.runs(['tt'])}; transistor points: the THD runs of `make model`)", next(figure_count))}""")
 
     # layout
     check_lines = []

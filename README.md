@@ -21,7 +21,7 @@ IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise. The model is not built yet. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise, which ended SIGNOFF PASS. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
@@ -39,11 +39,12 @@ The table gives each row of the specification with its limit and the figure at e
 | Start-up settling | 1000 us max | 92 us | 98 us | 86 us | extracted core |
 | f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.93 kHz | 19.51 kHz | 19.47 kHz | extracted core |
 | OTA area | reported | 7863 um2 | | | layout |
-| Model f0 against transistors | 3% max | not built | | | model |
-| THD at 10 kHz (stretch) | 1% max | not built | | | model |
-| Dynamic range (stretch) | 62 dB min | not built | | | model |
+| Model f0 against transistors | 3% max | 0.32% | 0.30% | 0.36% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.50% | 0.66% | 0.46% | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.2 dB | 70.2 dB | 66.3 dB | model |
+| THD, 400 mVpp at 10 kHz, transistor points of `make model` | no row | 0.93% | 0.97% | 0.95% | extracted core |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 3. doc/layout.md sets each row on the schematic beside the extracted core, and the shifts are 0.4% or less in f0.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 3. The model's f0 is 19.99, 19.57 and 19.54 kHz and its Q 0.706, 0.695 and 0.718. The model reads THD lower than the transistors, 0.26% against 0.34% at 5 kHz and 0.50% against 0.93% at 10 kHz at tt, which design note 20 traces as far as it goes. doc/layout.md sets each row on the schematic beside the extracted core, and the shifts are 0.4% or less in f0.
 
 The project's own rows come from the design review (doc/design_review.rst). Those that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Five of them are missed and listed in signoff/pending with their figures. The others, among them peaking (at most 0.01 dB above the 1 kHz gain from 100 Hz to 20 kHz, read 0.002 dB or less) and Q (0.705 at tt), run on the extracted core.
 
@@ -60,6 +61,8 @@ The table lists the pins of the subcircuit bhal in spice/bhal.spice.
 | VREF | degeneration reference, 0.75 V (dV = VREF - VCM = 0.15 V) |
 | IREF | reference current, 270 nA into the pin |
 | TRIM3 to TRIM0 | trim code, held at 0 or VDD by the host |
+
+bhal holds no logic. The host keeps the trim code on TRIM3 to TRIM0, so the project has no logic bench, reset test or digital flow.
 
 ## 3. Changes from the published design
 
@@ -90,11 +93,12 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
 | `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
-| `make check` | netlists, layout, pytest, then `signoff run` on every configuration |
-| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module (not part of CI) |
+| `make model` | the model bench at tt, ss_cold and ff_hot, the 30 offset samples and nine transistor THD points at tt, fitted and written to bhal/coefficients.json |
+| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module |
+| `make check` | netlists, layout, pytest, `signoff run` on every configuration, then `make model` and `make datasheet` |
 | `make plots` | the same as `make datasheet` |
 
-`make model` is not built yet and is listed in signoff/pending with the datasheet. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
+bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
 
 The trim sets I_T = IREF (31 + code) / 38. One code moves f0 by 2.5% at code 7, and the codes found at the sign-off corners and the crossings lie within 2 to 14 (doc/corners.md).
 
