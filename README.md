@@ -102,7 +102,7 @@ bhal/coefficients.json and doc/datasheet.md are generated files and say so at th
 
 The trim sets I_T = IREF (31 + code) / 38. One code moves f0 by 2.5% at code 7, and the codes found at the sign-off corners and the crossings lie within 2 to 14 (doc/corners.md).
 
-CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 231 s. The spec rows of `signoff run signoff/bhal.toml` took 135 s and its planted fault 18 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, and the design review rows of signoff/bhal_review.toml 53 s. The runs of bhal and bhal_review ended SIGNOFF OPEN, with the open rows those of signoff/pending, and that of bhal_ota ended SIGNOFF PASS. CI aims at 30 minutes.
+CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 480 s. The spec rows of `signoff run signoff/bhal.toml` took 160 s and its two planted faults 17 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, the design review rows of signoff/bhal_review.toml 56 s, and `make model` with `make datasheet` about 190 s. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
 
 ## 5. Sources
 
