@@ -10,7 +10,6 @@ import numpy as np
 from bhal import measure
 
 CODES          = 16
-F0_TARGET_HZ   = 20e3
 F0_FIT_MAX_HZ  = 15e3
 NOISE_BAND_HZ  = (10.0, 200e3)
 DR_FREQ_HZ     = 1e3
@@ -261,12 +260,6 @@ class Biquad:
         h = self.response(freq, code)
         return (measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ),
                 measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ))
-
-    # f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2 / C1), ideal integrators
-    def ideal_f0_q(self, code=None):
-        gm = self.ota.gm0 if code is None else float(self.ota.gm_by_code[code])
-        c2 = self.c2 + self.cl
-        return gm / (2.0 * math.pi * math.sqrt(self.c1 * c2)), math.sqrt(c2 / self.c1)
 
     # Integrators that give the two state equations the f0 and Q of the full
     # response, which holds the excess phase: C1e = Gm / (w0 Q), C2e = Gm Q / w0

@@ -113,7 +113,7 @@ The first build, which met every binding row on the schematic netlists, was revi
 4. Planted faults
 -----------------
 
-Each planted fault is a slip that a designer could make, kept as a patch in tests/faults and applied by ``signoff run`` to a copy of the project. The table gives the slip and the row that must catch it. The design is the same with or without these entries.
+Each planted fault is a slip that a designer could make, kept as a patch in tests/faults and applied by ``signoff run`` to a copy of the project. The table gives the slip and the row that must catch it. The design is the same with or without these entries. The figures with the faults come from ``signoff run signoff/bhal.toml --only faults`` and ``signoff sim signoff/bhal.toml f0 thd --corner tt,ss_cold,ff_hot`` on a patched copy, with both OTAs extracted, and from ``signoff run signoff/bhal_ota.toml`` for the layout fault, all on 2026-12-25.
 
 .. list-table::
    :header-rows: 1

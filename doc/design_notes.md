@@ -60,6 +60,8 @@ Fix: f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 up
 
 Vectors made with let after an analysis belong to that analysis's plot and are gone after the next op, so loops in the benches run over foreach values. A device path built from a loop variable needs braces ({$dev}), because a dot after a variable name is read as part of the name. A bench whose VIN has no AC magnitude breaks the trim search's OUT over IN ratio, so every bench's VIN carries ac 1.
 
+The model's decks met three more. A pulse source with a width of 0 holds its top level to the end of the run (the default width), so the model's Vid ramps give a width of 1 ns. After a noise analysis the current plot holds the integrated noise, and the spectrum is reached with setplot previous. The model's filter deck keeps its code and f0 table in the const plot, which every later analysis can read.
+
 ## 11. Rectified ripple
 
 With 400 mVpp at 1 MHz on IN, OUT's mean moved by -22 mV at tt. OUT barely follows the ripple, so OTA1 saw the whole 200 mV peak across its input pair, which cut off on every cycle. The IN-side source node follows IN while the OUT-side one does not, and the uneven clipping left a DC current that the loop turned into an output shift.
@@ -106,7 +108,7 @@ Fix: the NMOS devices are in two groups, each in its own ring, so every device l
 
 The model's first OTA deck swept Iout against Vid and the common level Vc with a nested `dc` sweep. Outside the sign-off tool it took 8 s. Inside it, where ngspice runs with the kit's HSPICE compatibility (ngbehavior=hsa), every point of the sweep fell back to gmin and then source stepping, and one corner took more than 8 minutes. The OTA alone, biased from fixed sources, behaved the same, and a diode-connected test device did not. Setting gminsteps and itl2 did not help.
 
-Fix: benches/model_ota.inc sweeps the transfer in a slow transient. Vc climbs a staircase of 0.05 V levels from 0 to VDD, and at each level Vid ramps from -0.3 to 0.3 V and back, over 400 us each way. The model reads both ramps at every Vid and takes their mean, which cancels the OTA's own lag to first order. At tt the ramps differ by 7 nA at most, at the lowest levels, where the OTA is nearly off. The whole OTA deck now takes about 25 s a corner.
+Fix: benches/model_ota.inc sweeps the transfer in a slow transient. Vc climbs a staircase of 0.05 V levels from 0 to VDD, and at each level Vid ramps from -0.3 to 0.3 V and back, over 400 us each way. The model reads both ramps at every Vid and takes their mean, which cancels the OTA's own lag to first order. In `make model` of 2026-12-25 the ramps differed by 7.1, 7.3 and 5.8 nA at most at tt, ss_cold and ff_hot, at the lowest levels, where the OTA is nearly off. The whole OTA deck now takes about 25 s a corner.
 
 ## 19. Model f0 high by the OTAs' pin capacitance
 
@@ -116,4 +118,4 @@ Fix: the OTA is a small-signal three-port in the model. Gm(s), the common-mode a
 
 ## 20. What sets the model's THD
 
-The model reads THD at 5 kHz as 0.26% at tt, against 0.34% on the transistors. Each term was removed in turn from the fitted Iout(Vid, Vc) of the tt run, at 400 mVpp. When the linear Gm is held at its value at 0.6 V for every common level, THD falls to 0.048% at 5 kHz and to 0.25% at 10 kHz, so the swing of Gm with the input common level is the main cause. Holding it in OTA1 alone gives 0.090% at 5 kHz, and in OTA2 alone 0.227%, so OTA1, whose inputs follow IN, sets most of it. The even Vid terms and the Vc dependence of the offset current add less than 0.01%. At 10 kHz the odd Vid terms, mostly the cubic one, add about as much as the Gm swing, because Vid of OTA1 grows with frequency. The transistor points that `make model` ran at tt (2026-12-25) read 0.34% at 5 kHz and 0.93% at 10 kHz for 400 mVpp, against the model's 0.26% and 0.50%, so the model misses a part that grows with frequency. It is not yet traced. The likeliest cause is the load pairs' gate drive, whose diodes carry a few nA, so the gates lag their sources by a few degrees at 10 kHz and R moves with the signal in a way that a static Iout(Vid, Vc) cannot hold. The stretch row on THD at 10 kHz is judged on the model and reads 0.50, 0.66 and 0.46% at tt, ss_cold and ff_hot. The transistors read 0.93, 0.97 and 0.95% at the same points, inside the 1% limit with little to spare. The datasheet prints the transistor points beside the model curves so that the gap stays in view.
+The model reads THD at 5 kHz as 0.26% at tt, against 0.34% on the transistors. Each term was removed in turn from the fitted Iout(Vid, Vc) of the model bench at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-25), at 400 mVpp, with a short script that is not kept. When the linear Gm is held at its value at 0.6 V for every common level, THD falls to 0.048% at 5 kHz and to 0.25% at 10 kHz, so the swing of Gm with the input common level is the main cause. Holding it in OTA1 alone gives 0.090% at 5 kHz, and in OTA2 alone 0.227%, so OTA1, whose inputs follow IN, sets most of it. The even Vid terms and the Vc dependence of the offset current add less than 0.01%. At 10 kHz the odd Vid terms, mostly the cubic one, add about as much as the Gm swing, because Vid of OTA1 grows with frequency. The transistor points that `make model` ran at tt (2026-12-25) read 0.34% at 5 kHz and 0.93% at 10 kHz for 400 mVpp, against the model's 0.26% and 0.50%, so the model misses a part that grows with frequency. It is not yet traced. The likeliest cause is the load pairs' gate drive, whose diodes carry a few nA, so the gates lag their sources by a few degrees at 10 kHz and R moves with the signal in a way that a static Iout(Vid, Vc) cannot hold. The stretch row on THD at 10 kHz is judged on the model and reads 0.50, 0.66 and 0.46% at tt, ss_cold and ff_hot. The transistors read 0.93, 0.97 and 0.95% at the same points, inside the 1% limit with little to spare. The datasheet prints the transistor points beside the model curves so that the gap stays in view.
