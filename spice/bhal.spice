@@ -8,9 +8,19 @@
 XBIAS VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN bhal_bias
 XREP  VDD VSS VCM VREF VBP VBN VCTL bhal_replica
 
-* ripple prefilter, pole near 400 kHz
-XRIN  IN  INF VSS sky130_fd_pr__res_high_po_0p35 L=200 mult=1
-XCIN  INF VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
+* ripple prefilter, pole near 120 kHz
+* It carries the whole 1 MHz attenuation that a capacitor on the loads' node X
+* once shared. That capacitor drew the input common level's current through
+* the loads and modulated Gm, so X is left with its own parasitics.
+XRIN   IN  INF VSS sky130_fd_pr__res_high_po_0p35 L=200 mult=1
+XCIN_0 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_1 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_2 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_3 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_4 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_5 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_6 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XCIN_7 INF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * integrators
 XOTA1 VDD VSS INF OUT N1  VBP VBPC VBNC VCTL bhal_ota

@@ -133,16 +133,6 @@ C {lab_wire.sym} 810 190 0 0 {name=l8 sig_type=std_logic lab=X}
 T {SP to SN resistance
 sets gm} 690 40 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 770 310 0 0 {name=CX1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 930 310 0 0 {name=CX2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 850 190 850 250 {lab=X}
-N 770 250 850 250 {lab=X}
-N 850 250 930 250 {lab=X}
-N 770 250 770 280 {lab=X}
-N 930 250 930 280 {lab=X}
-C {lab_pin.sym} 770 340 1 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 930 340 1 0 {name=l10 sig_type=std_logic lab=VSS}
-T {2 x 1 pF shunts X at 1 MHz} 700 390 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1540 100 0 1 {name=T2A
 L=14
