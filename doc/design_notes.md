@@ -119,3 +119,19 @@ Fix: the OTA is a small-signal three-port in the model. Gm(s), the common-mode a
 ## 20. What sets the model's THD
 
 The model reads THD at 5 kHz as 0.26% at tt, against 0.34% on the transistors. Each term was removed in turn from the fitted Iout(Vid, Vc) of the model bench at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-25), at 400 mVpp, with a short script that is not kept. When the linear Gm is held at its value at 0.6 V for every common level, THD falls to 0.048% at 5 kHz and to 0.25% at 10 kHz, so the swing of Gm with the input common level is the main cause. Holding it in OTA1 alone gives 0.090% at 5 kHz, and in OTA2 alone 0.227%, so OTA1, whose inputs follow IN, sets most of it. The even Vid terms and the Vc dependence of the offset current add less than 0.01%. At 10 kHz the odd Vid terms, mostly the cubic one, add about as much as the Gm swing, because Vid of OTA1 grows with frequency. The transistor points that `make model` ran at tt (2026-12-25) read 0.34% at 5 kHz and 0.93% at 10 kHz for 400 mVpp, against the model's 0.26% and 0.50%, so the model misses a part that grows with frequency. It is not yet traced. The likeliest cause is the load pairs' gate drive, whose diodes carry a few nA, so the gates lag their sources by a few degrees at 10 kHz and R moves with the signal in a way that a static Iout(Vid, Vc) cannot hold. The stretch row on THD at 10 kHz is judged on the model and reads 0.50, 0.66 and 0.46% at tt, ss_cold and ff_hot. The transistors read 0.93, 0.97 and 0.95% at the same points, inside the 1% limit with little to spare. The datasheet prints the transistor points beside the model curves so that the gap stays in view.
+
+## 21. The X capacitor and the 10 kHz distortion
+
+The filter's THD for 400 mVpp at 10 kHz read 0.93, 0.98 and 0.95% at tt, ss_cold and ff_hot with the core extracted, inside the 1% stretch limit by a few hundredths. The cause was CX, the 2 pF from the loads' common node X to VSS of design note 7. X follows OTA1's input common level, which swings about 0.18 V peak at 10 kHz, so CX drew about 24 nA peak through the loads from both input devices. That is about 5% of each device's current, in quadrature with the signal, and it modulated Gm. The second review's runs on the extracted core showed the trade. With CX at half size THD was 0.61, 0.72 and 0.60% and the 1 MHz attenuation 58.5, 62.3 and 55.5 dB. At a quarter it was 0.50, 0.65 and 0.47% with 55.0, 58.6 and 52.2 dB, and without CX 0.46, 0.62 and 0.42% with 51.1, 54.4 and 48.4 dB, which misses the 50 dB row at ff_hot.
+
+Fix: CX is removed and the ripple prefilter takes the whole 1 MHz attenuation. The attempts below ran `signoff sim signoff/bhal.toml thd10k ac --corner tt,ss_cold,ff_hot --schematic` on 2026-12-25, each with the netlists edited in a scratch build that is not kept. Figures are at tt, ss_cold and ff_hot.
+
+| Attempt | THD at 10 kHz | Attenuation at 1 MHz |
+|---|---|---|
+| CX 2 pF, prefilter 200 kOhm and 2 pF (before) | 0.84, 0.92, 0.82% | 61.6, 65.9, 58.1 dB |
+| No CX, prefilter as before | 0.47, 0.61, 0.44% | 49.8, 53.6, 46.6 dB |
+| No CX, 200 kOhm and 4 pF | 0.46, 0.61, 0.44% | 55.2, 59.1, 51.8 dB |
+| No CX, 400 kOhm and 2 pF | 0.47, 0.62, 0.45% | 55.4, 59.2, 52.0 dB |
+| No CX, 200 kOhm and eight 20 um units (6.5 pF) | 0.46, 0.61, 0.44% | 59.5, 63.4, 55.9 dB |
+
+The last is kept. Its pole sits near 120 kHz, which lowers the fitted Q by about 0.005 and leaves f0 within 0.1%. OUT's mean under 400 mVpp of 1 MHz ripple now moves by less than 0.01 mV, against about 2 mV before, because OTA1 sees 9 dB less ripple. The resistor's noise is unchanged. At the crossings (`signoff sim benches/crossings.toml thd thd10k ac --schematic` and the three crossings of `make crossings`, same day) THD at 10 kHz is 0.67% or less, with the highest at sf_cold, and the attenuation 55.9 dB or more. The degeneration ratio dV was not changed, because a larger dV with a larger I_T moves the host's VREF and IREF levels. What remains at 10 kHz is the swing of Gm with OTA1's input common level and the cubic term of design note 20, so the 0.5% stretch row on transistors is missed at ss_cold and the cold crossings.
