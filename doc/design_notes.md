@@ -134,4 +134,4 @@ Fix: CX is removed and the ripple prefilter takes the whole 1 MHz attenuation. T
 | No CX, 400 kOhm and 2 pF | 0.47, 0.62, 0.45% | 55.4, 59.2, 52.0 dB |
 | No CX, 200 kOhm and eight 20 um units (6.5 pF) | 0.46, 0.61, 0.44% | 59.5, 63.4, 55.9 dB |
 
-The last is kept. Its pole sits near 120 kHz, which lowers the fitted Q by about 0.005 and leaves f0 within 0.1%. OUT's mean under 400 mVpp of 1 MHz ripple now moves by less than 0.01 mV, against about 2 mV before, because OTA1 sees 9 dB less ripple. The resistor's noise is unchanged. At the crossings (`signoff sim benches/crossings.toml thd thd10k ac --schematic` and the three crossings of `make crossings`, same day) THD at 10 kHz is 0.67% or less, with the highest at sf_cold, and the attenuation 55.9 dB or more. The degeneration ratio dV was not changed, because a larger dV with a larger I_T moves the host's VREF and IREF levels. What remains at 10 kHz is the swing of Gm with OTA1's input common level and the cubic term of design note 20, so the 0.5% stretch row on transistors is missed at ss_cold and the cold crossings.
+The last is kept. Its pole sits near 120 kHz, which lowers the fitted Q by about 0.005 and leaves f0 within 0.1%. OUT's mean under 400 mVpp of 1 MHz ripple now moves by less than 0.01 mV, against about 2 mV before, because OTA1 sees about 10 dB less ripple. The resistor's noise is unchanged. At the crossings (`signoff sim benches/crossings.toml thd thd10k ac --schematic` and the three crossings of `make crossings`, same day) THD at 10 kHz is 0.67% or less, with the highest at sf_cold, and the attenuation 55.9 dB or more. The degeneration ratio dV was not changed, because a larger dV with a larger I_T moves the host's VREF and IREF levels. What remains at 10 kHz is the swing of Gm with OTA1's input common level and the cubic term of design note 20, so the 0.5% stretch row on transistors is missed at ss_cold and the cold crossings.
