@@ -30,7 +30,7 @@ foreach vin_now 0.38 0.82
       let margin = abs(@m.xdut.{$ota}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$ota}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       let least = (margin lt least) ? margin : least
     end
-    foreach dev xn1 xn1c xn2 xn2c xn3 xn3c xn4 xn4c
+    foreach dev xn1a xn1b xn1c xn2a xn2b xn2c xn3a xn3b xn3c xn4a xn4b xn4c
       let margin = @m.xdut.{$ota}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$ota}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       let least = (margin lt least) ? margin : least
     end

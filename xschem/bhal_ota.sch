@@ -13,9 +13,9 @@ T {degeneration} 680 -80 0 0 0.5 0.5 {layer=4}
 T {tails and input pair} 1180 -80 0 0 0.5 0.5 {layer=4}
 T {pmos mirror} 1740 -80 0 0 0.5 0.5 {layer=4}
 T {output} 2080 -80 0 0 0.5 0.5 {layer=4}
-T {input mirror} 200 870 0 0 0.5 0.5 {layer=4}
-T {input mirror} 1240 870 0 0 0.5 0.5 {layer=4}
-T {cross mirror} 1740 870 0 0 0.5 0.5 {layer=4}
+T {input mirror} 200 1110 0 0 0.5 0.5 {layer=4}
+T {input mirror} 1240 1110 0 0 0.5 0.5 {layer=4}
+T {cross mirror} 1740 1110 0 0 0.5 0.5 {layer=4}
 T {bias} 20 480 0 0 0.5 0.5 {layer=4}
 
 C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
@@ -52,8 +52,8 @@ N 1950 840 2140 840 {lab=VSS}
 N 2140 840 2250 840 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=T1A
-L=14
-W=7.5
+L=19.6
+W=10.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,8 +66,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=T1B
-L=14
-W=7.5
+L=19.6
+W=10.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,8 +93,8 @@ N 180 180 310 180 {lab=SP}
 N 310 180 440 180 {lab=SP}
 N 440 180 580 180 {lab=SP}
 C {lab_wire.sym} 370 180 0 0 {name=l3 sig_type=std_logic lab=SP}
-T {2 units of 7.5/14,
-WL 210 um2} 170 130 0 1 0.25 0.25 {layer=8}
+T {2 units of 213 um2 for offset, W
+set to copy the 7.5/14 VBP diode} 170 130 0 1 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 290 300 0 0 {name=M1
 L=4.8
@@ -145,8 +145,8 @@ C {lab_pin.sym} 930 340 1 0 {name=l10 sig_type=std_logic lab=VSS}
 T {2 x 1 pF shunts X at 1 MHz} 700 390 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1540 100 0 1 {name=T2A
-L=14
-W=7.5
+L=19.6
+W=10.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,8 +159,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 1 {name=T2B
-L=14
-W=7.5
+L=19.6
+W=10.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,8 +222,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 710 0 0 {name=N1
-L=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 710 0 0 {name=N1A
+L=20
 W=20
 nf=1
 mult=1
@@ -253,8 +253,8 @@ N 420 710 420 840 {lab=VSS}
 N 310 740 310 840 {lab=VSS}
 T {cascode, Vds of N1
 equals N4} 440 545 0 0 0.25 0.25 {layer=8}
-T {W/L 2, low Vgs for input
-Vsd at fs hot} 440 685 0 0 0.25 0.25 {layer=8}
+T {A and B units, W/L 2 for input
+Vsd at fs hot, 800 um2 for offset} 440 685 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 570 0 1 {name=N2C
 L=2
@@ -270,8 +270,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 710 0 1 {name=N2
-L=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 710 0 1 {name=N2A
+L=20
 W=20
 nf=1
 mult=1
@@ -314,8 +314,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 710 0 0 {name=N3
-L=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 710 0 0 {name=N3A
+L=20
 W=20
 nf=1
 mult=1
@@ -339,8 +339,8 @@ N 1840 740 1840 840 {lab=VSS}
 T {copy of D2 into P1} 1560 630 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 1 {name=P1
-L=14
-W=14
+L=20
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,14 +381,13 @@ N 1980 410 1840 410 {lab=P1}
 N 1840 250 1840 410 {lab=P1}
 N 1840 410 1840 540 {lab=P1}
 C {lab_wire.sym} 1900 410 0 0 {name=l24 sig_type=std_logic lab=P1}
-T {WL 196 um2,
-matches tails} 1715 130 0 1 0.25 0.25 {layer=8}
+T {400 um2 for offset} 1715 130 0 1 0.25 0.25 {layer=8}
 T {cascode, Vds of
 P1 equals P2} 1715 240 0 1 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2120 100 0 0 {name=P2
-L=14
-W=14
+L=20
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -428,8 +427,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 710 0 0 {name=N4
-L=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 710 0 0 {name=N4A
+L=20
 W=20
 nf=1
 mult=1
@@ -465,3 +464,93 @@ N 2250 710 2250 840 {lab=VSS}
 N 2140 740 2140 840 {lab=VSS}
 T {cascoded output,
 D2 minus D1 current} 2270 600 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 1000 0 0 {name=N1B
+L=20
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 310 970 3 0 {name=l29 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 270 1000 0 0 {name=l30 sig_type=std_logic lab=D1}
+N 310 1000 420 1000 {lab=VSS}
+N 420 1000 420 1080 {lab=VSS}
+N 310 1030 310 1080 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 1000 0 1 {name=N2B
+L=20
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1390 970 3 0 {name=l31 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 1430 1000 0 1 {name=l32 sig_type=std_logic lab=D2}
+N 1390 1000 1280 1000 {lab=VSS}
+N 1280 1000 1280 1080 {lab=VSS}
+N 1390 1030 1390 1080 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1000 0 0 {name=N3B
+L=20
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 970 3 0 {name=l33 sig_type=std_logic lab=C3}
+C {lab_pin.sym} 1800 1000 0 0 {name=l34 sig_type=std_logic lab=D2}
+N 1840 1000 1950 1000 {lab=VSS}
+N 1950 1000 1950 1080 {lab=VSS}
+N 1840 1030 1840 1080 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 1000 0 0 {name=N4B
+L=20
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 970 3 0 {name=l35 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 2100 1000 0 0 {name=l36 sig_type=std_logic lab=D1}
+N 2140 1000 2250 1000 {lab=VSS}
+N 2250 1000 2250 1080 {lab=VSS}
+N 2140 1030 2140 1080 {lab=VSS}
+
+N 40 840 40 1080 {lab=VSS}
+N 40 1080 310 1080 {lab=VSS}
+N 310 1080 420 1080 {lab=VSS}
+N 420 1080 1280 1080 {lab=VSS}
+N 1280 1080 1390 1080 {lab=VSS}
+N 1390 1080 1840 1080 {lab=VSS}
+N 1840 1080 1950 1080 {lab=VSS}
+N 1950 1080 2140 1080 {lab=VSS}
+N 2140 1080 2250 1080 {lab=VSS}
