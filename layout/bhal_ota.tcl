@@ -124,18 +124,22 @@ proc tie {name side} {
 
 # row centres, top to bottom
 set yMirrorP     0.0
-set yTail      -12.75
-set yPair      -26.7
-set yDA1       -37.11
-set yMB        -45.42
-set ySink      -54.34
-set yCasc      -59.52
-set yMirrorN   -74.15
+set yTailA     -17.825
+set yTailB     -31.075
+set yPair      -46.7
+set yDA1       -57.11
+set yMB        -65.42
+set ySink      -74.34
+set yCasc      -79.52
+set yMirrorN   -94.15
+set rowPitch    21.97
 
 # trunk columns, mirrored about the pair's axis at x = 0
 set xSP         28.58
 set xOut        18.735
 set xD           2.735
+set xNC         21.025
+set xC           5.025
 set xGA         14.0
 set xGB          7.0
 set xVSS        26.5
@@ -146,14 +150,24 @@ set xPin       -32.0
 # =============================================================================
 
 # P2 and P1 share one diffusion, cascodes outside
-mos P21  pfet_01v8 0.0     $yMirrorP 14 14 2
-mos P3   pfet_01v8 -17.225 $yMirrorP 5 2 1
-mos P1C  pfet_01v8 17.225  $yMirrorP 5 2 1
+mos P21  pfet_01v8 0.0     $yMirrorP 20 20 2
+mos P3   pfet_01v8 -22.485 $yMirrorP 5 2 1
+mos P1C  pfet_01v8 22.485  $yMirrorP 5 2 1
 
-# tails common-centroid: T1A T2A T2B T1B
-mos TAIL pfet_01v8 0.0 $yTail 7.5 14 4
+# tails in common centroid, T1A T2A over T2B T1B, short dummies at the ends
+mos TA   pfet_01v8 0.0 $yTailA 10.85 19.6 2
+mos TB   pfet_01v8 0.0 $yTailB 10.85 19.6 2
+foreach {name x y} [list DTAL -22.085 $yTailA DTAR 22.085 $yTailA \
+                         DTBL -22.085 $yTailB DTBR 22.085 $yTailB] {
+    mos $name pfet_01v8 $x $y 10.85 2 1
+    tie $name 1
+    tie $name -1
+}
 
-ring n -29.605 [expr {$yTail - 4.95}] 29.605 [expr {$yMirrorP + 8.2}]
+# one ring for each row, so that every p-diffusion lies within 15 um of a tie
+ring n -29.605 [expr {$yMirrorP - 11.2}] 29.605 [expr {$yMirrorP + 11.2}]
+ring n -29.605 [expr {$yTailA - 6.625}] 29.605 [expr {$yTailA + 6.625}]
+ring n -29.605 [expr {$yTailB - 6.625}] 29.605 [expr {$yTailB + 6.625}]
 
 # PC and PD
 hwire m1 [expr {$yMirrorP - 1}] [sd P3 1] [sd P21 0]
@@ -174,24 +188,37 @@ via2 -$xOut [expr {$yMirrorP + 1}]
 track [gate P3 1] $xPin [finger P1C 0] [list [finger P3 0] [finger P1C 0]]
 pin VBPC m2 [expr {$xPin + 0.2}] [gate P3 1]
 
-# supply
+# supply, through the tail sources and dummies
 track [expr {$yMirrorP - 3}] -29.605 29.605 [list [sd P21 1]]
-track [expr {$yTail + 1}] $xPin 29.605 [list [sd TAIL 1] [sd TAIL 3]]
-foreach y [list [expr {$yMirrorP - 3}] [expr {$yTail + 1}]] {
+foreach {y row left right} [list $yTailA TA DTAL DTAR $yTailB TB DTBL DTBR] {
+    track $y $xPin 29.605 [list [sd $left 0] [sd $left 1] [sd $row 1] [sd $right 0] [sd $right 1]]
+}
+foreach y [list [expr {$yMirrorP - 3}] $yTailA $yTailB] {
     tap -29.605 $y
     tap 29.605 $y
 }
-pin VDD m2 [expr {$xPin + 0.2}] [expr {$yTail + 1}]
+pin VDD m2 [expr {$xPin + 0.2}] $yTailA
 
-# tail gates
-gatebar TAIL 1
-track [gate TAIL 1] $xPin [finger TAIL 3] \
-    [list [finger TAIL 0] [finger TAIL 1] [finger TAIL 2] [finger TAIL 3]]
-pin VBP m2 [expr {$xPin + 0.2}] [gate TAIL 1]
+# tail gates, both rows on VBP
+gatebar TA 1
+gatebar TB 1
+track [gate TA 1] $xPin [finger TA 1] [list [finger TA 0] [finger TA 1]]
+track [gate TB 1] $xPin [finger TB 1] [list [finger TB 0] [finger TB 1]]
+foreach row {TA TB} { via2 [expr {$xPin + 0.3}] [gate $row 1] }
+vwire m3 [expr {$xPin + 0.3}] [gate TB 1] [gate TA 1]
+pin VBP m2 [expr {$xPin + 0.2}] [gate TA 1]
 
-# tail drains down to the pair, T1A joined to T1B
-foreach k {0 2 4} { stack [sd TAIL $k] [expr {$yTail - 2.5}] }
-track [expr {$yTail - 1}] [sd TAIL 0] [sd TAIL 4] [list [sd TAIL 0] [sd TAIL 4]]
+# SP: T1A on the upper row, joining both trunks; T1B on the lower row
+track [expr {$yTailA + 2.5}] -$xSP $xSP [list [sd TA 0]]
+track [expr {$yTailB + 2.5}] [sd TB 2] $xSP [list [sd TB 2]]
+foreach x [list -$xSP $xSP] { via2 $x [expr {$yTailA + 2.5}] }
+via2 $xSP [expr {$yTailB + 2.5}]
+
+# SN: T2A and T2B to the centre trunk
+track [expr {$yTailA - 2.5}] 0.0 [sd TA 2] [list [sd TA 2]]
+track [expr {$yTailB - 2.5}] [sd TB 0] 0.0 [list [sd TB 0]]
+via2 0.0 [expr {$yTailA - 2.5}]
+via2 0.0 [expr {$yTailB - 2.5}]
 
 # =============================================================================
 # Input pair: M1 halves in SP wells either side of M2 in its SN well
@@ -355,65 +382,89 @@ foreach x [list -$xGA -$xGB $xGB $xGA] { stack $x $ySink }
 track [gate NA1 1] $xPin 11.355 [list -11.355 -4.355 4.355 11.355]
 pin VCTL m2 [expr {$xPin + 0.2}] [gate NA1 1]
 
-# cascodes over their mirror halves
+# cascodes, sources to their drain trunks
 mos N4C nfet_01v8_lvt -19.88 $yCasc 5 2 1 botc 0
-mos N1C nfet_01v8_lvt -1.59  $yCasc 5 2 1 botc 0
-mos N2C nfet_01v8_lvt 1.59   $yCasc 5 2 1 botc 0
+mos N1C nfet_01v8_lvt -3.88  $yCasc 5 2 1 botc 0
+mos N2C nfet_01v8_lvt 3.88   $yCasc 5 2 1 botc 0
 mos N3C nfet_01v8_lvt 19.88  $yCasc 5 2 1 botc 0
 foreach x [list -$xOut -$xD $xD $xOut] { stack $x [expr {$yCasc + 1}] }
-track [gate N1C 1] $xPin 19.88 [list -19.88 -1.59 1.59 19.88]
+foreach x [list -$xNC -$xC $xC $xNC] { stack $x [expr {$yCasc - 1}] }
+track [gate N1C 1] $xPin 19.88 [list -19.88 -3.88 3.88 19.88]
 pin VBNC m2 [expr {$xPin + 0.2}] [gate N1C 1]
 
-# N4 N1 | N2 N3, short dummies at the ends
-mos DNL nfet_01v8_lvt -23.06  $yMirrorN 20 2 1 topc 0
-mos N41 nfet_01v8_lvt -10.735 $yMirrorN 20 10 2 topc 0
-mos N23 nfet_01v8_lvt 10.735  $yMirrorN 20 10 2 topc 0
-mos DNR nfet_01v8_lvt 23.06   $yMirrorN 20 2 1 topc 0
-tie DNL -1
-tie DNR -1
-
-# mirror drains up to the cascode sources
-foreach x {-21.025 -0.445 0.445 21.025} {
-    vwire m1 $x [expr {$yMirrorN + 9.9}] [expr {$yCasc - 2.4}] 0.23
+# Mirror rows in common centroid, top to bottom N4A N1A, N2A N3A, N3B N2B,
+# N1B N4B, so every device has its centroid on the axis. Each row is one
+# two-finger cell on a shared source with a short dummy at either end.
+set rows {
+    NR1 D1 NC C1
+    NR2 D2 C2 C3
+    NR3 D2 C3 C2
+    NR4 D1 C1 NC
 }
+array set column [list NC -$xNC C1 -$xC C2 $xC C3 $xNC D1 -$xD D2 $xD]
+set y $yMirrorN
+foreach {row gateNet leftNet rightNet} $rows {
+    mos $row nfet_01v8_lvt 0.0 $y 20 20 2 topc 0
+    mos ${row}L nfet_01v8_lvt -22.325 $y 20 2 1 topc 0
+    mos ${row}R nfet_01v8_lvt 22.325 $y 20 2 1 topc 0
+    tie ${row}L -1
+    tie ${row}R -1
 
-# D1 on N4 N1, D2 on N2 N3
-gatebar N41 -1
-gatebar N23 -1
-track [gate N41 -1] [finger N41 0] [expr {-$xD + 0.2}] [list [finger N41 0] [finger N41 1]]
-track [gate N23 -1] [expr {$xD - 0.2}] [finger N23 1] [list [finger N23 0] [finger N23 1]]
-via2 -$xD [gate N41 -1]
-via2 $xD [gate N23 -1]
+    # drains to their trunks, left one above the sources, right one below
+    track [expr {$y + 4}] [sd $row 0] $column($leftNet) [list [sd $row 0]]
+    via2 $column($leftNet) [expr {$y + 4}]
+    track [expr {$y - 4}] [sd $row 2] $column($rightNet) [list [sd $row 2]]
+    via2 $column($rightNet) [expr {$y - 4}]
 
-# two groups, so that every n-diffusion lies within 15 um of a tie
-set tieBottom [expr {$yMirrorN - 11.14}]
-ring p -25.05 [expr {$yCasc - 3.2}] 25.05 [expr {$ySink + 2.14}]
-ring p -25.05 $tieBottom 25.05 [expr {$yMirrorN + 10.83}]
+    # gates
+    gatebar $row -1
+    track [gate $row -1] [finger $row 0] [finger $row 1] [list [finger $row 0] [finger $row 1]]
+    via2 $column($gateNet) [gate $row -1]
 
-# VSS, the two groups joined in metal outside their rings
-track [expr {$ySink - 0.6}] -$xVSS 25.05 [list -8.71 -1.71 1.71 8.71]
-track $yMirrorN $xPin 25.05 [list -24.205 -21.915 -10.735 10.735 21.915 24.205]
-foreach y [list [expr {$ySink - 0.6}] $yMirrorN] {
+    # sources and dummies
+    track $y -$xVSS 25.05 [list [sd ${row}L 0] [sd ${row}L 1] [sd $row 1] [sd ${row}R 0] [sd ${row}R 1]]
     tap -25.05 $y
     tap 25.05 $y
     via2 -$xVSS $y
+
+    # each row in its own ring, so every n-diffusion lies within 15 um of a tie
+    ring p -25.05 [expr {$y - 11.14}] 25.05 [expr {$y + 10.83}]
+    set yLast $y
+    set y [expr {$y - $rowPitch}]
 }
-vwire m3 -$xVSS [expr {$ySink - 0.6}] $yMirrorN
+set tieBottom [expr {$yLast - 11.14}]
+
+# sinks and cascodes in their own ring
+ring p -25.05 [expr {$yCasc - 3.2}] 25.05 [expr {$ySink + 2.14}]
+
+# VSS, the groups joined in metal outside their rings
+track [expr {$ySink - 0.6}] -$xVSS 25.05 [list -8.71 -1.71 1.71 8.71]
+tap -25.05 [expr {$ySink - 0.6}]
+tap 25.05 [expr {$ySink - 0.6}]
+via2 -$xVSS [expr {$ySink - 0.6}]
+vwire m3 -$xVSS [expr {$ySink - 0.6}] $yLast
+hwire m2 $yMirrorN $xPin -$xVSS
 pin VSS m2 [expr {$xPin + 0.2}] $yMirrorN
+
+# mirror drain trunks, from the cascode sources down to the lowest row
+vwire m3 -$xNC [expr {$yCasc - 1}] [expr {$yLast - 4}]
+vwire m3 -$xC [expr {$yCasc - 1}] [expr {$yLast + 4}]
+vwire m3 $xC [expr {$yCasc - 1}] [expr {$yLast + $rowPitch - 4}]
+vwire m3 $xNC [expr {$yCasc - 1}] [expr {$yLast + $rowPitch + 4}]
 
 # =============================================================================
 # Trunks between the rows, on m3
 # =============================================================================
 
 # SP to M1 and XL1, SN to M2 and XL2
-vwire m3 -$xSP [expr {$yTail - 2.5}] $yMA
-vwire m3 $xSP [expr {$yTail - 2.5}] [expr {$yPair + 4}]
-vwire m3 0.0 [expr {$yTail - 2.5}] [expr {$yPair + 2}]
+vwire m3 -$xSP [expr {$yTailA + 2.5}] $yMA
+vwire m3 $xSP [expr {$yTailA + 2.5}] [expr {$yPair + 4}]
+vwire m3 0.0 [expr {$yTailA - 2.5}] [expr {$yPair + 2}]
 vwire m3 $xSP [expr {$yPair + 2}] $yMA
 
 # D1 and D2 to the cascodes and mirror gates
-vwire m3 -$xD [expr {$yPair - 4}] [gate N41 -1]
-vwire m3 $xD [expr {$yPair - 2}] [gate N23 -1]
+vwire m3 -$xD [expr {$yPair - 4}] [gate NR4 -1]
+vwire m3 $xD [expr {$yPair - 2}] [gate NR3 -1]
 
 # OUT and P1 up to the PMOS mirror
 vwire m3 -$xOut [expr {$yMirrorP + 1}] [expr {$yCasc + 1}]
@@ -430,7 +481,7 @@ foreach side {-1 1} {
 # X capacitors, top plates facing across the axis
 # =============================================================================
 
-set yCap [expr {$yMirrorN - 12.6}]
+set yCap [expr {$tieBottom - 1.46}]
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 getcell $cap child 0 0 parent 0 0
 identify CX1
@@ -464,7 +515,7 @@ foreach x {-20.0 20.0} {
 # =============================================================================
 
 set edge 32.6
-ring p -$edge [expr {$yCap - $height - 0.85}] $edge [expr {$yMirrorP + 9.4}]
+ring p -$edge [expr {$yCap - $height - 0.85}] $edge [expr {$yMirrorP + 12.4}]
 hwire m2 $yMirrorN -$edge $xPin
 tap -$edge $yMirrorN
 
