@@ -4,11 +4,12 @@
 
 * Included after the corner's header and cells, with the vectors corner_vdd,
 * corner_temp and corner_code, and the parameters of the transfer sweep
-* (vid_limit, vc_low, vc_step, vc_levels, settle, ramp). The OTA's inputs
-* straddle VC by VID/2 and OUT is held at VC, so the sweep gives Iout(Vid, Vc)
-* with every terminal where the biquad keeps it.
+* (vid_limit, vc_low, vc_step, vc_levels, settle, ramp, x_draw). The OTA's
+* inputs straddle VC by VID/2 and OUT is held at VC, so the sweep gives
+* Iout(Vid, Vc) with every terminal where the biquad keeps it. The cells are a
+* copy in which bhal_ota brings out the loads' common node X as a last pin.
 
-.param vdd=1.8 code=7 vid_ac=1 vc_ac=0 out_ac=0
+.param vdd=1.8 code=7 vid_ac=1 vc_ac=0 out_ac=0 x_ac=0 x_dc=0
 
 VDD   vdd   0    {vdd}
 VCM   vcms  0    0.6
@@ -41,7 +42,10 @@ VOUT  out   outs dc 0   ac {out_ac}
 
 XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn bhal_bias
 XREP  vdd 0 vcm vref vbp vbn vctl bhal_replica
-XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl bhal_ota
+XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl x bhal_ota
+
+* current drawn out of X, as its capacitance draws it
+IX    x     0    dc {x_dc} ac {x_ac}
 
 .control
 option temp = $&corner_temp
@@ -79,14 +83,33 @@ reset
 ac dec 20 100 100meg
 write ota_out.raw i(vout) i(vsp) i(vsn)
 
+* admittance of X, one ampere drawn
+alterparam out_ac = 0
+alterparam x_ac = 1
+reset
+ac dec 20 100 100meg
+write ota_x.raw v(x) i(vout)
+
 * Iout(Vid, Vc)
 * The kit's HSPICE compatibility sends every point of a DC sweep of this OTA
 * through gmin and source stepping, minutes a corner, so the transfer is
 * swept in a slow transient instead and read on both ramps.
-alterparam out_ac = 0
+alterparam x_ac = 0
 reset
 tran 1u $&sweep_stop 0 2u
-write ota_sweep.raw v(vid) v(vc) i(vout)
+write ota_sweep.raw v(vid) v(vc) i(vout) v(x)
+
+* Iout(Vid, Vc) and Vx with x_draw drawn out of X and then fed in
+alterparam x_dc = $&x_draw
+reset
+tran 1u $&sweep_stop 0 2u
+write ota_sweep_drawn.raw v(vid) v(vc) i(vout) v(x)
+
+let x_fed = -x_draw
+alterparam x_dc = $&x_fed
+reset
+tran 1u $&sweep_stop 0 2u
+write ota_sweep_fed.raw v(vid) v(vc) i(vout) v(x)
 
 * corner temperature last, so the run reads as the corner's
 op

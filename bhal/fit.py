@@ -16,8 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from bhal import measure
-from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, ModelError, Noise, Offset, Ota,
-                        TransferPolynomial, fit_excess_phase, fit_transfer)
+from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, LoadNode, ModelError, Noise,
+                        Offset, Ota, TransferPolynomial, fit_excess_phase, fit_transfer)
 from bhal.raw import RawFileError, last_plot, read_raw
 
 ROOT          = Path(__file__).resolve().parent.parent
@@ -33,6 +33,7 @@ SETTLE_S      = 100e-6
 RAMP_S        = 400e-6
 PHASE_FIT_HZ  = 100e3
 ADMITTANCE_HZ = 10e3
+X_DRAW_A      = 20e-9
 TRIM_POINTS_HZ = (5e3, 10e3, 15e3)
 CAP_TEST_HZ   = 10e3
 THD_VPP       = 0.4
@@ -198,12 +199,12 @@ def run_filter(folder, corner):
             "noise_density": np.abs(spectrum.vector("onoise_spectrum"))}
 
 
-# Iout as a Vc by Vid table, the mean of the rising and falling ramps at
-# each level, so the OTA's own lag cancels to first order
-def read_sweep(path, vid, vc, settle, ramp):
+# Iout (or another vector) as a Vc by Vid table, the mean of the rising and
+# falling ramps at each level, so the OTA's own lag cancels to first order
+def read_sweep(path, vid, vc, settle, ramp, name="i(vout)"):
     plot = last_plot(path, "Transient")
     time = plot.scale
-    drive, common, current = (np.real(plot.vector(name)) for name in ("vid", "vc", "i(vout)"))
+    drive, common, current = (np.real(plot.vector(vector)) for vector in ("vid", "vc", name))
     limit = vid[-1]
     period = settle + 2.0 * ramp
     if time[-1] < vc.size * period * (1.0 - 1e-9):
@@ -226,9 +227,43 @@ def read_sweep(path, vid, vc, settle, ramp):
     return table, spread
 
 
+# The cells with bhal_ota's node X brought out as a last pin, so the OTA
+# deck can draw current from it and read it
+def probe_cells(netlist, out):
+    lines = Path(netlist).read_text().splitlines()
+    header, body_end = None, None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == "bhal_ota":
+            header = index
+        elif header is not None and tokens and tokens[0].lower() == ".ends":
+            body_end = index
+            break
+    if header is None or body_end is None:
+        raise ModelError(f"{netlist}: no complete subcircuit bhal_ota")
+
+    last = header
+    while last + 1 < body_end and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+    ports = " ".join(lines[header:last + 1]).replace("+", " ").split()[2:]
+    if any(port.lower() == "x" for port in ports):
+        raise ModelError(f"{netlist}: X is already a pin of bhal_ota")
+    body = [line.split() for line in lines[last + 1:body_end]
+            if line.strip() and not line.lstrip().startswith("*")]
+    if not any(token.lower() == "x" for tokens in body for token in tokens[1:]):
+        raise ModelError(f"{netlist}: bhal_ota has no node X, the loads' common node")
+
+    lines[last] += " X"
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)
+
+
 def run_ota(folder, corner, code):
     vc = np.round(np.arange(VC_LOW, float(corner["vdd"]) + 1e-6, VC_STEP), 6)
+    probe = probe_cells(corner["netlist"], Path(folder).resolve() / "cells_probe.spice")
+    corner = dict(corner, netlist=probe)
     lines = deck_head("OTA", corner, [f".csparam corner_code={code}",
+                                      f".csparam x_draw={X_DRAW_A:g}",
                                       f".param vid_limit={VID_LIMIT} vc_low={VC_LOW} "
                                       f"vc_step={VC_STEP} vc_levels={vc.size}",
                                       f".param settle={SETTLE_S:g} ramp={RAMP_S:g}"])
@@ -240,7 +275,8 @@ def run_ota(folder, corner, code):
     fits = np.array([fit_excess_phase(plot.scale, plot.vector("i(vout)"), PHASE_FIT_HZ)
                      for plot in codes])
 
-    runs = {drive: last_plot(folder / f"ota_{drive}.raw", "AC") for drive in ("vid", "vc", "out")}
+    runs = {drive: last_plot(folder / f"ota_{drive}.raw", "AC")
+            for drive in ("vid", "vc", "out", "x")}
     freq = runs["vid"].scale
 
     # admittances as G + sC, read at one frequency in the band
@@ -256,17 +292,40 @@ def run_ota(folder, corner, code):
     vid = np.round(np.arange(-VID_LIMIT, VID_LIMIT + VID_STEP / 2, VID_STEP), 6)
     current, spread = read_sweep(folder / "ota_sweep.raw", vid, vc, SETTLE_S, RAMP_S)
     transfer = fit_transfer(vid, vc, current, VID_LIMIT)
+    load_node = fit_load_node(folder, vid, vc, omega, -1.0 / runs["x"].vector("v(x)")[at])
 
     ota = Ota(gm_by_code=fits[:, 0], code=code, tau_pole_by_code=fits[:, 1],
               tau_zero_by_code=fits[:, 2],
               output=admittance(-runs["out"].vector("i(vout)")[at]),
               common=admittance(runs["vc"].vector("i(vout)")[at]),
-              plus_pin=pin("i(vsp)"), minus_pin=pin("i(vsn)"), transfer=transfer)
+              plus_pin=pin("i(vsp)"), minus_pin=pin("i(vsn)"), transfer=transfer,
+              load_node=load_node)
     held = abs(runs["vid"].vector("i(vout)")[0]) / ota.gm0 - 1.0
     if abs(held) > 1e-3:
         raise ModelError(f"Gm at the held code differs by {100 * held:.2f}% between the "
                          "code sweep and the pin runs")
     return ota, spread
+
+
+# X from the sweeps with no current, X_DRAW_A drawn and X_DRAW_A fed, and
+# its capacitance from the admittance that one ampere drawn from it meets
+def fit_load_node(folder, vid, vc, omega, admittance):
+    tables = {}
+    for name in ("sweep", "sweep_drawn", "sweep_fed"):
+        path = folder / f"ota_{name}.raw"
+        tables[name] = [read_sweep(path, vid, vc, SETTLE_S, RAMP_S, vector)[0]
+                        for vector in ("i(vout)", "v(x)")]
+    current, voltage = tables["sweep"]
+    drawn, fed = tables["sweep_drawn"], tables["sweep_fed"]
+    gain = (drawn[0] - fed[0]) / (2.0 * X_DRAW_A)
+    resistance = (fed[1] - drawn[1]) / (2.0 * X_DRAW_A)
+    if np.any(resistance <= 0.0):
+        raise ModelError(f"{folder}: X does not fall when current is drawn from it")
+    capacitance = float(admittance.imag / omega)
+    return LoadNode(capacitance=capacitance,
+                    voltage=fit_transfer(vid, vc, voltage, VID_LIMIT, tolerance=1e-4),
+                    resistance=fit_transfer(vid, vc, resistance, VID_LIMIT, tolerance=1e-2),
+                    gain=fit_transfer(vid, vc, gain, VID_LIMIT, tolerance=1e-2))
 
 
 # =============================================================================
@@ -308,7 +367,8 @@ def characterise(corner):
     q_transistor = measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)
     f0_model, q_model = biquad.f0_q(freq)
     thd5k, thd10k = (float(biquad.thd_percent(f, THD_VPP)[0]) for f in (5e3, 10e3))
-    dr_db, dr_vpp = biquad.dynamic_range_db()
+    dynamic_range = biquad.dynamic_range_db()
+    thd10k_transistor = transistor_thd_point(folder, corner, filter_run["code"], 10e3, THD_VPP)
 
     return {
         "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
@@ -319,13 +379,15 @@ def characterise(corner):
         "noise": {"freq_hz": list(map(float, noise.freq)),
                   "density_nv": list(map(float, noise.density * 1e9))},
         "transistor": {"f0_hz": f0_transistor, "q": q_transistor,
+                       "thd10k_pct": thd10k_transistor,
                        "f0_hz_by_code": filter_run["f0_hz_by_code"],
                        "ac": {"freq_hz": list(map(float, freq)),
                               "mag_db": list(map(float, 20 * np.log10(np.abs(h))))}},
         "model": {"f0_hz": f0_model, "q": q_model,
                   "f0_error_pct": 100.0 * abs(f0_model / f0_transistor - 1.0),
                   "thd5k_pct": thd5k, "thd10k_pct": thd10k,
-                  "dr_db": dr_db, "dr_vpp": dr_vpp,
+                  "thd10k_error_pct": 100.0 * (thd10k / thd10k_transistor - 1.0),
+                  **dynamic_range,
                   "noise_uv": biquad.noise_rms() * 1e6,
                   "f0_hz_by_code": [trim_f0(biquad, code) for code in range(CODES)]},
     }
@@ -333,6 +395,7 @@ def characterise(corner):
 
 def ota_record(ota):
     transfer = ota.transfer
+    node = ota.load_node
     return {"gm_us": list(map(float, ota.gm_by_code * 1e6)),
             "pole_hz": ota.pole_hz, "zero_hz": ota.zero_hz,
             "tau_pole_s": list(map(float, ota.tau_pole_by_code)),
@@ -342,25 +405,46 @@ def ota_record(ota):
             "c_in_pf": ota.plus_pin[0].c * 1e12,
             "pins": {name: [[y.g, y.c] for y in pin]
                      for name, pin in (("plus", ota.plus_pin), ("minus", ota.minus_pin))},
-            "poly": {"vid_order": transfer.order,
-                     "vc": list(map(float, transfer.vc)),
-                     "vid_range": [-transfer.vid_limit, transfer.vid_limit],
-                     "vc_range": [float(transfer.vc[0]), float(transfer.vc[-1])],
-                     "coefficients": transfer.coefficients.tolist()}}
+            "poly": polynomial_record(transfer),
+            "load_node": {"c_x_pf": node.capacitance * 1e12,
+                          "r_x_kohm": float(node.resistance.value(0.0, 0.6)) / 1e3,
+                          "tau_x_ns": node.tau() * 1e9,
+                          "v_x": polynomial_record(node.voltage),
+                          "r_x": polynomial_record(node.resistance),
+                          "gain": polynomial_record(node.gain)}}
+
+
+def polynomial_record(transfer):
+    return {"vid_order": transfer.order,
+            "vc": list(map(float, transfer.vc)),
+            "vid_range": [-transfer.vid_limit, transfer.vid_limit],
+            "vc_range": [float(transfer.vc[0]), float(transfer.vc[-1])],
+            "coefficients": transfer.coefficients.tolist()}
+
+
+def polynomial_from_record(poly):
+    return TransferPolynomial(np.array(poly["vc"]), np.array(poly["coefficients"]),
+                              poly["vid_range"][1])
 
 
 def biquad_from_record(record):
     ota = record["ota"]
-    poly = ota["poly"]
-    transfer = TransferPolynomial(np.array(poly["vc"]), np.array(poly["coefficients"]),
-                                  poly["vid_range"][1])
+    transfer = polynomial_from_record(ota["poly"])
+    node = ota.get("load_node")
+    if not node or not all(key in node for key in ("c_x_pf", "v_x", "r_x", "gain")):
+        raise ModelError("the OTA record has no complete load node X")
+    load_node = LoadNode(capacitance=node["c_x_pf"] * 1e-12,
+                         voltage=polynomial_from_record(node["v_x"]),
+                         resistance=polynomial_from_record(node["r_x"]),
+                         gain=polynomial_from_record(node["gain"]))
     pins = {name: tuple(Admittance(g, c) for g, c in values)
             for name, values in ota["pins"].items()}
     model_ota = Ota(gm_by_code=np.array(ota["gm_us"]) * 1e-6, code=record["code"],
                     tau_pole_by_code=ota["tau_pole_s"], tau_zero_by_code=ota["tau_zero_s"],
                     output=Admittance(ota["go_us"] * 1e-6, ota["c_out_pf"] * 1e-12),
                     common=Admittance(ota["g_cm_us"] * 1e-6, ota["c_cm_pf"] * 1e-12),
-                    plus_pin=pins["plus"], minus_pin=pins["minus"], transfer=transfer)
+                    plus_pin=pins["plus"], minus_pin=pins["minus"], transfer=transfer,
+                    load_node=load_node)
     noise = Noise(np.array(record["noise"]["freq_hz"]),
                   np.array(record["noise"]["density_nv"]) * 1e-9)
     return build_biquad(model_ota, record["passives"], noise)
@@ -373,7 +457,10 @@ def command_bench(_):
     model = record["model"]
     print(f"f0_error_pct = {model['f0_error_pct']:.4f}")
     print(f"thd10k_pct = {model['thd10k_pct']:.4f}")
+    print(f"thd10k_tran_pct = {record['transistor']['thd10k_pct']:.4f}")
+    print(f"thd10k_error_pct = {model['thd10k_error_pct']:.2f}")
     print(f"dr_db = {model['dr_db']:.2f}")
+    print(f"dr_in_range_db = {model['dr_in_range_db']:.2f}")
     print(f"f0_hz = {model['f0_hz']:.1f}")
     print(f"q = {model['q']:.4f}")
     print(f"thd5k_pct = {model['thd5k_pct']:.4f}")
@@ -383,30 +470,35 @@ def command_bench(_):
 # Transistor THD points and the coefficients file
 # =============================================================================
 
-def transistor_thd(folder, points=THD_POINTS, workers=3):
+# THD of the whole filter for one tone on the transistors, at the code held
+def transistor_thd_point(folder, corner, code, freq, vpp):
+    name = f"thd_{freq:g}_{vpp:g}".replace(".", "p")
+    period = 1.0 / freq
+    lines = deck_head(f"THD {freq:g} Hz {vpp:g} Vpp", corner,
+                      [f".param thd_freq={freq:g} thd_amp={vpp / 2:g}",
+                       f".csparam corner_code={code}",
+                       f".include {BENCHES / 'model_thd.inc'}",
+                       ".control",
+                       f"tran {period / 1000:g} {6 * period:g} 0 {period / 1000:g}",
+                       f"write {name}.raw v(out)",
+                       ".endc"])
+    run_deck(folder, name, lines)
+    plot = last_plot(Path(folder) / f"{name}.raw", "Transient")
+    return measure.thd_percent(plot.scale, plot.vector("out"), freq, settle_periods=2)
+
+
+def transistor_thd(folder, points=THD_POINTS, workers=2):
     folder = Path(folder).resolve()
     record = json.loads((folder / "fit.json").read_text())
     corner = {"header": folder / "header.spice", "netlist": folder / "cells.spice",
               "vdd": record["vdd"], "temp": record["temp"]}
 
-    def one(freq, vpp):
-        name = f"thd_{freq:g}_{vpp:g}".replace(".", "p")
-        period = 1.0 / freq
-        lines = deck_head(f"THD {freq:g} Hz {vpp:g} Vpp", corner,
-                          [f".param thd_freq={freq:g} thd_amp={vpp / 2:g}",
-                           f".csparam corner_code={record['code']}",
-                           f".include {BENCHES / 'model_thd.inc'}",
-                           ".control",
-                           f"tran {period / 1000:g} {6 * period:g} 0 {period / 1000:g}",
-                           f"write {name}.raw v(out)",
-                           ".endc"])
-        run_deck(folder, name, lines)
-        plot = last_plot(folder / f"{name}.raw", "Transient")
-        return measure.thd_percent(plot.scale, plot.vector("out"), freq, settle_periods=2)
-
     jobs = [(freq, vpp) for freq, amplitudes in points.items() for vpp in amplitudes]
+    known = record["transistor"].get("thd10k_pct")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        values = list(pool.map(lambda job: one(*job), jobs))
+        values = list(pool.map(
+            lambda job: known if known is not None and job == (10e3, THD_VPP)
+            else transistor_thd_point(folder, corner, record["code"], *job), jobs))
     results = {}
     for (freq, vpp), thd in zip(jobs, values):
         entry = results.setdefault(f"{freq:g}", {"vpp": [], "thd_pct": []})
@@ -440,6 +532,10 @@ def command_write(args):
         record["model"]["thd"] = curves
         points = THD_POINTS if corner == "tt" else {10e3: (THD_VPP,)}
         record["transistor"]["thd"] = transistor_thd(folder, points)
+        record["model"]["thd_points"] = {
+            f"{freq:g}": {"vpp": list(amplitudes),
+                          "thd_pct": list(map(float, biquad.thd_percent(freq, amplitudes)))}
+            for freq, amplitudes in points.items()}
         corners[corner] = record
 
     runs = sorted(Path(args.offset).glob("*/run.log"))
@@ -451,6 +547,7 @@ def command_write(args):
                      "core extracted. Do not edit.",
         "date": date,
         "offset": {"mean_mv": offset.mean, "sigma_mv": offset.sigma, "samples": offset.samples,
+                   "source": "transistor-level offset bench; the model holds no mismatch",
                    "corner": "tt",
                    "run": "signoff sim signoff/bhal.toml offset --corner tt --samples 30"},
         "corners": corners,

@@ -14,6 +14,7 @@ F0_FIT_MAX_HZ  = 15e3
 NOISE_BAND_HZ  = (10.0, 200e3)
 DR_FREQ_HZ     = 1e3
 DR_THD_PCT     = 1.0
+RATED_VPP      = 0.44
 THD_HARMONICS  = 9
 VCM            = 0.6
 F0_FREQ        = np.geomspace(200.0, 200e3, 121)
@@ -40,7 +41,7 @@ class TransferPolynomial:
     def order(self):
         return self.coefficients.shape[1] - 1
 
-    def current(self, vid, vc):
+    def value(self, vid, vc):
         vid = np.clip(vid, -self.vid_limit, self.vid_limit)
         vc = np.clip(vc, self.vc[0], self.vc[-1])
         position = np.interp(vc, self.vc, np.arange(self.vc.size))
@@ -53,8 +54,44 @@ class TransferPolynomial:
             total = total * vid + a[..., k]
         return total
 
+    def current(self, vid, vc):
+        return self.value(vid, vc)
+
     def gm(self, vc):
         return float(np.interp(vc, self.vc, self.coefficients[:, 1]))
+
+
+# The loads' common node X. A current Ix drawn out of X into its capacitance
+# flows through both loads, so the tails feed the input devices Ix / 2 less
+# each and the OTA's Gm falls. Each term is a polynomial in Vid per common
+# level, read from transfer sweeps with a current drawn out of X:
+#   Cx dVx/dt = Ix = (Vx0(Vid, Vc) - Vx) / Rx(Vid, Vc)
+#   Iout      = I(Vid, Vc) + K(Vid, Vc) Ix
+@dataclass
+class LoadNode:
+    capacitance: float
+    voltage:     TransferPolynomial
+    resistance:  TransferPolynomial
+    gain:        TransferPolynomial
+
+    def __post_init__(self):
+        if not self.capacitance >= 0.0:
+            raise ModelError(f"load node capacitance of {self.capacitance:g} F")
+
+    def tau(self, vid=0.0, vc=VCM):
+        return float(self.resistance.value(np.asarray(vid), np.asarray(vc)) * self.capacitance)
+
+    # Ix and dVx/dt; a time constant under tau_floor is raised to it, which
+    # keeps an explicit step stable when X is small
+    def drawn(self, vx, vid, vc, tau_floor=0.0):
+        resistance = self.resistance.value(vid, vc)
+        tau = np.maximum(resistance * self.capacitance, tau_floor)
+        slope = (self.voltage.value(vid, vc) - vx) / np.where(tau > 0.0, tau, 1.0)
+        slope = np.where(tau > 0.0, slope, 0.0)
+        return self.capacitance * slope, slope
+
+    def rest(self, vc):
+        return self.voltage.value(np.zeros_like(vc), vc)
 
 
 @dataclass
@@ -81,6 +118,7 @@ class Ota:
     plus_pin:         tuple = (Admittance(), Admittance(), Admittance())
     minus_pin:        tuple = (Admittance(), Admittance(), Admittance())
     transfer:         TransferPolynomial = None
+    load_node:        LoadNode = None
 
     def __post_init__(self):
         self.gm_by_code = np.asarray(self.gm_by_code, dtype=float)
@@ -269,17 +307,30 @@ class Biquad:
         return gm / (2.0 * math.pi * f0 * q), gm * q / (2.0 * math.pi * f0)
 
     # C1e dV1/dt = I(Vin - Vout) and C2e dVout/dt = I(V1 - Vout), each OTA at
-    # the mean of its inputs, with go for its output's distance from there
-    def derivatives(self, vin, v1, vout, c1, c2):
+    # the mean of its inputs, with go for its output's distance from there and
+    # its load node's current when it has one. States are (V1, Vout, Vx1, Vx2).
+    def derivatives(self, vin, states, c1, c2, tau_floor=0.0):
+        v1, vout, x1, x2 = states
         transfer = self.ota.transfer
+        node = self.ota.load_node
         go = self.ota.output.g
-        common1 = 0.5 * (vin + vout)
-        common2 = 0.5 * (v1 + vout)
-        i1 = transfer.current(vin - vout, common1) - go * (v1 - common1)
-        i2 = transfer.current(v1 - vout, common2) - go * (vout - common2)
-        return i1 / c1, i2 / c2
+        vid1, common1 = vin - vout, 0.5 * (vin + vout)
+        vid2, common2 = v1 - vout, 0.5 * (v1 + vout)
+        i1 = transfer.current(vid1, common1) - go * (v1 - common1)
+        i2 = transfer.current(vid2, common2) - go * (vout - common2)
+        if node is None:
+            zero = np.zeros_like(v1)
+            return np.array([i1 / c1, i2 / c2, zero, zero])
 
-    # RK4 on a grid of whole periods, every amplitude at once
+        drawn1, slope1 = node.drawn(x1, vid1, common1, tau_floor)
+        drawn2, slope2 = node.drawn(x2, vid2, common2, tau_floor)
+        i1 = i1 + node.gain.value(vid1, common1) * drawn1
+        i2 = i2 + node.gain.value(vid2, common2) * drawn2
+        return np.array([i1 / c1, i2 / c2, slope1, slope2])
+
+    # RK4 on a grid of whole periods, every amplitude at once. A load node
+    # faster than one step is slowed to the step, which adds a lag of under
+    # 360 / steps_per_period degrees at the tone to a node that lags less.
     def sine_response(self, freq, amplitudes, vcm=VCM, settle_periods=3, periods=4,
                       steps_per_period=2 * measure.POINTS_PER_PERIOD):
         if self.ota.transfer is None:
@@ -290,23 +341,24 @@ class Biquad:
         count = (settle_periods + periods) * steps_per_period
         t = np.arange(count + 1) * dt
         omega = 2.0 * math.pi * freq
-        v1 = np.full_like(amplitudes, vcm)
-        vout = np.full_like(amplitudes, vcm)
+        states = np.array([np.full_like(amplitudes, vcm)] * 4)
+        if self.ota.load_node is not None:
+            states[2:] = self.ota.load_node.rest(np.full_like(amplitudes, vcm))
         trace = np.empty((count + 1, amplitudes.size))
-        trace[0] = vout
+        trace[0] = states[1]
+
+        def slope(time, values):
+            vin = vcm + amplitudes * math.sin(omega * time)
+            return self.derivatives(vin, values, c1, c2, tau_floor=dt)
 
         for n in range(count):
             time = t[n]
-            vin_0 = vcm + amplitudes * math.sin(omega * time)
-            vin_h = vcm + amplitudes * math.sin(omega * (time + 0.5 * dt))
-            vin_1 = vcm + amplitudes * math.sin(omega * (time + dt))
-            k1 = self.derivatives(vin_0, v1, vout, c1, c2)
-            k2 = self.derivatives(vin_h, v1 + 0.5 * dt * k1[0], vout + 0.5 * dt * k1[1], c1, c2)
-            k3 = self.derivatives(vin_h, v1 + 0.5 * dt * k2[0], vout + 0.5 * dt * k2[1], c1, c2)
-            k4 = self.derivatives(vin_1, v1 + dt * k3[0], vout + dt * k3[1], c1, c2)
-            v1 = v1 + dt / 6.0 * (k1[0] + 2.0 * k2[0] + 2.0 * k3[0] + k4[0])
-            vout = vout + dt / 6.0 * (k1[1] + 2.0 * k2[1] + 2.0 * k3[1] + k4[1])
-            trace[n + 1] = vout
+            k1 = slope(time, states)
+            k2 = slope(time + 0.5 * dt, states + 0.5 * dt * k1)
+            k3 = slope(time + 0.5 * dt, states + 0.5 * dt * k2)
+            k4 = slope(time + dt, states + dt * k3)
+            states = states + dt / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4)
+            trace[n + 1] = states[1]
         if not np.all(np.isfinite(trace)):
             raise ModelError(f"transient at {freq:g} Hz diverged")
         return t, trace
@@ -326,12 +378,18 @@ class Biquad:
             raise ModelError("the model has no noise table")
         return self.noise.integrated(f_low, f_high)
 
-    # input sine rms at 1% THD over the integrated output noise, gain near one at 1 kHz
+    # input sine rms at 1% THD over the integrated output noise, gain near one
+    # at 1 kHz; and the same for the largest input in the rated range, IN from
+    # 0.38 to 0.82 V, unless THD reaches 1% first
     def dynamic_range_db(self):
         def thd(vpp):
             return self.thd_percent(DR_FREQ_HZ, vpp, settle_periods=1, periods=3)
         vpp = largest_input_vpp(thd)
-        return dynamic_range_db(vpp, self.noise_rms()), vpp
+        in_range = min(vpp, RATED_VPP)
+        noise = self.noise_rms()
+        return {"dr_db": dynamic_range_db(vpp, noise), "dr_vpp": vpp,
+                "dr_in_range_db": dynamic_range_db(in_range, noise),
+                "dr_in_range_vpp": in_range}
 
 
 # =============================================================================

@@ -397,9 +397,12 @@ class Coefficients:
             base = f"corners.{corner}"
             self.get(f"{base}.run", "text")
             self.get(f"{base}.process", "text")
-            for key in ("vdd", "temp", "ota.pole_hz", "ota.zero_hz", "ota.go_us", "transistor.f0_hz",
-                        "transistor.q", "model.f0_hz", "model.q", "model.f0_error_pct",
-                        "model.thd5k_pct", "model.thd10k_pct", "model.dr_db", "model.noise_uv"):
+            for key in ("vdd", "temp", "ota.pole_hz", "ota.zero_hz", "ota.go_us",
+                        "ota.load_node.c_x_pf", "ota.load_node.tau_x_ns", "transistor.f0_hz",
+                        "transistor.q", "transistor.thd10k_pct", "model.f0_hz", "model.q",
+                        "model.f0_error_pct", "model.thd5k_pct", "model.thd10k_pct",
+                        "model.thd10k_error_pct", "model.dr_db", "model.dr_vpp",
+                        "model.dr_in_range_db", "model.dr_in_range_vpp", "model.noise_uv"):
                 self.get(f"{base}.{key}")
             code = self.get(f"{base}.code")
             if code != int(code) or not 0 <= code < CODES:
@@ -411,9 +414,19 @@ class Coefficients:
             self.get(f"{base}.noise.density_nv", "numbers", len(frequency))
             for tone in THD_FREQS:
                 self.curve(f"{base}.model.thd.{tone}")
-            self.curve(f"{base}.transistor.thd.10000")
+            self.points(corner, "10000")
         for tone in THD_FREQS:
-            self.curve(f"corners.tt.transistor.thd.{tone}")
+            self.points("tt", tone)
+
+    # transistor THD points and the model run at exactly their amplitudes
+    def points(self, corner, tone):
+        base = f"corners.{corner}"
+        vpp, measured = self.curve(f"{base}.transistor.thd.{tone}")
+        model_vpp, predicted = self.curve(f"{base}.model.thd_points.{tone}")
+        if model_vpp.size != vpp.size or not np.allclose(model_vpp, vpp):
+            fail(f"{show(self.path)}: {base}.model.thd_points.{tone} is not at the transistor "
+                 "amplitudes")
+        return vpp, measured, predicted
 
     def corner(self, corner, dotted, kind="number", length=None):
         return self.get(f"corners.{corner}.{dotted}", kind, length)
@@ -867,6 +880,7 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
     # model
     parameter_lines = []
     compare_lines = []
+    range_lines = []
     for corner in CORNERS:
         code = model.code(corner)
         gm = model.corner(corner, "ota.gm_us", "numbers", CODES)[code]
@@ -875,7 +889,9 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
             f"{model.corner(corner, 'temp'):g} C | {code} | {gm:.3f} uS | "
             f"{model.corner(corner, 'ota.pole_hz') / 1e6:.3g} MHz | "
             f"{model.corner(corner, 'ota.zero_hz') / 1e6:.3g} MHz | "
-            f"{model.corner(corner, 'ota.go_us') * 1e3:.3g} nS |")
+            f"{model.corner(corner, 'ota.go_us') * 1e3:.3g} nS | "
+            f"{model.corner(corner, 'ota.load_node.c_x_pf'):.3g} pF | "
+            f"{model.corner(corner, 'ota.load_node.tau_x_ns'):.0f} ns |")
         compare_lines.append(
             f"| {corner} | {quantity(model.corner(corner, 'model.f0_hz'), 'Hz')} | "
             f"{quantity(model.corner(corner, 'transistor.f0_hz'), 'Hz')} | "
@@ -883,52 +899,51 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
             f"{model.corner(corner, 'model.q'):.3f} | {model.corner(corner, 'transistor.q'):.3f} | "
             f"{quantity(model.corner(corner, 'model.thd5k_pct'), '%')} | "
             f"{quantity(model.corner(corner, 'model.thd10k_pct'), '%')} | "
-            f"{model.corner(corner, 'model.dr_db'):.1f} dB |")
+            f"{quantity(model.corner(corner, 'transistor.thd10k_pct'), '%')} | "
+            f"{model.corner(corner, 'model.thd10k_error_pct'):+.0f}% |")
+        range_lines.append(
+            f"| {corner} | {model.corner(corner, 'model.noise_uv'):.1f} uV | "
+            f"{model.corner(corner, 'model.dr_vpp') * 1000:.0f} mVpp | "
+            f"{model.corner(corner, 'model.dr_db'):.1f} dB | "
+            f"{model.corner(corner, 'model.dr_in_range_vpp') * 1000:.0f} mVpp | "
+            f"{model.corner(corner, 'model.dr_in_range_db'):.1f} dB |")
     thd_lines = []
     for tone in THD_FREQS:
-        amplitudes, measured = model.curve(f"corners.tt.transistor.thd.{tone}")
-        curve_vpp, curve_thd = model.curve(f"corners.tt.model.thd.{tone}")
-        for vpp, thd in zip(amplitudes, measured):
-            predicted = float(np.exp(np.interp(np.log(vpp), np.log(curve_vpp), np.log(curve_thd))))
+        for vpp, measured, predicted in zip(*model.points("tt", tone)):
             thd_lines.append(f"| {float(tone) / 1000:g} kHz | {vpp * 1000:.0f} mVpp | "
-                             f"{quantity(thd, '%')} | {quantity(predicted, '%')} |")
-    ten_khz_parts = []
-    for corner in CORNERS:
-        amplitudes, measured = model.curve(f"corners.{corner}.transistor.thd.10000")
-        match = np.flatnonzero(np.isclose(amplitudes, 0.4))
-        if match.size:
-            ten_khz_parts.append(f"{quantity(measured[match[0]], '%')} at {corner}")
-    if len(ten_khz_parts) != len(CORNERS):
-        fail(f"{show(model.path)}: a transistor THD point at 10 kHz and 400 mVpp is missing")
-    ten_khz = ", ".join(ten_khz_parts[:-1]) + " and " + ten_khz_parts[-1]
-    ten_khz += (", against the model's " + ", ".join(
-        quantity(model.corner(corner, "model.thd10k_pct"), "%") for corner in CORNERS[:-1])
-        + " and " + quantity(model.corner(CORNERS[-1], "model.thd10k_pct"), "%"))
+                             f"{quantity(measured, '%')} | {quantity(predicted, '%')} | "
+                             f"{100 * (predicted / measured - 1):+.0f}% |")
     thd_png = plots / "thd.png"
     thd_curve(model, staging / thd_png.name)
     offset_row = quantity(single(bhal, "offset"), "mV")
     parts.append(f"""## 5. Model
 
-The model file {model.cite()} holds, at each corner, one OTA's Gm against trim code, its Gm(Vid) polynomial at every common level, the pole and zero of its excess phase at every code, its pin and output admittances, the passives and the output noise density, with the model's predictions beside the transistor figures that it was fitted to (run: {model.runs()}).
+The model file {model.cite()} holds, at each corner, one OTA's Gm against trim code, its Gm(Vid) polynomial at every common level, the pole and zero of its excess phase at every code, its pin and output admittances, the loads' common node X, the passives and the output noise density, with the model's predictions beside the transistor figures that it was fitted to (run: {model.runs()}).
 
-The table gives the OTA's parameters at the code found at each corner.
+X is a state of the model. Its capacitance (Cx) is read from the admittance of X in the OTA's block run, so it holds CX and the wells and junctions on X as extracted. The current that Cx draws flows through both loads and is taken from the input devices, which lowers Gm while the input common level moves. The table gives the OTA's parameters at the code found at each corner, with Cx and the time constant of X at Vid = 0 and 0.6 V.
 
-| Corner | Conditions | Code | Gm | Excess-phase pole | Zero | Output conductance |
-|---|---|---|---|---|---|---|
+| Corner | Conditions | Code | Gm | Excess-phase pole | Zero | Output conductance | Cx | Time constant of X |
+|---|---|---|---|---|---|---|---|---|
 {chr(10).join(parameter_lines)}
 
-The table compares the model's predictions with the transistor-level filter at the same corner and code. THD is for a 400 mVpp input, and the dynamic range runs from the largest 1 kHz input at 1% THD to the integrated output noise.
+The table compares the model's predictions with the transistor-level filter at the same corner and code. THD is for a 400 mVpp input, and the THD error is the model's figure over the transistors' at 10 kHz, less one.
 
-| Corner | f0, model | f0, transistors | f0 error | Q, model | Q, transistors | THD 5 kHz | THD 10 kHz | Dynamic range |
-|---|---|---|---|---|---|---|---|---|
+| Corner | f0, model | f0, transistors | f0 error | Q, model | Q, transistors | THD 5 kHz, model | THD 10 kHz, model | THD 10 kHz, transistors | THD error |
+|---|---|---|---|---|---|---|---|---|---|
 {chr(10).join(compare_lines)}
 
-The model's output offset has a mean of {model.get('offset.mean_mv'):.3g} mV and a sigma of {model.get('offset.sigma_mv'):.3g} mV over {model.get('offset.samples'):.0f} mismatch samples at {model.get('offset.corner', 'text')} (run: {model.get('offset.run', 'text')}), against {offset_row} in the offset row of `{bhal.command}`.
+The dynamic range is given two ways in the next table, both over the model's output noise from 10 Hz to 200 kHz and for a 1 kHz input. By the specification's definition it is the largest input at 1% THD. Within the rated input range, where IN runs from 0.38 to 0.82 V (440 mVpp), it is the largest input of that range, or the input at 1% THD if that is smaller.
 
-The table sets the transistor THD points that `make model` ran at tt, at the code found, beside the model's curve at the same amplitude. The model reads low, by a part that grows with frequency (design note 20). At 10 kHz and 400 mVpp the transistors read {ten_khz}.
+| Corner | Output noise | Input at 1% THD | Dynamic range, 1% THD | Largest rated input | Dynamic range, rated input |
+|---|---|---|---|---|---|
+{chr(10).join(range_lines)}
 
-| Tone | Input | THD, transistors | THD, model |
-|---|---|---|---|
+The model holds no mismatch, so it predicts no offset. The offset figures carried in the model file are those of the transistor-level offset bench, a mean of {model.get('offset.mean_mv'):.3g} mV and a sigma of {model.get('offset.sigma_mv'):.3g} mV over {model.get('offset.samples'):.0f} mismatch samples at {model.get('offset.corner', 'text')} (run: {model.get('offset.run', 'text')}). The offset row of `{bhal.command}` reads {offset_row} from the same kind of run.
+
+The table sets the transistor THD points that `make model` ran at tt, at the code found, beside the model run at exactly the same amplitude and code.
+
+| Tone | Input | THD, transistors | THD, model | Model error |
+|---|---|---|---|---|
 {chr(10).join(thd_lines)}
 
 {image(out, thd_png, "THD against input amplitude at 1, 5 and 10 kHz", f"at tt, model as lines and transistors as dots, from {model.cite()} (model: {model.runs(['tt'])}; transistor points: the THD runs of `make model`)", next(figure_count))}""")

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from bhal import measure
-from bhal.fit import read_passives, read_sweep
-from bhal.model import (Admittance, Biquad, ModelError, Noise, Ota, TransferPolynomial, dynamic_range_db,
-                        fit_excess_phase, fit_transfer, largest_input_vpp)
+from bhal.fit import biquad_from_record, probe_cells, read_passives, read_sweep
+from bhal.model import (RATED_VPP, Admittance, Biquad, LoadNode, ModelError, Noise, Ota,
+                        TransferPolynomial, dynamic_range_db, fit_excess_phase, fit_transfer,
+                        largest_input_vpp)
 from bhal.raw import RawFileError
 from conftest import CASES
 
@@ -24,10 +25,20 @@ def linear_transfer(gm=GM):
     return TransferPolynomial(np.array([0.0, 1.8]), np.array([[0.0, gm], [0.0, gm]]), 0.3)
 
 
-def ideal_biquad(tau_pole=0.0, transfer=None):
+def ideal_biquad(tau_pole=0.0, transfer=None, load_node=None):
     ota = Ota(gm_by_code=np.full(16, GM), code=7, tau_pole_by_code=np.full(16, tau_pole),
-              transfer=transfer)
+              transfer=transfer, load_node=load_node)
     return Biquad(ota=ota, c1=C1, c2=C2, cl=0.0)
+
+
+# X at Vc + 0.4 V behind a fixed R, and K = -k Vid
+def flat(*coefficients):
+    return TransferPolynomial(np.array([0.0, 1.8]), np.array([coefficients] * 2), 0.3)
+
+
+def load_node(capacitance, resistance, k):
+    voltage = TransferPolynomial(np.array([0.0, 1.8]), np.array([[0.4], [2.2]]), 0.3)
+    return LoadNode(capacitance, voltage, flat(resistance), flat(0.0, -k))
 
 
 # =============================================================================
@@ -214,3 +225,113 @@ def test_passives_of_the_biquad():
 def test_biquad_without_c1_fails():
     with pytest.raises(ModelError, match="N1"):
         read_passives(CASES / "bhal_no_c1.spice")
+
+
+# =============================================================================
+# Loads' common node X
+# =============================================================================
+
+# With tau = R Cx = 1 / w, Ix = Cx dVx/dt lags the capacitor's ideal lead by
+# 45 degrees at 1/sqrt(2) of its size, so under Vc = 0.6 + A sin(wt) both its
+# cosine and sine parts are Cx A w / 2.
+def test_load_node_current_at_its_corner_frequency():
+    freq, amplitude, capacitance = 10e3, 0.18, 2.3e-12
+    omega = 2 * math.pi * freq
+    node = load_node(capacitance, 1.0 / (omega * capacitance), 0.0)
+    steps = 2000
+    dt = 1.0 / (freq * steps)
+
+    def slope(time, vx):
+        vc = np.array(0.6 + amplitude * math.sin(omega * time))
+        return node.drawn(vx, np.array(0.0), vc)
+
+    vx = node.rest(np.array(0.6))
+    drawn = []
+    for n in range(6 * steps):
+        time = n * dt
+        if n >= 5 * steps:
+            drawn.append(float(slope(time, vx)[0]))
+        k1 = slope(time, vx)[1]
+        k2 = slope(time + dt / 2, vx + dt / 2 * k1)[1]
+        k3 = slope(time + dt / 2, vx + dt / 2 * k2)[1]
+        k4 = slope(time + dt, vx + dt * k3)[1]
+        vx = vx + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+    phase = omega * dt * np.arange(5 * steps, 6 * steps)
+    cosine = 2 * np.mean(np.array(drawn) * np.cos(phase))
+    sine = 2 * np.mean(np.array(drawn) * np.sin(phase))
+    expected = capacitance * amplitude * omega / 2
+    assert cosine == pytest.approx(expected, rel=2e-3)
+    assert sine == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx(13.0e-9, rel=0.01)
+
+
+# 24 nA drawn from X with K = -0.05 Gm / 24 nA leaves 0.95 of the OTA's current
+def test_drawn_current_lowers_gm():
+    resistance, capacitance, drawn = 276e3, 2.3e-12, 24e-9
+    node = load_node(capacitance, resistance, 0.05 * GM / drawn)
+    biquad = ideal_biquad(transfer=linear_transfer(), load_node=node)
+    states = np.array([[0.6], [0.55], [1.0 - drawn * resistance], [0.975]])
+    slopes = biquad.derivatives(np.array([0.65]), states, C1, C2)
+    assert slopes[0, 0] * C1 == pytest.approx(0.95 * GM * 0.1, rel=1e-9)
+    assert slopes[2, 0] == pytest.approx(drawn / capacitance, rel=1e-9)
+    assert slopes[1, 0] * C2 == pytest.approx(GM * 0.05, rel=1e-9)
+
+
+def test_load_node_distorts_only_with_capacitance():
+    k = 0.05 * GM / 24e-9
+    without = ideal_biquad(transfer=linear_transfer(), load_node=load_node(0.0, 276e3, k))
+    with_cx = ideal_biquad(transfer=linear_transfer(), load_node=load_node(2.3e-12, 276e3, k))
+    assert without.thd_percent(10e3, [0.4])[0] < 1e-3
+    assert with_cx.thd_percent(10e3, [0.4])[0] > 0.05
+
+
+def test_negative_load_node_capacitance_fails():
+    with pytest.raises(ModelError, match="capacitance"):
+        load_node(-1e-12, 276e3, 0.0)
+
+
+def test_probe_copy_brings_out_x(tmp_path):
+    out = probe_cells(CASES / "bhal_ota_split_header.spice", tmp_path / "cells.spice")
+    lines = out.read_text().splitlines()
+    assert lines[3] == ".subckt bhal_ota VDD VSS INP INN OUT"
+    assert lines[4] == "+ VBP VBPC VBNC VCTL X"
+    assert lines[1] == ".subckt bhal_bias VDD VSS IREF"
+
+
+@pytest.mark.parametrize("name, message", [("bhal_ota_no_x.spice", "no node X"),
+                                           ("bhal_no_c1.spice", "no complete subcircuit")])
+def test_probe_copy_without_x_fails(tmp_path, name, message):
+    with pytest.raises(ModelError, match=message):
+        probe_cells(CASES / name, tmp_path / "cells.spice")
+
+
+def test_sweep_without_x_fails():
+    with pytest.raises(RawFileError, match="v\\(x\\)"):
+        read_sweep(CASES / "ota_sweep.ascii", SWEEP_VID, SWEEP_VC, 1e-6, 2e-6, "v(x)")
+
+
+def test_record_without_load_node_fails():
+    poly = {"vc": [0.0, 1.8], "coefficients": [[0.0, GM]] * 2, "vid_range": [-0.3, 0.3]}
+    with pytest.raises(ModelError, match="load node"):
+        biquad_from_record({"ota": {"poly": poly}})
+
+
+# =============================================================================
+# Dynamic range in the rated input range
+# =============================================================================
+
+@pytest.mark.parametrize("knee, in_range", [(0.8, RATED_VPP), (0.3, 0.3)])
+def test_dynamic_range_in_the_rated_range(monkeypatch, knee, in_range):
+    freq = np.geomspace(10.0, 230e3, 88)
+    biquad = ideal_biquad()
+    biquad.noise = Noise(freq, np.full(freq.size, 100e-9))
+    monkeypatch.setattr(biquad, "thd_percent",
+                        lambda tone, vpp, **options: (np.asarray(vpp) / knee) ** 2)
+    noise = 100e-9 * math.sqrt(200e3 - 10.0)
+    result = biquad.dynamic_range_db()
+    assert result["dr_vpp"] == pytest.approx(knee, rel=1e-3)
+    assert result["dr_in_range_vpp"] == pytest.approx(in_range, rel=1e-3)
+    assert result["dr_in_range_db"] == pytest.approx(
+        20 * math.log10(in_range / (2 * math.sqrt(2)) / noise), abs=0.01)
+    assert RATED_VPP == pytest.approx(0.82 - 0.38)
