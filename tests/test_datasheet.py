@@ -169,3 +169,34 @@ def test_coefficients_without_a_key(tree, capsys):
     path = tree / "coefficients.json"
     path.write_text(json.dumps(data))
     assert_fails(tree, capsys, "no corners.ff_hot.model.noise_uv", coefficients=path)
+
+
+# =============================================================================
+# Model THD points and dynamic range
+# =============================================================================
+
+# the example's model points are 1.05 times the transistors'
+def test_model_thd_points_are_printed_as_run(tree):
+    assert generate(tree) == 0
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "| 1 kHz | 800 mVpp | 1.19% | 1.25% | +5% |" in text
+    assert "| 10 kHz | 400 mVpp | 0.91% | 0.9555% | +5% |" in text
+    assert "Dynamic range, 1% THD" in text and "Dynamic range, rated input" in text
+    assert "predicts no offset" in text
+
+
+def test_model_thd_points_at_other_amplitudes_fail(tree, capsys):
+    data = json.loads(EXAMPLE.read_text())
+    data["corners"]["tt"]["model"]["thd_points"]["5000"]["vpp"][1] = 0.5
+    path = tree / "coefficients.json"
+    path.write_text(json.dumps(data))
+    assert_fails(tree, capsys, "model.thd_points.5000 is not at the transistor amplitudes",
+                 coefficients=path)
+
+
+def test_coefficients_without_rated_range(tree, capsys):
+    data = json.loads(EXAMPLE.read_text())
+    del data["corners"]["ss_cold"]["model"]["dr_in_range_db"]
+    path = tree / "coefficients.json"
+    path.write_text(json.dumps(data))
+    assert_fails(tree, capsys, "no corners.ss_cold.model.dr_in_range_db", coefficients=path)
