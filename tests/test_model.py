@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from bhal import measure
-from bhal.fit import biquad_from_record, probe_cells, read_passives, read_sweep
+from bhal.fit import biquad_from_record, ota_record, probe_cells, read_passives, read_sweep
 from bhal.model import (RATED_VPP, Admittance, Biquad, LoadNode, ModelError, Noise, Ota,
                         TransferPolynomial, dynamic_range_db, fit_excess_phase, fit_transfer,
                         largest_input_vpp)
@@ -309,6 +309,20 @@ def test_probe_copy_without_x_fails(tmp_path, name, message):
 def test_sweep_without_x_fails():
     with pytest.raises(RawFileError, match="v\\(x\\)"):
         read_sweep(CASES / "ota_sweep.ascii", SWEEP_VID, SWEEP_VC, 1e-6, 2e-6, "v(x)")
+
+
+def test_load_node_survives_the_model_file():
+    node = load_node(2.3e-12, 276e3, 0.05 * GM / 24e-9)
+    biquad = ideal_biquad(transfer=linear_transfer(), load_node=node)
+    freq = np.geomspace(10.0, 230e3, 8)
+    record = {"ota": ota_record(biquad.ota), "code": 7,
+              "passives": {"c1_pf": C1 * 1e12, "c2_pf": C2 * 1e12, "cl_pf": 0.0,
+                           "r_pre_kohm": 0.0, "c_pre_pf": 0.0},
+              "noise": {"freq_hz": list(freq), "density_nv": [100.0] * freq.size}}
+    assert record["ota"]["load_node"]["tau_x_ns"] == pytest.approx(634.8)
+    states = np.array([[0.6], [0.55], [0.99], [0.975]])
+    np.testing.assert_allclose(biquad_from_record(record).derivatives(np.array([0.65]), states, C1, C2),
+                               biquad.derivatives(np.array([0.65]), states, C1, C2), rtol=1e-12)
 
 
 def test_record_without_load_node_fails():
