@@ -17,7 +17,8 @@ import numpy as np
 
 from bhal import measure
 from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, LoadNode, ModelError, Noise,
-                        Offset, Ota, TransferPolynomial, fit_excess_phase, fit_transfer)
+                        Offset, Ota, TransferPolynomial, fit_admittance, fit_excess_phase,
+                        fit_transfer)
 from bhal.raw import RawFileError, last_plot, read_raw
 
 ROOT          = Path(__file__).resolve().parent.parent
@@ -32,7 +33,7 @@ VC_STEP       = 0.05
 SETTLE_S      = 100e-6
 RAMP_S        = 400e-6
 PHASE_FIT_HZ  = 100e3
-ADMITTANCE_HZ = 10e3
+ADMITTANCE_HZ = 30e3
 X_DRAW_A      = 20e-9
 TRIM_POINTS_HZ = (5e3, 10e3, 15e3)
 CAP_TEST_HZ   = 10e3
@@ -279,25 +280,22 @@ def run_ota(folder, corner, code):
             for drive in ("vid", "vc", "out", "x")}
     freq = runs["vid"].scale
 
-    # admittances as G + sC, read at one frequency in the band
-    at = int(np.argmin(np.abs(freq - ADMITTANCE_HZ)))
-    omega = 2.0 * math.pi * freq[at]
-
+    # admittances as G + sC + s^2 D over the band where f0 and Q are read
     def admittance(value):
-        return Admittance(float(value.real), float(value.imag / omega))
+        return fit_admittance(freq.real, value, ADMITTANCE_HZ)
 
     def pin(name):
-        return tuple(admittance(-runs[drive].vector(name)[at]) for drive in ("vid", "vc", "out"))
+        return tuple(admittance(-runs[drive].vector(name)) for drive in ("vid", "vc", "out"))
 
     vid = np.round(np.arange(-VID_LIMIT, VID_LIMIT + VID_STEP / 2, VID_STEP), 6)
     current, spread = read_sweep(folder / "ota_sweep.raw", vid, vc, SETTLE_S, RAMP_S)
     transfer = fit_transfer(vid, vc, current, VID_LIMIT)
-    load_node = fit_load_node(folder, vid, vc, omega, -1.0 / runs["x"].vector("v(x)")[at])
+    load_node = fit_load_node(folder, vid, vc, admittance(-1.0 / runs["x"].vector("v(x)")))
 
     ota = Ota(gm_by_code=fits[:, 0], code=code, tau_pole_by_code=fits[:, 1],
               tau_zero_by_code=fits[:, 2],
-              output=admittance(-runs["out"].vector("i(vout)")[at]),
-              common=admittance(runs["vc"].vector("i(vout)")[at]),
+              output=admittance(-runs["out"].vector("i(vout)")),
+              common=admittance(runs["vc"].vector("i(vout)")),
               plus_pin=pin("i(vsp)"), minus_pin=pin("i(vsn)"), transfer=transfer,
               load_node=load_node)
     held = abs(runs["vid"].vector("i(vout)")[0]) / ota.gm0 - 1.0
@@ -308,8 +306,8 @@ def run_ota(folder, corner, code):
 
 
 # X from the sweeps with no current, X_DRAW_A drawn and X_DRAW_A fed, and
-# its capacitance from the admittance that one ampere drawn from it meets
-def fit_load_node(folder, vid, vc, omega, admittance):
+# its capacitance from the admittance that a current drawn from it meets
+def fit_load_node(folder, vid, vc, admittance):
     tables = {}
     for name in ("sweep", "sweep_drawn", "sweep_fed"):
         path = folder / f"ota_{name}.raw"
@@ -321,8 +319,7 @@ def fit_load_node(folder, vid, vc, omega, admittance):
     resistance = (fed[1] - drawn[1]) / (2.0 * X_DRAW_A)
     if np.any(resistance <= 0.0):
         raise ModelError(f"{folder}: X does not fall when current is drawn from it")
-    capacitance = float(admittance.imag / omega)
-    return LoadNode(capacitance=capacitance,
+    return LoadNode(capacitance=admittance.c,
                     voltage=fit_transfer(vid, vc, voltage, VID_LIMIT, tolerance=1e-4),
                     resistance=fit_transfer(vid, vc, resistance, VID_LIMIT, tolerance=1e-2),
                     gain=fit_transfer(vid, vc, gain, VID_LIMIT, tolerance=1e-2))
@@ -401,9 +398,11 @@ def ota_record(ota):
             "tau_pole_s": list(map(float, ota.tau_pole_by_code)),
             "tau_zero_s": list(map(float, ota.tau_zero_by_code)),
             "go_us": ota.output.g * 1e6, "c_out_pf": ota.output.c * 1e12,
+            "output": [ota.output.g, ota.output.c, ota.output.d],
             "g_cm_us": ota.common.g * 1e6, "c_cm_pf": ota.common.c * 1e12,
+            "common": [ota.common.g, ota.common.c, ota.common.d],
             "c_in_pf": ota.plus_pin[0].c * 1e12,
-            "pins": {name: [[y.g, y.c] for y in pin]
+            "pins": {name: [[y.g, y.c, y.d] for y in pin]
                      for name, pin in (("plus", ota.plus_pin), ("minus", ota.minus_pin))},
             "poly": polynomial_record(transfer),
             "load_node": {"c_x_pf": node.capacitance * 1e12,
@@ -437,12 +436,11 @@ def biquad_from_record(record):
                          voltage=polynomial_from_record(node["v_x"]),
                          resistance=polynomial_from_record(node["r_x"]),
                          gain=polynomial_from_record(node["gain"]))
-    pins = {name: tuple(Admittance(g, c) for g, c in values)
+    pins = {name: tuple(Admittance(g, c, d) for g, c, d in values)
             for name, values in ota["pins"].items()}
     model_ota = Ota(gm_by_code=np.array(ota["gm_us"]) * 1e-6, code=record["code"],
                     tau_pole_by_code=ota["tau_pole_s"], tau_zero_by_code=ota["tau_zero_s"],
-                    output=Admittance(ota["go_us"] * 1e-6, ota["c_out_pf"] * 1e-12),
-                    common=Admittance(ota["g_cm_us"] * 1e-6, ota["c_cm_pf"] * 1e-12),
+                    output=Admittance(*ota["output"]), common=Admittance(*ota["common"]),
                     plus_pin=pins["plus"], minus_pin=pins["minus"], transfer=transfer,
                     load_node=load_node)
     noise = Noise(np.array(record["noise"]["freq_hz"]),

@@ -94,13 +94,16 @@ class LoadNode:
         return self.voltage.value(np.zeros_like(vc), vc)
 
 
+# G + sC + s^2 D; D holds a current that lags a capacitive one, as where
+# the current drawn at X reaches the output through a slow mirror
 @dataclass
 class Admittance:
     g: float = 0.0
     c: float = 0.0
+    d: float = 0.0
 
     def __call__(self, s):
-        return self.g + s * self.c
+        return self.g + s * (self.c + s * self.d)
 
 
 # Small-signal OTA between its pins P, N and O, with Vid = VP - VN,
@@ -191,6 +194,23 @@ def fit_excess_phase(freq, gm, f_max):
     if gm0 <= 0.0 or tau_pole < -1e-12:
         raise ModelError(f"excess-phase fit gives Gm0 = {gm0:g} S and tp = {tau_pole:g} s")
     return float(gm0), max(float(tau_pole), 0.0), float(gm0_tau_zero / gm0)
+
+
+# G and D from the real part (G - w^2 D) and C from the imaginary part (w C),
+# by least squares up to f_max
+def fit_admittance(freq, y, f_max):
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    _finite("admittance fit", freq, y)
+    selected = freq <= f_max
+    if np.count_nonzero(selected) < 3:
+        raise ModelError(f"admittance fit: {np.count_nonzero(selected)} points up to "
+                         f"{f_max:g} Hz, 3 needed")
+    omega = 2.0 * math.pi * freq[selected]
+    real = np.column_stack([np.ones_like(omega), -omega ** 2 / omega[-1] ** 2])
+    g, d = np.linalg.lstsq(real, y[selected].real, rcond=None)[0]
+    c = np.dot(omega, y[selected].imag) / np.dot(omega, omega)
+    return Admittance(float(g), float(c), float(d / omega[-1] ** 2))
 
 
 # The order is the lowest whose rms residual, over every common level, falls

@@ -10,8 +10,8 @@ import pytest
 from bhal import measure
 from bhal.fit import biquad_from_record, ota_record, probe_cells, read_passives, read_sweep
 from bhal.model import (RATED_VPP, Admittance, Biquad, LoadNode, ModelError, Noise, Ota,
-                        TransferPolynomial, dynamic_range_db, fit_excess_phase, fit_transfer,
-                        largest_input_vpp)
+                        TransferPolynomial, dynamic_range_db, fit_admittance, fit_excess_phase,
+                        fit_transfer, largest_input_vpp)
 from bhal.raw import RawFileError
 from conftest import CASES
 
@@ -349,3 +349,22 @@ def test_dynamic_range_in_the_rated_range(monkeypatch, knee, in_range):
     assert result["dr_in_range_db"] == pytest.approx(
         20 * math.log10(in_range / (2 * math.sqrt(2)) / noise), abs=0.01)
     assert RATED_VPP == pytest.approx(0.82 - 0.38)
+
+
+# =============================================================================
+# Admittances
+# =============================================================================
+
+def test_admittance_fit_recovers_its_terms():
+    freq = np.geomspace(100.0, 1e6, 101)
+    s = 2j * math.pi * freq
+    y = Admittance(-0.54e-9, 8e-15, 5e-19)(s)
+    fitted = fit_admittance(freq, y, 30e3)
+    assert fitted.g == pytest.approx(-0.54e-9, rel=1e-9)
+    assert fitted.c == pytest.approx(8e-15, rel=1e-9)
+    assert fitted.d == pytest.approx(5e-19, rel=1e-9)
+
+
+def test_admittance_fit_needs_points():
+    with pytest.raises(ModelError, match="3 needed"):
+        fit_admittance(np.array([100.0, 200.0, 40e3]), np.ones(3, dtype=complex), 30e3)
