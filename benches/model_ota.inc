@@ -111,6 +111,8 @@ reset
 tran 1u $&sweep_stop 0 2u
 write ota_sweep_fed.raw v(vid) v(vc) i(vout) v(x)
 
-* corner temperature last, so the run reads as the corner's
+* corner temperature last, so the run reads as the corner's, with X left free
+alterparam x_dc = 0
+reset
 op
 .endc
