@@ -17,6 +17,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 .PHONY: all netlists layout sim check test signoff corners crossings codes mc trim model datasheet plots clean
+.PHONY: mc-trim
 
 all: netlists
 
@@ -85,6 +86,39 @@ codes: netlists
 mc: netlists
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 	$(SIGNOFF) sim signoff/bhal_review.toml pairs --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
+
+# =============================================================================
+# Trim coverage under mismatch
+# =============================================================================
+
+# Every sample at the passives crossings searches its own code. The target
+# fails when a sample's code lies outside 1 to 14, its f0 outside 19 to
+# 21 kHz, or a sample's run left no code or f0 behind.
+TRIM_SEED    ?= 7
+TRIM_SAMPLES ?= 30
+TRIM_OUT     := build/signoff/mc-trim
+mc-trim: netlists $(LAYOUT)
+	@status=0; \
+	$(SIGNOFF) sim -j 2 benches/crossings.toml f0 --corner ss_rc_low,ff_rc_high \
+	    --samples $(TRIM_SAMPLES) --seed $(TRIM_SEED) --out $(TRIM_OUT) || status=1; \
+	for corner in ss_rc_low ff_rc_high; do \
+	    found=0; \
+	    for run in $(TRIM_OUT)/spec/f0/$${corner}_sample_*; do \
+	        test -d $$run || continue; \
+	        found=$$((found + 1)); \
+	        code=$$(awk '/^trim_best = /{print int($$3)}' $$run/run.log 2>/dev/null | tail -1); \
+	        f0=$$(awk '/^f0_hz = /{printf "%.0f", $$3}' $$run/post.log 2>/dev/null | tail -1); \
+	        verdict=met; \
+	        if [ -z "$$code" ] || [ -z "$$f0" ]; then verdict="MISS, no figure"; \
+	        elif [ $$code -lt 1 ] || [ $$code -gt 14 ] || [ $$f0 -lt 19000 ] || [ $$f0 -gt 21000 ]; then verdict=MISS; fi; \
+	        printf '%-12s %-24s code %-3s f0 %-6s Hz  %s\n' $$corner $${run##*/} "$$code" "$$f0" "$$verdict"; \
+	        case $$verdict in MISS*) status=1;; esac; \
+	    done; \
+	    if [ $$found -ne $(TRIM_SAMPLES) ]; then \
+	        echo "$$corner: $$found sample runs of $(TRIM_SAMPLES)"; status=1; \
+	    fi; \
+	done; \
+	exit $$status
 
 # =============================================================================
 # Datasheet

@@ -20,7 +20,7 @@ C {ipin.sym} 120 620 0 0 {name=p3 lab=VCM}
 C {ipin.sym} 880 300 0 0 {name=p4 lab=VREF}
 C {ipin.sym} 120 100 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 560 900 0 0 {name=p6 lab=VBN}
-C {opin.sym} 2100 500 0 0 {name=p7 lab=VCTL}
+C {opin.sym} 2220 500 0 0 {name=p7 lab=VCTL}
 
 N 40 0 310 0 {lab=VDD}
 N 310 0 420 0 {lab=VDD}
@@ -154,8 +154,8 @@ T {half of N1,
 same Vsd as M1} 440 770 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=FP
-L=4
-W=4
+L=12
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,8 +288,8 @@ N 1010 930 1010 1000 {lab=VSS}
 T {same diode as NDB} 1140 890 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=FN
-L=4
-W=4
+L=12
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -347,11 +347,17 @@ N 1800 430 1800 0 {lab=VDD}
 N 1800 570 1800 1000 {lab=VSS}
 N 1890 500 1960 500 {lab=VCTL}
 N 1960 500 2100 500 {lab=VCTL}
+N 2100 500 2220 500 {lab=VCTL}
 T {drives VCTL
 until RA = SA} 1820 640 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 590 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1960 500 1960 560 {lab=VCTL}
 N 1960 620 1960 1000 {lab=VSS}
-T {1.8 pF, dominant
-pole of loop} 1990 650 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 590 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 2100 500 2100 560 {lab=VCTL}
+N 2100 620 2100 1000 {lab=VSS}
+N 1960 1000 2100 1000 {lab=VSS}
+T {3.6 pF, dominant pole of
+loop, room for the larger
+servo mirror pole} 2130 650 0 0 0.25 0.25 {layer=8}

@@ -51,9 +51,9 @@ C {lab_wire.sym} 400 180 0 0 {name=l1 sig_type=std_logic lab=TS}
 T {quarter of PD, 70 nA} 630 90 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 280 0 0 {name=M1
-L=2
-W=10
-nf=1
+L=4.8
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,9 +65,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 280 0 1 {name=M2
-L=2
-W=10
-nf=1
+L=4.8
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,8 +94,8 @@ T {weak inversion,
 gm 1 uS} 740 200 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 440 0 1 {name=N1
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,8 +108,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 440 0 0 {name=N2
-L=4
-W=8
+L=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
