@@ -69,7 +69,7 @@ N 2330 300 2460 300 {lab=VBP}
 N 2330 300 2330 360 {lab=VBP}
 N 2330 360 2360 360 {lab=VBP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=MCI[37:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=MCI[30:0]
 L=2
 W=1
 nf=1
@@ -83,7 +83,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 680 0 0 {name=MI[37:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 680 0 0 {name=MI[30:0]
 L=16
 W=2
 nf=1
@@ -112,10 +112,10 @@ N 430 680 430 800 {lab=VSS}
 N 320 710 320 800 {lab=VSS}
 T {cascode units, Vds
 of MI equals MO} 190 510 0 1 0.25 0.25 {layer=8}
-T {38 units of 2/16,
-7 nA each} 190 700 0 1 0.25 0.25 {layer=8}
+T {31 units of 2/16,
+8.7 nA each} 190 700 0 1 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 540 0 0 {name=MC0[30:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 540 0 0 {name=MC0[23:0]
 L=2
 W=1
 nf=1
@@ -129,7 +129,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 680 0 0 {name=MO0[30:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 680 0 0 {name=MO0[23:0]
 L=16
 W=2
 nf=1
@@ -153,7 +153,7 @@ N 710 540 710 680 {lab=VSS}
 N 600 680 710 680 {lab=VSS}
 N 710 680 710 800 {lab=VSS}
 N 600 710 600 800 {lab=VSS}
-T {31 units, base
+T {24 units, base
 current before trim} 540 830 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=MS1
@@ -484,8 +484,8 @@ N 2440 560 2520 560 {lab=VBN}
 N 2520 680 2630 680 {lab=VSS}
 N 2630 680 2630 800 {lab=VSS}
 N 2520 710 2520 800 {lab=VSS}
-T {quarter of PD,
-70 nA} 2540 170 0 0 0.25 0.25 {layer=8}
+T {3.5/14,
+81 nA} 2540 170 0 0 0.25 0.25 {layer=8}
 T {8 units, VBN for
 follower sinks} 2440 830 0 0 0.25 0.25 {layer=8}
 
@@ -517,7 +517,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 680 0 0 {name=NPC[8:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 680 0 0 {name=NPC[6:0]
 L=16
 W=2
 nf=1
@@ -554,7 +554,7 @@ N 2910 680 2910 800 {lab=VSS}
 N 2800 710 2800 800 {lab=VSS}
 T {2 x L20 stack,
 VDD - 1.25 V} 2820 290 0 0 0.25 0.25 {layer=8}
-T {9 units, 64 nA} 2720 830 0 0 0.25 0.25 {layer=8}
+T {7 units, 66 nA} 2720 830 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3060 100 0 0 {name=PN2
 L=20
