@@ -124,8 +124,8 @@ N 310 590 310 560 {lab=RB}
 N 310 620 420 620 {lab=RB}
 N 420 620 420 560 {lab=RB}
 N 420 560 310 560 {lab=RB}
-T {density 4.3 x MFA,
-Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
+T {3.5 x the current density
+of MFA, Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 780 0 0 {name=NDB
 L=20
@@ -150,8 +150,8 @@ C {lab_wire.sym} 260 700 0 0 {name=l12 sig_type=std_logic lab=RBD}
 N 310 780 420 780 {lab=VSS}
 N 420 780 420 1000 {lab=VSS}
 N 310 810 310 1000 {lab=VSS}
-T {half of N1,
-same Vsd as M1} 440 770 0 0 0.25 0.25 {layer=8}
+T {W/L one eighth of the OTA's N1,
+Vsd within 12 mV of its M1} 440 770 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=FP
 L=12
@@ -193,7 +193,7 @@ N 560 900 680 900 {lab=VBN}
 N 720 900 830 900 {lab=VSS}
 N 830 900 830 1000 {lab=VSS}
 N 720 930 720 1000 {lab=VSS}
-T {follower sink, 245 nA} 740 940 0 0 0.25 0.25 {layer=8}
+T {follower sink, 219 nA} 740 940 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 620 650 0 0 {name=CWFP
 m=1
@@ -327,8 +327,9 @@ C {lab_pin.sym} 1380 900 0 0 {name=l22 sig_type=std_logic lab=VBN}
 N 1420 900 1530 900 {lab=VSS}
 N 1530 900 1530 1000 {lab=VSS}
 N 1420 930 1420 1000 {lab=VSS}
-T {shift RA, SA
-down 0.54 V} 1440 250 0 0 0.25 0.25 {layer=8}
+T {shift RA, SA down 0.53 V,
+144 um2 for 0.9 mV of
+Vgs mismatch} 1440 250 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 1320 650 0 0 {name=CWFN
 m=1
@@ -358,6 +359,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 590 0 0 {name=CC2 model=cap_mim_m3_1 W=30
 N 2100 500 2100 560 {lab=VCTL}
 N 2100 620 2100 1000 {lab=VSS}
 N 1960 1000 2100 1000 {lab=VSS}
-T {3.6 pF, dominant pole of
-loop, room for the larger
-servo mirror pole} 2130 650 0 0 0.25 0.25 {layer=8}
+T {two 1.8 pF, dominant pole,
+doubled against the servo
+mirror's lower pole} 2130 650 0 0 0.25 0.25 {layer=8}

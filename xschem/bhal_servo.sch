@@ -48,7 +48,7 @@ N 500 130 500 180 {lab=TS}
 N 320 180 500 180 {lab=TS}
 N 500 180 680 180 {lab=TS}
 C {lab_wire.sym} 400 180 0 0 {name=l1 sig_type=std_logic lab=TS}
-T {quarter of PD, 70 nA} 630 90 0 0 0.25 0.25 {layer=8}
+T {3.5/14, 81 nA} 630 90 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 280 0 0 {name=M1
 L=4.8
@@ -90,8 +90,8 @@ N 680 210 680 180 {lab=TS}
 N 680 280 570 280 {lab=TS}
 N 570 280 570 210 {lab=TS}
 N 570 210 680 210 {lab=TS}
-T {weak inversion,
-gm 1 uS} 740 200 0 0 0.25 0.25 {layer=8}
+T {weak inversion, gm 0.8 uS,
+115 um2 for 1.5 mV offset} 740 200 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 440 0 1 {name=N1
 L=8
@@ -137,4 +137,5 @@ N 320 470 320 560 {lab=VSS}
 N 680 440 790 440 {lab=VSS}
 N 790 440 790 560 {lab=VSS}
 N 680 470 680 560 {lab=VSS}
-T {W/L 2, D1 near VCTL} 810 430 0 0 0.25 0.25 {layer=8}
+T {W/L 2, D1 near VCTL,
+128 um2 for 0.8 mV offset} 810 430 0 0 0.25 0.25 {layer=8}
