@@ -80,10 +80,10 @@ C {bhal_load.sym} 400 240 0 0 {name=XLR0}
 C {bhal_load.sym} 400 420 0 1 {name=XLR1}
 C {lab_pin.sym} 310 250 0 0 {name=l3 sig_type=std_logic lab=VCTL}
 C {lab_pin.sym} 400 180 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 300 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 300 0 1 {name=l5 sig_type=std_logic lab=LSINK}
 C {lab_pin.sym} 490 430 0 1 {name=l6 sig_type=std_logic lab=VCTL}
 C {lab_pin.sym} 400 360 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 480 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 480 0 0 {name=l8 sig_type=std_logic lab=LSINK}
 N 490 240 560 240 {lab=R1}
 N 560 240 560 410 {lab=R1}
 N 560 410 490 410 {lab=R1}
@@ -93,6 +93,19 @@ N 310 470 310 560 {lab=RB}
 C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=RB}
 T {two loads,
 as SP to SN} 580 320 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 460 0 0 {name=RSINK
+L=20
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 430 0 1 {name=l25 sig_type=std_logic lab=LSINK}
+C {lab_pin.sym} 600 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {147k. The replica cells sit up to 0.15 V
+above the OTA loads, so their gate-bias
+sinks see more Vds. The drop lowers the
+sinks' Vgs to draw the OTA's current.} 630 440 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 200 520 0 0 {name=CWRB
 m=1
@@ -243,7 +256,7 @@ T {wire-load estimate} 1230 300 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 990 300 0 0 {name=MFA
 L=4.8
-W=24
+W=21.6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
