@@ -20,7 +20,7 @@ C {ipin.sym} 120 620 0 0 {name=p3 lab=VCM}
 C {ipin.sym} 880 300 0 0 {name=p4 lab=VREF}
 C {ipin.sym} 120 100 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 560 900 0 0 {name=p6 lab=VBN}
-C {opin.sym} 2100 500 0 0 {name=p7 lab=VCTL}
+C {opin.sym} 2220 500 0 0 {name=p7 lab=VCTL}
 
 N 40 0 310 0 {lab=VDD}
 N 310 0 420 0 {lab=VDD}
@@ -80,10 +80,10 @@ C {bhal_load.sym} 400 240 0 0 {name=XLR0}
 C {bhal_load.sym} 400 420 0 1 {name=XLR1}
 C {lab_pin.sym} 310 250 0 0 {name=l3 sig_type=std_logic lab=VCTL}
 C {lab_pin.sym} 400 180 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 300 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 300 0 1 {name=l5 sig_type=std_logic lab=LSINK}
 C {lab_pin.sym} 490 430 0 1 {name=l6 sig_type=std_logic lab=VCTL}
 C {lab_pin.sym} 400 360 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 480 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 480 0 0 {name=l8 sig_type=std_logic lab=LSINK}
 N 490 240 560 240 {lab=R1}
 N 560 240 560 410 {lab=R1}
 N 560 410 490 410 {lab=R1}
@@ -93,6 +93,19 @@ N 310 470 310 560 {lab=RB}
 C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=RB}
 T {two loads,
 as SP to SN} 580 320 0 0 0.25 0.25 {layer=8}
+
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 460 0 0 {name=RSINK
+L=20
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 430 0 1 {name=l25 sig_type=std_logic lab=LSINK}
+C {lab_pin.sym} 600 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {147k. The replica cells sit up to 0.15 V
+above the OTA loads, so their gate-bias
+sinks see more Vds. The drop lowers the
+sinks' Vgs to draw the OTA's current.} 630 440 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 200 520 0 0 {name=CWRB
 m=1
@@ -124,8 +137,8 @@ N 310 590 310 560 {lab=RB}
 N 310 620 420 620 {lab=RB}
 N 420 620 420 560 {lab=RB}
 N 420 560 310 560 {lab=RB}
-T {density 4.3 x MFA,
-Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
+T {3.5 x the current density
+of MFA, Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 780 0 0 {name=NDB
 L=20
@@ -150,12 +163,12 @@ C {lab_wire.sym} 260 700 0 0 {name=l12 sig_type=std_logic lab=RBD}
 N 310 780 420 780 {lab=VSS}
 N 420 780 420 1000 {lab=VSS}
 N 310 810 310 1000 {lab=VSS}
-T {half of N1,
-same Vsd as M1} 440 770 0 0 0.25 0.25 {layer=8}
+T {W/L one eighth of the OTA's N1,
+Vsd within 12 mV of its M1} 440 770 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=FP
-L=4
-W=4
+L=12
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,7 +206,7 @@ N 560 900 680 900 {lab=VBN}
 N 720 900 830 900 {lab=VSS}
 N 830 900 830 1000 {lab=VSS}
 N 720 930 720 1000 {lab=VSS}
-T {follower sink, 245 nA} 740 940 0 0 0.25 0.25 {layer=8}
+T {follower sink, 219 nA} 740 940 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 620 650 0 0 {name=CWFP
 m=1
@@ -243,7 +256,7 @@ T {wire-load estimate} 1230 300 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 990 300 0 0 {name=MFA
 L=4.8
-W=24
+W=21.6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,8 +301,8 @@ N 1010 930 1010 1000 {lab=VSS}
 T {same diode as NDB} 1140 890 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=FN
-L=4
-W=4
+L=12
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,8 +340,9 @@ C {lab_pin.sym} 1380 900 0 0 {name=l22 sig_type=std_logic lab=VBN}
 N 1420 900 1530 900 {lab=VSS}
 N 1530 900 1530 1000 {lab=VSS}
 N 1420 930 1420 1000 {lab=VSS}
-T {shift RA, SA
-down 0.54 V} 1440 250 0 0 0.25 0.25 {layer=8}
+T {shift RA, SA down 0.53 V,
+144 um2 for 0.9 mV of
+Vgs mismatch} 1440 250 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 1320 650 0 0 {name=CWFN
 m=1
@@ -347,11 +361,17 @@ N 1800 430 1800 0 {lab=VDD}
 N 1800 570 1800 1000 {lab=VSS}
 N 1890 500 1960 500 {lab=VCTL}
 N 1960 500 2100 500 {lab=VCTL}
+N 2100 500 2220 500 {lab=VCTL}
 T {drives VCTL
 until RA = SA} 1820 640 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 590 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1960 500 1960 560 {lab=VCTL}
 N 1960 620 1960 1000 {lab=VSS}
-T {1.8 pF, dominant
-pole of loop} 1990 650 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 590 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 2100 500 2100 560 {lab=VCTL}
+N 2100 620 2100 1000 {lab=VSS}
+N 1960 1000 2100 1000 {lab=VSS}
+T {two 1.8 pF, dominant pole,
+doubled against the servo
+mirror's lower pole} 2130 650 0 0 0.25 0.25 {layer=8}
