@@ -38,7 +38,6 @@ proc cut {x y size draw} {
 
 proc via1 {x y} { cut $x $y 0.26 sky130::via1_draw }
 proc via2 {x y} { cut $x $y 0.28 sky130::via2_draw }
-proc via3 {x y} { cut $x $y 0.32 sky130::via3_draw }
 proc stack {x y} { via1 $x $y; via2 $x $y }
 
 # m2 track with a via1 down at each listed x; 0.4 wide covers the via pads
@@ -131,8 +130,18 @@ set yDA1       -57.11
 set yMB        -65.42
 set ySink      -74.34
 set yCasc      -79.52
-set yMirrorN   -94.15
-set rowPitch    21.97
+
+# NMOS mirror unit and its rows
+set unitW       14
+set unitL       14
+
+# A row's ring runs 0.83 um over the diffusion and 1.14 um under it, clear
+# of the gate contacts. Neighbouring rows share an edge, and the first ring
+# sits 0.6 um under the cascodes' ring.
+set ringAbove  [expr {$unitW / 2.0 + 0.83}]
+set ringBelow  [expr {$unitW / 2.0 + 1.14}]
+set rowPitch   [expr {$ringAbove + $ringBelow}]
+set yMirrorN   [expr {$yCasc - 3.2 - 0.6 - $ringAbove}]
 
 # trunk columns, mirrored about the pair's axis at x = 0
 set xSP         28.58
@@ -361,7 +370,6 @@ load 1 XL2
 hwire m1 $yMB -15.655 15.655
 vwire m1 0.0 $yMB [expr {$yMB + 1.38}] 0.3
 tap 0.0 [expr {$yMB + 1.38}]
-stack 0.0 $yMB
 
 set top    [expr {$yDA1 + 1.41}]
 set bottom [expr {$yMA - 1.38}]
@@ -402,11 +410,17 @@ set rows {
     NR4 D1 C1 NC
 }
 array set column [list NC -$xNC C1 -$xC C2 $xC C3 $xNC D1 -$xD D2 $xD]
+
+# each dummy's near contact 0.89 um past the outer drain contact, and
+# the ring 2.725 um past the dummy's centre
+set xDummy [expr {$unitL + 2.325}]
+set xRing  [expr {$xDummy + 2.725}]
+
 set y $yMirrorN
 foreach {row gateNet leftNet rightNet} $rows {
-    mos $row nfet_01v8_lvt 0.0 $y 20 20 2 topc 0
-    mos ${row}L nfet_01v8_lvt -22.325 $y 20 2 1 topc 0
-    mos ${row}R nfet_01v8_lvt 22.325 $y 20 2 1 topc 0
+    mos $row nfet_01v8_lvt 0.0 $y $unitW $unitL 2 topc 0
+    mos ${row}L nfet_01v8_lvt -$xDummy $y $unitW 2 1 topc 0
+    mos ${row}R nfet_01v8_lvt $xDummy $y $unitW 2 1 topc 0
     tie ${row}L -1
     tie ${row}R -1
 
@@ -422,17 +436,17 @@ foreach {row gateNet leftNet rightNet} $rows {
     via2 $column($gateNet) [gate $row -1]
 
     # sources and dummies
-    track $y -$xVSS 25.05 [list [sd ${row}L 0] [sd ${row}L 1] [sd $row 1] [sd ${row}R 0] [sd ${row}R 1]]
-    tap -25.05 $y
-    tap 25.05 $y
+    track $y -$xVSS $xRing [list [sd ${row}L 0] [sd ${row}L 1] [sd $row 1] [sd ${row}R 0] [sd ${row}R 1]]
+    tap -$xRing $y
+    tap $xRing $y
     via2 -$xVSS $y
 
     # each row in its own ring, so every n-diffusion lies within 15 um of a tie
-    ring p -25.05 [expr {$y - 11.14}] 25.05 [expr {$y + 10.83}]
+    ring p -$xRing [expr {$y - $ringBelow}] $xRing [expr {$y + $ringAbove}]
     set yLast $y
     set y [expr {$y - $rowPitch}]
 }
-set tieBottom [expr {$yLast - 11.14}]
+set tieBottom [expr {$yLast - $ringBelow}]
 
 # sinks and cascodes in their own ring
 ring p -25.05 [expr {$yCasc - 3.2}] 25.05 [expr {$ySink + 2.14}]
@@ -478,44 +492,14 @@ foreach side {-1 1} {
 }
 
 # =============================================================================
-# X capacitors, top plates facing across the axis
-# =============================================================================
-
-set yCap [expr {$tieBottom - 1.46}]
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
-getcell $cap child 0 0 parent 0 0
-identify CX1
-select cell CX1
-lassign [box values] x0 y0 x1 y1
-set width [expr {($x1 - $x0) / 200.0}]
-set height [expr {($y1 - $y0) / 200.0}]
-sideways
-move to [um [expr {-2.0 - $width}]] [um [expr {$yCap - $height}]]
-getcell $cap child 0 0 parent 0 0
-identify CX2
-select cell CX2
-move to [um 2.0] [um [expr {$yCap - $height}]]
-select clear
-
-# the X trunk runs between the plates, over 1.34 um from each
-set yX [expr {$yCap - $height / 2}]
-vwire m3 0.0 $yMB $yX
-via3 0.0 $yX
-rect m4 -2.6 [expr {$yX - 0.5}] 2.6 [expr {$yX + 0.5}]
-
-# VSS to the bottom plates
-foreach x {-20.0 20.0} {
-    tap $x $tieBottom
-    via2 $x $tieBottom
-    vwire m3 $x $tieBottom [expr {$yCap - 0.5}]
-}
-
-# =============================================================================
 # Core guard ring, tied to VSS on the left
 # =============================================================================
 
+# Keep the bottom edge 0.6 um under the lowest mirror ring, as the
+# cascodes' ring is over the first one. A shared edge puts the narrower
+# ring's corner contacts too close to the wider ring's row of contacts.
 set edge 32.6
-ring p -$edge [expr {$yCap - $height - 0.85}] $edge [expr {$yMirrorP + 12.4}]
+ring p -$edge [expr {$tieBottom - 0.6}] $edge [expr {$yMirrorP + 12.4}]
 hwire m2 $yMirrorN -$edge $xPin
 tap -$edge $yMirrorN
 
