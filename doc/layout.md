@@ -1,6 +1,6 @@
 # bhal OTA core layout
 
-The drawn core is one bhal_ota with its two bhal_load cells and the two 1 pF MIM units of CX, about 65 by 120 um (7863 um2). Both filter instances use its extracted netlist. It is drawn by layout/bhal_ota.tcl, a short Magic script that places the kit's device generators and draws its own wires (`make layout`, which writes build/layout/bhal_ota.gds and then runs the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml`).
+The drawn core is one bhal_ota with its two bhal_load cells, about 66 by 161 um (10540 um2). Both filter instances use its extracted netlist. It is drawn by layout/bhal_ota.tcl, a short Magic script that places the kit's device generators and draws its own wires (`make layout`, which writes build/layout/bhal_ota.gds and then runs the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml`).
 
 ![Layout of bhal_ota](plots/bhal_ota_layout.png)
 
@@ -8,7 +8,7 @@ The plot is drawn from the built GDS by scripts/layout_plot.py with KLayout's Py
 
 ## 1. Floorplan
 
-The core is symmetric about a vertical axis, with the signal flowing from the PMOS rows at the top down to the NMOS mirror and the capacitors. The table lists the rows from top to bottom.
+The core is symmetric about a vertical axis, with the signal flowing from the PMOS rows at the top down to the NMOS mirror. The table lists the rows from top to bottom.
 
 | Row | Devices | Matching |
 |---|---|---|
@@ -16,10 +16,10 @@ The core is symmetric about a vertical axis, with the signal flowing from the PM
 | Tails | T1A T2A T2B T1B | one four-finger device in common centroid, T1A joined to T1B in metal |
 | Input pair | dummy, M1 half, M2, M1 half, dummy | M1 split into two halves, each in its own SP well on either side of M2's SN well |
 | Loads | XL1 and XL2 | mirror images about the axis, each load's S-side devices in its own well over the shared X well |
-| NMOS | load sinks, cascodes, dummy N4 N1 N2 N3 dummy | N1 beside N4 and N2 beside N3, each pair a two-finger device on one source diffusion |
-| Capacitors | CX1, CX2 | two 22 um MIM units, top plates (X) facing across the axis |
+| NMOS sinks and cascodes | NA and NB of each load, N4C N1C N2C N3C | sinks under their load gates, cascodes at the heads of the mirror drain trunks |
+| NMOS mirror | N4A N1A, N2A N3A, N3B N2B, N1B N4B | four rows in common centroid, each a two-finger cell of 14/14 units on one source diffusion with a short dummy of the unit width at either end |
 
-Every n-well has its own guard ring, tied to its own net (VDD, SP, SN or X), because the input pair and the loads have their bodies at their own sources. The NMOS devices are in two rings, so that every device lies within 15 um of a substrate tie, and an outer substrate ring surrounds the core. Every port is labelled on metal in the top cell.
+Every n-well has its own guard ring, tied to its own net (VDD, SP, SN or X), because the input pair and the loads have their bodies at their own sources. The NMOS sinks and cascodes share one substrate ring and each mirror row has its own, so that every device lies within 15 um of a substrate tie, and an outer substrate ring surrounds the core. The node X joins the two load cells on metal 1 across the axis and has no capacitor. Every port is labelled on metal in the top cell.
 
 ## 2. Checks
 
@@ -28,17 +28,19 @@ The table gives the checks of the drawn core from `signoff run signoff/bhal_ota.
 | Check | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation (antenna and density rules not run) |
-| LVS, netgen against the schematic netlist | 36 devices and 9 ports match, dummies dropped |
+| LVS, netgen against the schematic netlist | 38 devices and 9 ports match, dummies dropped |
 | Extraction | capacitance only, build/extracted/bhal_ota.spice |
-| f0 with both OTAs extracted | 19.93, 19.51 and 19.47 kHz at tt, ss_cold and ff_hot |
-| Area | 7863 um2, reported only |
+| f0 with both OTAs extracted | 20.26, 19.18 and 19.89 kHz at tt, ss_cold and ff_hot |
+| Area | 10540 um2, reported only |
 | Planted fault pair_drain_on_sn | caught by lvs |
+
+C1 and C2 are still sized for the earlier core, so f0 and Q (0.745, 0.724 and 0.773 at the same corners) are not yet re-centred.
 
 The planted fault moves the SN strap's first via over the input pair from M2's outer source contact to its first drain contact, which shorts D2 to SN and leaves that source open.
 
 ## 3. Extraction against the schematic
 
-The table compares each row of the whole filter on the schematic netlists with the same row with both OTAs from the extracted core. The schematic figures come from `signoff sim signoff/bhal.toml f0 ac thd step noise offset power servo startup ripple --schematic --corner tt,ss_cold,ff_hot` and the extracted ones from `signoff run signoff/bhal.toml`, both on 2026-12-25. In both, the bias and the replica are their schematics.
+The table compares each row of the whole filter on the schematic netlists with the same row with both OTAs from the extracted core. The schematic figures come from `signoff sim signoff/bhal.toml f0 ac thd step noise offset power servo startup ripple --schematic --corner tt,ss_cold,ff_hot` and the extracted ones from `signoff run signoff/bhal.toml`, both on 2026-12-25. In both, the bias and the replica are their schematics. These runs were made on the earlier core, which still had CX and NMOS mirror units of 20/20, and have not been repeated on the present one.
 
 | Row | Corner | Schematic | Extracted core | Shift |
 |---|---|---|---|---|
