@@ -137,7 +137,7 @@ N 310 590 310 560 {lab=RB}
 N 310 620 420 620 {lab=RB}
 N 420 620 420 560 {lab=RB}
 N 420 560 310 560 {lab=RB}
-T {3.5 x the current density
+T {3.2 x the current density
 of MFA, Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 780 0 0 {name=NDB
@@ -272,8 +272,9 @@ N 880 300 970 300 {lab=VREF}
 N 1010 300 1120 300 {lab=SA}
 N 1120 300 1120 230 {lab=SA}
 N 1120 230 1010 230 {lab=SA}
-T {SA one Vsg
-above VREF} 1030 350 0 0 0.25 0.25 {layer=8}
+T {SA one Vsg above VREF,
+width trimmed with RSINK
+for Gm dV / I_T = 1.00} 1030 350 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 900 0 0 {name=NDA
 L=20
