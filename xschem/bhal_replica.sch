@@ -94,15 +94,15 @@ C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=RB}
 T {two loads,
 as SP to SN} 580 320 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 460 0 0 {name=RSINK
-L=20
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 460 0 0 {name=RSINK
+L=165
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 430 0 1 {name=l25 sig_type=std_logic lab=LSINK}
 C {lab_pin.sym} 600 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {147k. The replica cells sit up to 0.15 V
+T {165k. The replica cells sit up to 0.15 V
 above the OTA loads, so their gate-bias
 sinks see more Vds. The drop lowers the
 sinks' Vgs to draw the OTA's current.} 630 440 0 0 0.25 0.25 {layer=8}
