@@ -132,8 +132,8 @@ set ySink      -74.34
 set yCasc      -79.52
 
 # NMOS mirror unit and its rows
-set unitW       14
-set unitL       14
+set unitW       10
+set unitL       10
 
 # A row's ring runs 0.83 um over the diffusion and 1.14 um under it, clear
 # of the gate contacts. Neighbouring rows share an edge, and the first ring

@@ -213,8 +213,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 710 0 0 {name=N1A
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,8 +244,8 @@ N 310 740 310 840 {lab=VSS}
 T {cascode, Vds of N1
 equals N4} 440 545 0 0 0.25 0.25 {layer=8}
 T {A and B units, W/L 2 for input
-Vsd at fs hot, 392 um2, not more
-to keep the D1 and D2 poles} 440 685 0 0 0.25 0.25 {layer=8}
+Vsd at fs hot, 200 um2 keeps the
+D1 and D2 poles near 450 kHz} 440 685 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 570 0 1 {name=N2C
 L=2
@@ -262,8 +262,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 710 0 1 {name=N2A
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,8 +306,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 710 0 0 {name=N3A
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -419,8 +419,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 710 0 0 {name=N4A
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -457,8 +457,8 @@ T {cascoded output,
 D2 minus D1 current} 2270 600 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 1000 0 0 {name=N1B
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -477,8 +477,8 @@ N 420 1000 420 1080 {lab=VSS}
 N 310 1030 310 1080 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1410 1000 0 1 {name=N2B
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -497,8 +497,8 @@ N 1280 1000 1280 1080 {lab=VSS}
 N 1390 1030 1390 1080 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1000 0 0 {name=N3B
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -517,8 +517,8 @@ N 1950 1000 1950 1080 {lab=VSS}
 N 1840 1030 1840 1080 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 1000 0 0 {name=N4B
-L=14
-W=14
+L=10
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,7 +6,7 @@ Each note records a failure met while the first cut was designed, with its cause
 
 A single replica cell carried I_T at a drop of about 0.1 V while the OTA loads sit at zero bias. In weak and moderate inversion the inverted-parallel pair conducts like a sinh, so the replica's large-signal R was well below the OTA's zero-bias R. Gm came out at 0.75 to 0.85 of I_T / dV at tt and fell by 8% from -40 to 105 C, because the error scales with the drop over the thermal voltage.
 
-Fix: the replica is two load cells in series carrying I_T / 2, so each cell sees about 50 mV. Four cells were tried too. They cut the nonlinear error, but each cell's gate-bias diodes then draw a larger share of the chain current (7 nA of 67 nA), and Gm fell by 6% at 105 C. Two cells balance both errors: Gm moves by less than 3% from -40 to 105 C at tt (one-OTA sweep). The remaining zero-bias mismatch of about 5% is trimmed out at 27 C and is listed against the load-resistance row.
+Fix: the replica is two load cells in series carrying I_T / 2, so each cell sees about 50 mV. Four cells were tried too. They cut the nonlinear error, but each cell's gate-bias diodes then draw a larger share of the chain current (7 nA of 67 nA), and Gm fell by 6% at 105 C. Two cells balance both errors: Gm moves by less than 3% from -40 to 105 C at tt (one-OTA sweep). The remaining zero-bias mismatch of about 5% was trimmed out at 27 C until design note 27 found its cause.
 
 ## 2. Returning the gate-bias diode current
 
@@ -102,7 +102,7 @@ Fix: those rows are judged in signoff/bhal_review.toml on the schematic netlists
 
 The first core drawn had one guard ring around all the NMOS devices, and part of the mirror row lay more than 15 um from a substrate tie, too far for latch-up protection.
 
-Fix: the NMOS devices are in two groups, each in its own ring, so every device lies within 15 um of a tie, and an outer substrate ring surrounds the whole core. The core is 7863 um2 (`make layout`, 2026-12-25).
+Fix: the NMOS devices are in two groups, each in its own ring, so every device lies within 15 um of a tie, and an outer substrate ring surrounds the whole core. The core was then 7863 um2 (`make layout`, 2026-12-25). Design note 25 gives its later size.
 
 ## 18. DC sweeps of the OTA under the kit's compatibility mode
 
@@ -135,3 +135,45 @@ Fix: CX is removed and the ripple prefilter takes the whole 1 MHz attenuation. T
 | No CX, 200 kOhm and eight 20 um units (6.5 pF) | 0.46, 0.61, 0.44% | 59.5, 63.4, 55.9 dB |
 
 The last is kept. Its pole sits near 120 kHz, which lowers the fitted Q by about 0.005 and leaves f0 within 0.1%. OUT's mean under 400 mVpp of 1 MHz ripple now moves by less than 0.01 mV, against about 2 mV before, because OTA1 sees about 10 dB less ripple. The resistor's noise is unchanged. At the crossings (`signoff sim benches/crossings.toml thd thd10k ac --schematic` and the three crossings of `make crossings`, same day) THD at 10 kHz is 0.67% or less, with the highest at sf_cold, and the attenuation 55.9 dB or more. The degeneration ratio dV was not changed, because a larger dV with a larger I_T moves the host's VREF and IREF levels. What remains at 10 kHz is the swing of Gm with OTA1's input common level and the cubic term of design note 20, so the 0.5% stretch row on transistors is missed at ss_cold and the cold crossings.
+
+## 22. Model THD at 10 kHz and the loads' common node
+
+Design note 20 left the model's THD at 10 kHz low by a part that grows with frequency. It was the current of CX (design note 21) drawn through the loads from both input devices, which a static Iout(Vid, Vc) cannot hold. With CX still drawn, the model read 0.50% against 0.93% on the transistors at tt.
+
+Fix: X is a state of the model. The OTA deck brings X out as a pin of a copy of the cells, reads its admittance, and sweeps the transfer with no current at X, with 20 nA drawn and with 20 nA fed in. From these come Vx0(Vid, Vc), the resistance Rx seen at X, the share K of an X current that reaches the output, and Cx, which holds whatever capacitance the extracted netlist puts on X. The model solves Cx dVx/dt = (Vx0 - Vx) / Rx beside the two integrators and adds K Ix to each OTA's output current. With CX drawn the model read 0.946, 0.996 and 0.988% against 0.925, 0.970 and 0.949% on the transistors at tt, ss_cold and ff_hot (`signoff sim signoff/bhal.toml model --corner tt,ss_cold`, then `--corner ff_hot`, 2026-12-25). The bench now runs the transistor point itself and prints the error as thd10k_error_pct, which a project row holds within 20%.
+
+## 23. Model f0 and the OTA's common-mode admittance
+
+With X in the model the f0 error stayed at 0.32, 0.30 and 0.36%. The current that CX drew returns to OUT through the two mirror paths, which cancel at DC but not once the slower path lags, so the OTA's output current under Vc has a term in s^2. Read at one frequency as G + sC, it gave G = -2.58 nS against -0.54 nS at DC at tt, and the model's f0 came out high.
+
+Fix: every OTA admittance in the model is G + sC + s^2 D, fitted from 100 Hz to 30 kHz, the band where f0 and Q are read. The f0 error fell to 0.059, 0.045 and 0.082% at tt, ss_cold and ff_hot with CX drawn (same runs as design note 22).
+
+## 24. Datasheet THD points and the model's offset
+
+The datasheet interpolated the model's THD curve log-log to each transistor amplitude, and at 1 kHz and 1.2 Vpp printed 4.67% where the model gives 5.37%. Its model offset was the offset bench's own samples set beside the offset row of the same bench.
+
+Fix: `make model` runs the model at exactly the transistor amplitudes and writes both to the model file, and the datasheet fails if the amplitudes differ. The datasheet states that the model holds no mismatch, so the offset it carries is the transistor offset bench's.
+
+## 25. Mirror area against the 10 kHz distortion
+
+The design review's offset shares held N1 to N4, N2 to N3, P1 to P2 and the tails to 1.2 mV each, and with 200 um2 devices they read 2.01, 2.27, 1.59 and 1.31 mV. Degeneration refers a pair's current mismatch to the input times dV, and W/L must stay near 2 for the input devices' room at the fs hot crossing (design note 13), so only area lowers the NMOS shares. Three sizes were tried. Shares are sigmas over 30 samples at tt on the schematic (`signoff sim signoff/bhal_review.toml pairs --corner tt --samples 30`), THD is for 400 mVpp at 10 kHz at tt, ss_cold and ff_hot (`signoff sim signoff/bhal.toml thd10k`), all on 2026-12-25.
+
+| Attempt | NMOS mirror devices | n14, n23 | THD at 10 kHz | Other |
+|---|---|---|---|---|
+| 1 | two 20/20 units each, tails 10.5/19.6, P1 and P2 20/20 | 1.10, 0.94 mV | not run | gm row missed at 1.019, because the longer tails copy the 7.5/14 bias diode 3% low |
+| 2 | as 1, tails 10.85/19.6 | 1.10, 0.94 mV | 0.88, 0.81, 1.08% with C1 re-centred at 33 units, without CX | tail and p12 shares met (0.94, 1.13 mV), gm 1.000 |
+| 3, kept | two 14/14 units each, tails and P1, P2 as in 2 | 1.53, 1.53 mV | 0.51, 0.59, 0.61% with the core extracted | tail and p12 shares met |
+
+Attempt 2 met every share, but the D1 and D2 poles fell from about 450 kHz to 110 kHz. A diode-connected mirror in weak inversion draws C d(n Vt ln I)/dt, which is nonlinear in its current, so the mirror lag became the largest source of 10 kHz distortion and missed the 1% row at ff_hot. Before the capacitors were re-centred it also raised Q to 0.82, 0.78 and 0.88 and overshoot to 10.5% at ff_hot. The 14/14 units (392 um2) keep THD within the row with margin. The n14 and n23 shares stay open at 1.53 mV, and the total offset sigma, which the specification holds to 6 mV, is given in the README. Meeting both shares needs about 2.6 times the original area, which from the figures above costs the 10 kHz row its margin. The tails and P1, P2 met their shares and leave the pending list. The larger mirrors raised Q, so C1 went from 27 to 30 units (`signoff sim signoff/bhal.toml f0`, Q 0.69, 0.68 and 0.71 at tt, ss_cold and ff_hot with the core extracted). The redrawn core is 10540 um2.
+
+## 26. Trim range against mismatch
+
+Mismatch moved the trim code found with a sigma of 1.4 codes at tt, so at the passives crossings some parts needed a code beyond 0 to 15. Splitting the f0 spread of 30 samples at tt by source showed the servo's input offset as the largest part (3.65 mV from a 20 um2 PMOS pair, 0.67% of Gm a mV), then the follower pair FP and FN (2.0 mV), MFA and MFB (1.8 mV), and the OTA loads against the replica cells (2.0% of R). f0 had a sigma of 3.15% at code 7.
+
+Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves a quarter of the samples just under 19 kHz (doc/corners.md). A cascode on TR does not fit in 0.25 V.
+
+## 27. Replica sinks above the OTA loads
+
+The load-resistance row read the OTA load's zero-bias R 4.7 to 5.8% above the replica cell's. About 1.3 points came from the 43 mV drop across each replica cell. The rest came from the cells' gate-bias sinks NA and NB. The replica cells sit up to 0.15 V above the OTA loads, so their sinks saw 0.55 V of Vds against 0.40 V, drew 5.94 nA against 5.73 nA, and drove the replica's load gates 3.5 mV harder. Four replica cells at 31 mV each were tried first. rload fell only to 4.1%, and with half the chain current f0 fell from 19.96 to 16.80 kHz at code 7 and moved +4.7% and -5.6% at -40 and 105 C with the code held.
+
+Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C.
