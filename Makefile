@@ -65,7 +65,7 @@ corners: netlists
 
 # crossings of the ranges beyond CI, recorded in doc/corners.md; every
 # crossing runs, and the target fails if any of them missed a row
-CROSS        = f0 ac thd step servo
+CROSS        = f0 ac thd thd10k step servo
 CROSS_REVIEW = headroom
 CROSSINGS    = sf_cold,fs_hot,ss_rc_low,ff_rc_high
 crossings: netlists

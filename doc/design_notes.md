@@ -156,15 +156,15 @@ Fix: `make model` runs the model at exactly the transistor amplitudes and writes
 
 ## 25. Mirror area against the 10 kHz distortion
 
-The design review's offset shares held N1 to N4, N2 to N3, P1 to P2 and the tails to 1.2 mV each, and with 200 um2 devices they read 2.01, 2.27, 1.59 and 1.31 mV. Degeneration refers a pair's current mismatch to the input times dV, and W/L must stay near 2 for the input devices' room at the fs hot crossing (design note 13), so only area lowers the NMOS shares. Three sizes were tried. Shares are sigmas over 30 samples at tt on the schematic (`signoff sim signoff/bhal_review.toml pairs --corner tt --samples 30`), THD is for 400 mVpp at 10 kHz at tt, ss_cold and ff_hot (`signoff sim signoff/bhal.toml thd10k`), all on 2026-12-25.
+The design review's offset shares held N1 to N4, N2 to N3, P1 to P2 and the tails to 1.2 mV each, and with 200 um2 devices they read 2.01, 2.27, 1.59 and 1.31 mV. Degeneration refers a pair's current mismatch to the input times dV, and W/L must stay near 2 for the input devices' room at the fs hot crossing (design note 13), so only area lowers the NMOS shares. Three sizes of the NMOS mirror devices were tried, each split into two units for the common-centroid rows. Shares are sigmas over 30 samples at tt on the schematic (`signoff sim signoff/bhal_review.toml pairs --corner tt --samples 30`, and for the last two `signoff run signoff/bhal_review.toml`). THD is for 400 mVpp at 10 kHz at tt, ss_cold and ff_hot without CX, and the model error is the model's THD at 10 kHz against the transistors' (`signoff sim signoff/bhal.toml thd10k model`). All runs are of 2026-12-25.
 
-| Attempt | NMOS mirror devices | n14, n23 | THD at 10 kHz | Other |
-|---|---|---|---|---|
-| 1 | two 20/20 units each, tails 10.5/19.6, P1 and P2 20/20 | 1.10, 0.94 mV | not run | gm row missed at 1.019, because the longer tails copy the 7.5/14 bias diode 3% low |
-| 2 | as 1, tails 10.85/19.6 | 1.10, 0.94 mV | 0.88, 0.81, 1.08% with C1 re-centred at 33 units, without CX | tail and p12 shares met (0.94, 1.13 mV), gm 1.000 |
-| 3, kept | two 14/14 units each, tails and P1, P2 as in 2 | 1.53, 1.53 mV | 0.51, 0.59, 0.61% with the core extracted | tail and p12 shares met |
+| Attempt | Each NMOS mirror device | n14, n23 | THD at 10 kHz | Model THD error | Capacitors |
+|---|---|---|---|---|---|
+| 1 | two 20/20 units (800 um2) | 1.10, 0.94 mV | 0.88, 0.81, 1.08% (schematic) | not run | C1 33 units |
+| 2 | two 14/14 units (392 um2) | 1.53, 1.53 mV | 0.55, 0.59, 0.62% (core extracted) | -10.7, +8.1, -26.5% | C1 30 units |
+| 3, kept | two 10/10 units (200 um2) | see the README | see the README | see the README | C1 28 units |
 
-Attempt 2 met every share, but the D1 and D2 poles fell from about 450 kHz to 110 kHz. A diode-connected mirror in weak inversion draws C d(n Vt ln I)/dt, which is nonlinear in its current, so the mirror lag became the largest source of 10 kHz distortion and missed the 1% row at ff_hot. Before the capacitors were re-centred it also raised Q to 0.82, 0.78 and 0.88 and overshoot to 10.5% at ff_hot. The 14/14 units (392 um2) keep THD within the row with margin. The n14 and n23 shares stay open at 1.53 mV, and the total offset sigma, which the specification holds to 6 mV, is given in the README. Meeting both shares needs about 2.6 times the original area, which from the figures above costs the 10 kHz row its margin. The tails and P1, P2 met their shares and leave the pending list. The larger mirrors raised Q, so C1 went from 27 to 30 units (`signoff sim signoff/bhal.toml f0`, Q 0.69, 0.68 and 0.71 at tt, ss_cold and ff_hot with the core extracted). The redrawn core is 10540 um2.
+Attempt 1 met both shares, but the D1 and D2 poles fell from about 450 kHz to 110 kHz. A diode-connected mirror in weak inversion draws C d(n Vt ln I)/dt, which is nonlinear in its current, so the mirror lag became the largest source of 10 kHz distortion and missed the 1% row at ff_hot. Before the capacitors were re-centred it also raised Q to 0.82, 0.78 and 0.88 and overshoot to 10.5% at ff_hot. Attempt 2 kept the THD row, but the model, which holds each OTA's mirrors as a linear Gm(s), read the 10 kHz distortion 26.5% low at ff_hot against the 20% row. Attempt 3 returns to the original area. It keeps the poles, the lowest THD and the model row, and leaves the n14 and n23 shares open in signoff/pending. The total offset sigma, which the specification holds to 6 mV, is given in the README. The first attempt also needed the tails at 10.85/19.6 (in place of 7.5/14, so that they copy the 7.5/14 bias diode exactly, gm row 1.000) and P1 and P2 at 20/20, and these are kept, so the tail and P1 to P2 shares are met. The redrawn core is 9490 um2.
 
 ## 26. Trim range against mismatch
 
