@@ -23,42 +23,42 @@ The plan was reviewed by reading it against the specification before any design 
      - critical
      - pfet_01v8 loads need their gates below VSS at IN = 0.40 V, so R follows the common mode.
      - Load pair and gate-bias diodes in pfet_01v8_lvt.
-     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 150 mV at tt, 214 mV at ss_cold, 95 mV at ff_hot. The crossings read 58 mV or more (doc/corners.md).
+     - headroom bench, row headroom_sink (least sink Vds - Vdsat, IN at 0.38 and 0.82 V): 149 mV at tt, 215 mV at ss_cold, 91 mV at ff_hot. The crossings read 53 mV or more except ff_rc_high, 49.3 mV, which stands in signoff/pending (doc/corners.md).
    * - DR2
      - critical
      - One common tail and a 0.16 V load drop leave the tail in triode at ss_cold on every input crest.
      - Two tails, one load in each source lead, no DC load current.
-     - headroom bench, row headroom_ota: least margin 98 mV at tt, 77 mV at ss_cold, 69 mV at ff_hot. The thd and step rows pass at ss_cold. The sf cold crossing, the tightest, reads 55 mV (doc/corners.md).
+     - headroom bench, row headroom_ota: least margin 93 mV at tt, 73 mV at ss_cold, 74 mV at ff_hot. The thd and step rows pass at ss_cold. The sf cold crossing, the tightest, reads 54 mV (doc/corners.md).
    * - DR3
      - critical
      - An NMOS-input servo sensing 1.1 to 1.45 V has no gain at ss_cold.
      - nfet_01v8_lvt followers shift both inputs down, and a PMOS-input five-transistor servo drives VCTL.
-     - servo bench: phase margin 64.6, 57.0 and 68.8 degrees at tt, ss_cold and ff_hot. headroom rows headroom_servo (187 mV or more) and headroom_replica (165 mV or more). Startup settles in 86 to 98 us. At the sf cold and fs hot crossings the servo margin is 71 and 72 mV (doc/corners.md).
+     - servo bench: phase margin 65.0, 59.4 and 67.2 degrees at tt, ss_cold and ff_hot. headroom rows headroom_servo (182 mV or more) and headroom_replica (160 mV or more). Startup settles in 97 to 117 us. At the sf cold and fs hot crossings the servo margin is 61 and 92 mV (doc/corners.md).
    * - DR4
      - major
      - Degeneration refers each mirror's current mismatch to the input times dV, and 20 um2 devices exceed the offset row.
-     - dV of 0.15 V, mirrors and tails of about 200 um2, zero-bias loads.
-     - offset bench, 30 fixed-seed samples at tt with the core extracted: total sigma 3.07 mV against 6 mV. The pairs bench splits it on the schematic and holds each pair to the plan's share: input pair 1.08 mV (met), tails 1.31 mV, N1 to N4 2.01 mV, N2 to N3 2.27 mV and P1 to P2 1.59 mV, the last four over their 1.2 mV share and listed in signoff/pending.
+     - dV of 0.15 V, mirrors of about 200 um2, tails and P1, P2 of about 400 um2, zero-bias loads.
+     - offset bench, 30 fixed-seed samples at tt with the core extracted: total sigma 2.97 mV against 6 mV. The pairs bench splits it on the schematic and holds each pair to the plan's share: input pair 1.06 mV, tails 0.92 mV and P1 to P2 0.72 mV (met), N1 to N4 2.14 mV and N2 to N3 2.15 mV, over their 1.2 mV share after three recorded attempts (design note 25) and listed in signoff/pending.
    * - DR5
      - major
      - The gate-bias diode current, drawn from the input branch, moves Gm by 2 to 6% at ff_hot.
      - Diode current kept near 2% of I_T (6 nA at tt, 8 nA at 105 C).
-     - f0 bench prints I_T at the bias diode and the diode current of a replica load cell (270 nA and 5.9 nA at tt). Row f0_drift, tt with the 27 C code held: 19.82 kHz at -40 C and 19.47 kHz at 105 C against 19.93 kHz at 27 C.
+     - f0 bench prints I_T at the bias diode and the diode current of a replica load cell. Row f0_drift, tt with the 27 C code held: 19.64 kHz at -40 C and 19.65 kHz at 105 C against 19.96 kHz at 27 C.
    * - DR6
      - major
      - The bias PMOS diode leaves too little room for the NMOS mirror, cascode and switch at ss_cold.
      - Cascode bias fed from IREF, headroom checked at codes 0 and 15.
-     - headroom bench, row headroom_bias: 181 mV at tt, 156 mV at ss_cold, 208 mV at ff_hot.
+     - headroom bench, row headroom_bias: 170 mV at tt, 147 mV at ss_cold, 195 mV at ff_hot.
    * - DR7
      - minor
      - The replica's large-signal R differs from the OTA's zero-bias R by 6 to 9%.
-     - Two replica cells in series, each at about 44 mV, wells at their own sources.
-     - rload bench: the zero-bias R of an OTA load is 4.6 to 5.8% above the replica cell's R, which misses the 2% row and is listed in signoff/pending. The error is trimmed out at 27 C and moves f0 by less than 2% over temperature. The well row (largest source-to-well drop) reads 44 mV against 100 mV.
+     - Two replica cells in series, each at about 44 mV, wells at their own sources, and a 165 kOhm resistor under the replica cells' gate-bias sinks (design note 27).
+     - rload bench: the zero-bias R of an OTA load lies -0.95, 1.31 and -1.51% from the replica cell's R at tt, ss_cold and ff_hot, inside the 2% row. It read 4.6 to 5.8% before the sink resistor. The well row (largest source-to-well drop) reads 47 mV or less against 100 mV.
    * - DR8
      - minor
      - The cancelled 1/gm1 term was misstated by about 5%.
      - Design equation Gm = I_T / dV, MFB sized to meet it.
-     - gm bench, one OTA at tt and code 7: Gm dV / I_T = 0.998.
+     - gm bench, one OTA at tt and code 7: Gm dV / I_T = 1.004.
 
 2. Cases from the second review
 -------------------------------
@@ -80,7 +80,7 @@ Two further cases were raised by reading the plan. Each was checked by simulatio
    * - R2
      - No bench applied real ripple, so a DC shift of OUT from ripple rectified in OTA1 could pass the small-signal ripple row.
      - Transient row with 400 mVpp at 1 MHz on IN, holding the shift of OUT's mean within 5 mV. The case held: the shift was -22 mV at tt. A 200 kOhm poly resistor and a 2 pF MIM capacitor now sit ahead of OTA1, a pole near 400 kHz, so OTA1 is no longer overdriven by the ripple.
-     - ripple bench, row ripple_dc, core extracted: -2.25, -1.67 and -2.84 mV at tt, ss_cold and ff_hot. The prefilter also raised the 1 MHz attenuation, now 60.3 dB or more.
+     - ripple bench, row ripple_dc, core extracted: -2.25, -1.67 and -2.84 mV at tt, ss_cold and ff_hot with that prefilter. Since the prefilter became 200 kOhm and 6.5 pF (W1 below) the shift reads -0.05, -0.03 and -0.09 mV.
 
 
 3. Repairs from the review of the first build
@@ -103,11 +103,11 @@ The first build, which met every binding row on the schematic netlists, was revi
    * - V2
      - The specification sets Q at 0.707 so that the filter does not peak. The f0 bench's magnitude fit read Q = 0.741 at tt and code 7, and the gain rose 0.032 dB above its 1 kHz value near 6 kHz (0.015 dB at ss_cold and 0.061 dB at ff_hot). The OTAs' excess phase raises Q as it raises f0 (design note 9).
      - C1 is 27 units of 0.81 pF and C2 is 11 units and one 12 um unit of 0.29 pF, which lowers C2 / C1 by about 8%. The f0 bench prints q from its fit, and the project row peaking holds the largest gain from 100 Hz to 20 kHz to 0.01 dB above the 1 kHz gain at every corner.
-     - f0 bench, extracted: q = 0.705, 0.695 and 0.717 at tt, ss_cold and ff_hot. Row peaking: 0.0002, 0.0009 and 0.0020 dB. f0 stays centred at code 7 at tt (19.93 kHz).
+     - f0 bench, extracted: q = 0.705, 0.695 and 0.717 at tt, ss_cold and ff_hot. Row peaking: 0.0002, 0.0009 and 0.0020 dB. f0 stays centred at code 7 at tt (19.93 kHz). After the changes under W1 and W4 below, C1 is 28 units, q reads 0.704, 0.689 and 0.721 and peaking 0.0043 dB or less.
    * - V3
      - At the passives crossings the trim search found codes 1 (ss_rc_low) and 15 (ff_rc_high), the ends of the range, which left nothing for the bias mirrors' mismatch or the reference current's tolerance.
      - The trim mirror is rescaled to I_T = IREF (31 + code) / 38, still four binary-weighted bits on pins. One step moves f0 by 2.5% at code 7, and codes 0 to 15 span I_T from 0.82 to 1.21 times IREF.
-     - ``make codes`` (f0 at every code at 27 C and 1.8 V) finds codes 7, 11, 3, 6, 8, 2 and 14 at tt, ss_cold, ff_hot, sf_cold, fs_hot, ss_rc_low and ff_rc_high, all within 1 to 14. The step, the range and f0 at each corner and crossing are in doc/corners.md.
+     - ``make codes`` (f0 at every code at 27 C and 1.8 V) found codes 7, 11, 3, 6, 8, 2 and 14 at tt, ss_cold, ff_hot, sf_cold, fs_hot, ss_rc_low and ff_rc_high, all within 1 to 14. The trim was widened again under W5 below.
 
 
 4. Planted faults
@@ -126,11 +126,11 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
    * - swapped_capacitors
      - The C1 and C2 arrays are swapped between N1 and OUT in spice/bhal.spice, so Q becomes about sqrt(C1 / C2).
      - spec:overshoot
-     - overshoot 46.8 to 54.7%, against 3.3 to 4.1%
+     - overshoot 55.8, 48.2 and 58.2%, against 3.5, 3.2 and 4.1%
    * - mfb_sized_as_mfa
-     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (24/4.8 in two fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. With equal current densities the replica cells take the whole of VREF - VCM, the servo sets a higher load R, and Gm falls by about a third, beyond the trim's reach.
+     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (21.6/4.8 in two fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. The followers then no longer set the designed replica drop, the servo sets a higher load R, and Gm falls by about a third, beyond the trim's reach.
      - spec:f0
-     - f0 15.68, 13.93 and 17.23 kHz at code 15
+     - f0 16.60, 14.60 and 18.39 kHz at code 15
    * - pair_drain_on_sn
      - In layout/bhal_ota.tcl the SN strap over the input pair takes its first via on contact 1 of M2, a D2 drain, in place of contact 0, an off-by-one slip in the contact index. D2 is shorted to SN and M2's outer source is left open. This entry is in signoff/bhal_ota.toml.
      - lvs
@@ -164,3 +164,43 @@ The second fault must also move a figure of the model. The table compares the mo
      - 0.28%
 
 The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.3%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (13.65 to 18.23 kHz).
+
+
+5. Findings of the second review of the built filter
+----------------------------------------------------
+
+The built filter was reviewed a second time, on the extracted core with the reviewers' own decks and trim search, and by reading the drawn core, the model and the datasheet. The findings concern the margins that a user meets first and a model that missed what sets them. The table keeps each finding with its failing case, the fix and the run that shows it. Runs are of 2026-12-25 and, unless named, come from ``signoff run`` of signoff/bhal.toml, signoff/bhal_ota.toml and signoff/bhal_review.toml, with figures at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test and result
+   * - W1
+     - CX, 2 pF from the loads' common node X to VSS, drew the input common level's current through the loads, about 5% of each input device's current at 10 kHz, and modulated Gm. THD for 400 mVpp at 10 kHz read 0.93, 0.98 and 0.95%, and the model, which left X out, read 0.50, 0.66 and 0.46%.
+     - CX is removed, and the prefilter ahead of OTA1 is 200 kOhm with 6.5 pF, which holds the 1 MHz attenuation (design note 21). X is a state of the model, with its capacitance and resistance from the extracted OTA at the corner (design notes 22 and 23). The model bench runs the transistor point itself.
+     - Rows thd_10k (1%) and its 0.5% stretch row: 0.43, 0.53 and 0.45%. ripple_1m: 60.2, 64.0 and 56.9 dB. ripple_dc: -0.05, -0.03 and -0.09 mV. Row model_thd_10k, model against transistors within 20%: MODEL_ERR. At the crossings THD at 10 kHz reads 0.58% or less (doc/corners.md).
+   * - W2
+     - The model's dynamic range took the 1 kHz input at 1% THD, about 1 Vpp, so IN swung to 0.09 and 1.11 V, beyond the rated 0.38 to 0.82 V.
+     - The rated input range stays 0.38 to 0.82 V, where the headroom rows are checked at every corner. The model bench prints dr_db by the specification's definition and dr_in_range_db with the input held within the rated range, and the datasheet shows both.
+     - Stretch rows dynamic_range_model and dynamic_range_in_range: MODEL_DRBOTH.
+   * - W3
+     - The datasheet interpolated the model's THD curve between amplitudes, and printed 4.67% at 1 kHz and 1.2 Vpp where the model gives 5.37%.
+     - ``make model`` evaluates the model at every transistor amplitude, and the datasheet fails if the amplitudes differ (design note 24).
+     - tests/test_model.py and tests/test_datasheet.py hold the evaluated points and the amplitude check.
+   * - W4
+     - The NMOS mirror row was drawn N4 N1 N2 N3, so a linear gradient gave errors of opposite sign in N1 and N4 and in N2 and N3, which add at OUT. The tail array had no end dummies.
+     - N1 to N4 are each two 10/10 units in four rows (N4A N1A, N2A N3A, N3B N2B, N1B N4B), so every pair shares its centroid. The tails are two rows (T1A T2A over T2B T1B) with dummies at both ends of each row. The tails (10.85/19.6) and P1, P2 (20/20) were enlarged for their offset shares, and larger NMOS units were tried and not kept (design note 25).
+     - signoff/bhal_ota.toml: SIGNOFF PASS, 38 devices match, 9490 um2. Offset shares: tails 0.92 and P1 to P2 0.72 mV, met. N1 to N4 2.14 and N2 to N3 2.15 mV, in signoff/pending after three attempts. Total offset sigma 2.97 mV.
+   * - W5
+     - Mismatch moved the trim code found with a sigma of 1.4 codes, so at the passives crossings about 8% of parts needed a code beyond 0 to 15.
+     - The servo's input pair, mirror and followers are larger, its loop capacitor doubled, and the trim is I_T = IREF (24 + code) / 31 (design note 26). ``make mc-trim`` runs 30 fixed-seed samples at ss_rc_low and ff_rc_high, each with its own trim search.
+     - ``make mc-trim`` (seed 7): codes 2 to 4 and 10 to 13, every one within 1 to 14. Eight samples at ss_rc_low end at 18.47 to 18.99 kHz at -40 C and 1.62 V, listed in doc/corners.md and standing as trim_coverage in signoff/pending. Before the fix the same run missed 21 of 60 samples.
+   * - W6
+     - Lesser findings. bhal_replica.sch carried stale size comments. The trim range found was given three ways in three documents. doc/layout.md named an extraction file that no target writes. The datasheet's model offset compared the mismatch run with itself. The pending row on the servo's port name was settled.
+     - The replica and servo comments give the simulated sizes and currents. The trim range is stated once, in doc/corners.md, and the README cites it. doc/layout.md names the netlist that ``signoff run`` simulates. The datasheet states that the model holds no mismatch. The port-name row is removed.
+     - Read again after the changes. The rload row, which the stale comments sat beside, is met (design note 27).
+

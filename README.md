@@ -15,38 +15,49 @@ bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequen
      |                     |                    |
 IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
      200k|  +-->[-        ]   |        +-->[-            ]   |
-        2p  |                C1 22.4p                       C2 10.2p
+       6.5p |                C1 23p                         C2 10.2p
             +-------------------------------------------------+ (OUT to both - inputs)
 ```
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise, which ended SIGNOFF PASS. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.93 kHz | 19.51 kHz | 19.47 kHz | extracted core |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.34% | 0.43% | 0.33% | extracted core |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 125.6 uV | | | extracted core |
-| Step overshoot, 0.4 to 0.8 V | 10% max | 3.6% | 3.3% | 4.1% | extracted core |
-| Output offset sigma, 30 samples | 6 mV max, tt | 3.07 mV | | | extracted core |
+| f0 (natural frequency) | 19 to 21 kHz | 19.96 kHz | 19.10 kHz | 19.82 kHz | extracted core |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.23% | 0.37% | 0.19% | extracted core |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.5 uV | | | extracted core |
+| Step overshoot, 0.4 to 0.8 V | 10% max | 3.5% | 3.2% | 4.1% | extracted core |
+| Output offset sigma, 30 samples | 6 mV max, tt | 2.97 mV | | | extracted core |
 | Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | extracted core |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted core |
-| Attenuation at 1 MHz | 50 dB min | 63.5 dB | 67.7 dB | 60.3 dB | extracted core |
-| Servo phase margin | 45 deg min | 64.6 deg | 57.0 deg | 68.8 deg | extracted core |
-| Start-up settling | 1000 us max | 92 us | 98 us | 86 us | extracted core |
-| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.93 kHz | 19.51 kHz | 19.47 kHz | extracted core |
-| OTA area | reported | 7863 um2 | | | layout |
-| Model f0 against transistors | 3% max | 0.32% | 0.30% | 0.36% | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.50% | 0.66% | 0.46% | model |
-| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.2 dB | 70.2 dB | 66.3 dB | model |
-| THD, 400 mVpp at 10 kHz, transistor points of `make model` | no row | 0.93% | 0.97% | 0.95% | extracted core |
+| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 64.0 dB | 56.9 dB | extracted core |
+| Servo phase margin | 45 deg min | 65.0 deg | 59.4 deg | 67.2 deg | extracted core |
+| Start-up settling | 1000 us max | 106 us | 117 us | 97 us | extracted core |
+| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.96 kHz | 19.10 kHz | 19.82 kHz | extracted core |
+| OTA area | reported | 9490 um2 | | | layout |
+| Model f0 against transistors | 3% max | MODEL_F0 | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | MODEL_THD10K | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | MODEL_DR | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 3. The model's f0 is 19.99, 19.57 and 19.54 kHz and its Q 0.706, 0.695 and 0.718. The model reads THD lower than the transistors, 0.26% against 0.34% at 5 kHz and 0.50% against 0.93% at 10 kHz at tt, which design note 20 traces as far as it goes. doc/layout.md sets each row on the schematic beside the extracted core, and the shifts are 0.4% or less in f0.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. At ss_cold f0 lies 0.5% above its limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
 
-The project's own rows come from the design review (doc/design_review.rst). Those that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Five of them are missed and listed in signoff/pending with their figures. The others, among them peaking (at most 0.01 dB above the 1 kHz gain from 100 Hz to 20 kHz, read 0.002 dB or less) and Q (0.705 at tt), run on the extracted core.
+The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| THD, 400 mVpp at 10 kHz | 1% max | 0.43% | 0.53% | 0.45% | extracted core |
+| THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.43% | 0.53% | 0.45% | extracted core |
+| Model THD at 10 kHz against transistors | 20% max | MODEL_ERR | model |
+| Dynamic range within the rated IN range (stretch) | 62 dB min | MODEL_DRIN | model |
+| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0014 dB | 0.0043 dB | extracted core |
+| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.64 and 19.65 kHz | | | extracted core |
+| Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.03 mV | -0.09 mV | extracted core |
+
+The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Two of them, the N1 to N4 and N2 to N3 shares of the offset (2.14 and 2.15 mV against 1.2 mV each), are missed after three recorded attempts (design note 25) and stand in signoff/pending with the trim coverage under mismatch and one sink margin at a crossing (doc/corners.md). The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
 
 ## 2. Pins
 
@@ -55,7 +66,7 @@ The table lists the pins of the subcircuit bhal in spice/bhal.spice.
 | Pin | Use |
 |---|---|
 | VDD, VSS | supply, 1.62 to 1.98 V |
-| IN | filter input, 0.38 to 0.82 V |
+| IN | filter input, rated 0.38 to 0.82 V, where the headroom rows are checked at every corner |
 | OUT | filter output, for a load of 0.5 pF |
 | VCM | common-mode reference, 0.60 V |
 | VREF | degeneration reference, 0.75 V (dV = VREF - VCM = 0.15 V) |
@@ -75,9 +86,8 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | Q near 0.707 | the filter must not peak |
 | Load gates referenced to their own terminals through diodes | keeps R independent of the input common mode, as the depletion pair's gate-source tie did |
 | Replica of two load cells with a follower pair and a servo | sets Gm = I_T / dV over temperature, so one trim at 27 C holds |
-| 2 pF from the loads' common node to VSS | stops IN reaching OUT through the OTA's source nodes at 1 MHz |
-| 200 kOhm and 2 pF ahead of OTA1 | keeps 1 MHz ripple from overdriving OTA1, whose rectified ripple shifted OUT by 22 mV |
-| C1 and C2 at about 22.4 pF and 10.2 pF node totals | the OTAs' excess phase raises f0 and Q, so the arrays are sized by the f0 bench's fit for Q = 0.707 at tt with the trim range centred |
+| 200 kOhm and 6.5 pF ahead of OTA1, a pole near 120 kHz | carries the 1 MHz attenuation and keeps ripple from overdriving OTA1, with no capacitor on the loads' common node, which would modulate Gm with the input common level |
+| C1 and C2 at about 23 pF and 10.2 pF node totals | the OTAs' excess phase raises f0 and Q, so the arrays are sized by the f0 bench's fit with the trim range centred and Q near 0.72 at ff_hot |
 | Trim code on pins, no logic | the host's register or fuses hold the code |
 
 ## 4. Use
@@ -92,15 +102,16 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make corners` | the main benches at tt, ss_cold and ff_hot |
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
+| `make mc-trim` | 30 fixed-seed mismatch samples at ss_rc_low and ff_rc_high, each with its own trim search (`TRIM_SEED=` picks another draw) |
 | `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
 | `make model` | the model bench at tt, ss_cold and ff_hot, the 30 offset samples and nine transistor THD points at tt, fitted and written to bhal/coefficients.json |
 | `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module |
 | `make check` | netlists, layout, pytest, `signoff run` on every configuration, then `make model` and `make datasheet` |
 | `make plots` | the same as `make datasheet` |
 
-bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.02 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.84, tail 1.12, n14 1.81, n23 1.66 and p12 1.41 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14, n23 and p12 miss in this draw too, and tail, missed in the sign-off draw, meets its share here. The target exits non-zero while a share is missed. Over the same samples the trim code found ranged from 5 to 10 (sigma 1.4 codes), because mismatch in the bias, replica and loads moves Gm.
+bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.22 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 1.10, tail 0.88, n14 1.77, n23 2.08 and p12 0.71 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 6 to 8 (sigma 0.70 codes), because mismatch in the bias, replica and loads moves Gm.
 
-The trim sets I_T = IREF (31 + code) / 38. One code moves f0 by 2.5% at code 7, and the codes found at the sign-off corners and the crossings lie within 2 to 14 (doc/corners.md).
+The trim sets I_T = IREF (24 + code) / 31. One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings lie within 3 to 12 (doc/corners.md). `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and prints the code and f0 of every sample. On 2026-12-25 (seed 7) every code lay within 2 to 13, and 8 samples at ss_rc_low ended between 18.47 and 18.99 kHz at -40 C and 1.62 V, which doc/corners.md lists.
 
 CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 480 s. The spec rows of `signoff run signoff/bhal.toml` took 160 s and its two planted faults 17 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, the design review rows of signoff/bhal_review.toml 56 s, and `make model` with `make datasheet` about 190 s. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
 

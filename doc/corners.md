@@ -1,6 +1,6 @@
 # bhal crossings beyond the sign-off corners
 
-The sign-off corners are tt, ss_cold and ff_hot. The runs below cross the ranges of the specification further. They come from `make codes` and `make crossings` on 2026-12-25, which are not part of CI. The filter benches (f0, ac, thd, step, servo) ran with both OTAs from the extracted core and the bias and replica from their schematics. The headroom bench reads device operating points and ran on the schematic netlists (signoff/bhal_review.toml), which the capacitance-only extraction leaves unchanged at DC.
+The sign-off corners are tt, ss_cold and ff_hot. The runs below cross the ranges of the specification further. They come from `make codes`, `make crossings` and `make mc-trim` on 2026-12-25, which are not part of CI. The filter benches (f0, ac, thd, thd10k, step, servo) ran with both OTAs from the extracted core and the bias and replica from their schematics. The headroom bench reads device operating points and ran on the schematic netlists (signoff/bhal_review.toml), which the capacitance-only extraction leaves unchanged at DC.
 
 The first three crossings keep a sign-off corner's process, passives and trim code, and change the temperature or the supply named. The last four are the corners of benches/crossing_corners.toml, which the sign-off configuration does not hold:
 
@@ -13,40 +13,68 @@ Each of these four searches its own trim code at its process and passives, 27 C 
 
 ## 1. Trim range
 
-The trim sets I_T = IREF (31 + code) / 38 with four binary-weighted bits on pins, so codes 0 to 15 span I_T from 0.82 to 1.21 times IREF. At tt one step moves f0 by 503 Hz (2.5%) at code 7, and the codes span 16.33 to 23.89 kHz. The table gives, for each process and passives set, the code that the search finds at 27 C and 1.8 V and f0 at that code, from `make codes` with the core extracted.
+The trim sets I_T = IREF (24 + code) / 31 with four binary-weighted bits on pins, so codes 0 to 15 span I_T from 0.77 to 1.26 times IREF. At tt one step moves f0 by 663 Hz (3.3%) at code 7, and the codes span 15.28 to 25.26 kHz. The table gives, for each process and passives set, the code that the search finds at 27 C and 1.8 V and f0 at that code, from `make codes` with the core extracted.
 
 | Corner | Code found | f0 at the code | f0 at code 0 | f0 at code 15 |
 |---|---|---|---|---|
-| tt | 7 | 19.90 kHz | 16.33 kHz | 23.89 kHz |
-| ss_cold | 11 | 19.97 kHz | 14.86 kHz | 21.79 kHz |
-| ff_hot | 3 | 19.80 kHz | 18.10 kHz | 26.44 kHz |
-| sf_cold | 6 | 19.83 kHz | 16.66 kHz | 24.49 kHz |
-| fs_hot | 8 | 19.87 kHz | 15.95 kHz | 23.22 kHz |
-| ss_rc_low | 2 | 20.27 kHz | 19.07 kHz | 27.96 kHz |
-| ff_rc_high | 14 | 20.18 kHz | 14.11 kHz | 20.61 kHz |
+| tt | 7 | 19.91 kHz | 15.28 kHz | 25.26 kHz |
+| ss_cold | 10 | 19.75 kHz | 13.77 kHz | 22.77 kHz |
+| ff_hot | 4 | 20.00 kHz | 17.06 kHz | 28.17 kHz |
+| sf_cold | 7 | 20.25 kHz | 15.52 kHz | 25.71 kHz |
+| fs_hot | 8 | 20.17 kHz | 15.01 kHz | 24.73 kHz |
+| ss_rc_low | 3 | 20.02 kHz | 17.73 kHz | 29.23 kHz |
+| ff_rc_high | 12 | 20.28 kHz | 13.29 kHz | 22.06 kHz |
 
-Every code found lies within 1 to 14. The two passives crossings sit about 0.95 of a step inside the points where the search would move to code 0 or 15, which is the margin left for mismatch and the reference current's tolerance. Mismatch alone moves the code found by 1.4 codes (sigma) at tt, over the 30 samples of `make mc SEED=7` (codes 5 to 10). At the two passives crossings a part whose mismatch takes it more than 2 codes further out (about 8% of parts, from that sigma) needs a code beyond the range, and its f0 at 27 C then lies more than half a step from 20 kHz. No mismatch run was made at the crossings. On the schematic netlists the same two crossings find codes 1 and 13, because the extracted wiring lowers f0 by about 0.35%.
+The codes found at the corners and crossings lie within 3 to 12, which leaves three codes at each end for mismatch and the reference current's tolerance.
 
-## 2. Crossings
+## 2. Trim under mismatch
+
+`make mc-trim` runs the f0 bench on 30 fixed-seed mismatch samples at ss_rc_low and at ff_rc_high (seed 7, samples 70001 to 70030). Each sample searches its own code at 27 C and 1.8 V and is then measured at its corner with that code held. The aim is a code within 1 to 14 and f0 within 19 to 21 kHz in every sample. The table gives the spread.
+
+| Corner | Codes found | Code sigma | f0 after trim | f0 sigma | Misses |
+|---|---|---|---|---|---|
+| ss_rc_low | 2 to 4 | 0.62 | 18.47 to 19.74 kHz | 304 Hz | 8 of 30, all f0 |
+| ff_rc_high | 10 to 13 | 0.78 | 19.27 to 20.00 kHz | 180 Hz | none |
+
+Every code found lies within 1 to 14. Eight samples at ss_rc_low end below 19 kHz at -40 C and 1.62 V. The table lists them.
+
+| Sample | Code | f0 |
+|---|---|---|
+| 70004 | 3 | 18.77 kHz |
+| 70005 | 3 | 18.94 kHz |
+| 70010 | 4 | 18.91 kHz |
+| 70011 | 3 | 18.47 kHz |
+| 70016 | 3 | 18.82 kHz |
+| 70018 | 3 | 18.94 kHz |
+| 70022 | 3 | 18.99 kHz |
+| 70025 | 3 | 18.82 kHz |
+
+At ss_rc_low the nominal part loses 4.4% of f0 between 27 C and 1.8 V, where it is trimmed, and -40 C and 1.62 V, where it is measured. Most of this comes from the replica's tail TR, whose Vds falls to about 0.25 V there and which then copies the bias diode's current low (design note 26). Half a code step and the mismatch spread then take about a quarter of the samples under 19 kHz. This stands as the row trim_coverage in signoff/pending.
+
+Before the changes of design note 26 the same run missed 21 of 60 samples, 17 of them by a code of 0 or 15. The mismatch sigma of the code found at tt is now 0.76 codes, against 1.4 before (`signoff sim benches/crossings.toml f0 --corner tt --samples 30 --seed 7`).
+
+## 3. Crossings
 
 The table gives the main figures of each crossing. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V.
 
-| Crossing | Code | f0 | Q | Peaking | THD 5 kHz | Overshoot | Servo PM | OTA margin | Sink margin | Servo margin | Bias margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C (ss hot) | 11 | 19.48 kHz | 0.704 | 0.0003 dB | 0.31% | 3.5% | 72.7 deg | 98 mV | 58 mV | 233 mV | 220 mV |
-| ff, 1.98 V, -40 C (ff cold) | 3 | 20.07 kHz | 0.706 | 0.0001 dB | 0.44% | 3.8% | 55.3 deg | 92 mV | 230 mV | 327 mV | 151 mV |
-| ff, 1.62 V, 105 C (ff hot, low supply) | 3 | 19.16 kHz | 0.717 | 0.0020 dB | 0.34% | 4.1% | 68.6 deg | 73 mV | 97 mV | 187 mV | 199 mV |
-| sf_cold | 6 | 19.27 kHz | 0.700 | 0.0005 dB | 0.48% | 3.5% | 54.7 deg | 55 mV | 228 mV | 71 mV | 146 mV |
-| fs_hot | 8 | 19.12 kHz | 0.709 | 0.0000 dB | 0.45% | 3.8% | 72.5 deg | 63 mV | 61 mV | 72 mV | 211 mV |
-| ss_rc_low | 2 | 19.55 kHz | 0.706 | 0.0001 dB | 0.44% | 3.7% | 51.0 deg | 94 mV | 232 mV | 225 mV | 156 mV |
-| ff_rc_high | 14 | 19.63 kHz | 0.703 | 0.0004 dB | 0.32% | 3.6% | 71.5 deg | 89 mV | 60 mV | 197 mV | 208 mV |
+| Crossing | Code | f0 | Q | Peaking | THD 5 kHz | THD 10 kHz | Overshoot | 1 MHz | Servo PM | OTA | Sink | Servo | Bias | Replica |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C (ss hot) | 10 | 19.44 kHz | 0.701 | 0.0006 dB | 0.15% | 0.49% | 3.4% | 61.9 dB | 73.4 deg | 95 mV | 57 mV | 226 mV | 207 mV | 343 mV |
+| ff, 1.98 V, -40 C (ff cold) | 4 | 20.11 kHz | 0.706 | 0.0002 dB | 0.37% | 0.51% | 3.7% | 58.5 dB | 54.4 deg | 88 mV | 229 mV | 328 mV | 142 mV | 425 mV |
+| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.49 kHz | 0.721 | 0.0044 dB | 0.19% | 0.47% | 4.1% | 57.0 dB | 67.0 deg | 78 mV | 94 mV | 182 mV | 186 mV | 297 mV |
+| sf_cold | 7 | 19.48 kHz | 0.697 | 0.0008 dB | 0.42% | 0.58% | 3.4% | 61.7 dB | 56.9 deg | 54 mV | 229 mV | 61 mV | 136 mV | 115 mV |
+| fs_hot | 8 | 19.55 kHz | 0.710 | 0.0000 dB | 0.34% | 0.46% | 3.8% | 59.4 dB | 70.6 deg | 63 mV | 53 mV | 92 mV | 198 mV | 262 mV |
+| ss_rc_low | 3 | 19.14 kHz | 0.705 | 0.0002 dB | 0.39% | 0.55% | 3.7% | 58.4 dB | 51.6 deg | 88 mV | 233 mV | 212 mV | 147 mV | 178 mV |
+| ff_rc_high | 12 | 19.93 kHz | 0.700 | 0.0006 dB | 0.19% | 0.41% | 3.5% | 62.1 dB | 71.6 deg | 91 mV | 49 mV | 190 mV | 195 mV | 303 mV |
 
-Every figure meets its row, and every margin meets the 50 mV rule. The replica margins are 122 mV or more. The f0 drift row, with each new corner's code held at -40 and 105 C, reads 19.12 to 20.71 kHz, and Q stays within 0.695 to 0.719.
+Every filter row is met at every crossing. The f0 drift row, with each new corner's code held at -40 and 105 C, reads 19.14 to 20.59 kHz. THD at 10 kHz stays within its 1% row and reads 0.58% at most (sf_cold). `make crossings` exits 1, because one margin misses the 50 mV rule:
 
-The tightest points are these:
+- The sink margin at ff_rc_high, 49.3 mV with IN at 0.38 V and the code found on the schematic (11). High resistors raise the replica's RSINK (design note 27), so VCTL and the OTA sinks' current rise and the load gates sit lower. This stands as the row crossing_sink in signoff/pending.
 
-- The OTA margin at sf_cold, 55 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
-- The servo phase margin at ss_rc_low, 51.0 degrees, where low resistors and capacitors and slow transistors raise the servo's bandwidth against its mirror pole.
-- The sink margin at the ss hot crossing, 58 mV, where the load gates sit lowest.
+The other tight points are these:
 
-The first run of the four new corners, before design note 13, missed at fs_hot: THD 1.44%, the OTA margin -1.3 mV and the servo margin 10.8 mV. A second run, with the OTA mirrors changed, still missed the servo margin at fs_hot (10.6 mV) and the sink margin at ff_rc_high (48.2 mV). Design note 13 gives the cause and the fix of both. With the earlier trim of I_T = IREF (38 + code) / 45 the passives crossings found codes 1 and 15 (design note 15).
+- The OTA margin at sf_cold, 54 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
+- The servo phase margin at ss_rc_low, 51.6 degrees, where low resistors and capacitors and slow transistors raise the servo's bandwidth against its mirror pole.
+- The sink margin at fs_hot, 53 mV.
+
+The first run of the four new corners, before design note 13, missed at fs_hot: THD 1.44%, the OTA margin -1.3 mV and the servo margin 10.8 mV. A second run, with the OTA mirrors changed, still missed the servo margin at fs_hot (10.6 mV) and the sink margin at ff_rc_high (48.2 mV). Design note 13 gives the cause and the fix of both. The trim law went from IREF (38 + code) / 45 to (31 + code) / 38 (design note 15) and then to (24 + code) / 31 (design note 26).
