@@ -30,8 +30,8 @@ from bhal.raw import RawFileError, last_plot
 CORNERS     = ("tt", "ss_cold", "ff_hot")
 CONFIGS     = ("bhal", "bhal_ota", "bhal_review")
 CODES       = 16
-TRIM_BASE   = 31
-TRIM_UNITS  = 38
+TRIM_BASE   = 24
+TRIM_UNITS  = 31
 THD_FREQS   = ("1000", "5000", "10000")
 FIGURE_SIZE = (6, 3.6)
 DPI         = 90
@@ -917,7 +917,7 @@ The trim sets I_T = IREF ({TRIM_BASE} + code) / {TRIM_UNITS}, so codes 0 to {COD
 
 The model file {model.cite()} holds, at each corner, one OTA's Gm against trim code, its Gm(Vid) polynomial at every common level, the pole and zero of its excess phase at every code, its pin and output admittances, the loads' common node X, the passives and the output noise density, with the model's predictions beside the transistor figures that it was fitted to (run: {model.runs()}).
 
-X is a state of the model. Its capacitance (Cx) is read from the admittance of X in the OTA's block run, so it holds CX and the wells and junctions on X as extracted. The current that Cx draws flows through both loads and is taken from the input devices, which lowers Gm while the input common level moves. The table gives the OTA's parameters at the code found at each corner, with Cx and the time constant of X at Vid = 0 and Vc = 0.6 V.
+X is a state of the model. Its capacitance (Cx) is read from the admittance of X in the OTA's block run, so it holds the wells, junctions and wiring on X as extracted, since the design puts no capacitor there. The current that Cx draws flows through both loads and is taken from the input devices, which lowers Gm while the input common level moves. The table gives the OTA's parameters at the code found at each corner, with Cx and the time constant of X at Vid = 0 and Vc = 0.6 V.
 
 | Corner | Conditions | Code | Gm | Excess-phase pole | Zero | Output conductance | Cx | Time constant of X |
 |---|---|---|---|---|---|---|---|---|

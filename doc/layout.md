@@ -73,4 +73,4 @@ The table compares each row of the whole filter on the schematic netlists with t
 | OUT shift under 1 MHz ripple | ss_cold | 0.01 mV | -0.03 mV | -0.03 mV |
 | OUT shift under 1 MHz ripple | ff_hot | 0.00 mV | -0.09 mV | -0.09 mV |
 
-The extracted wiring adds capacitance at the OTA's inner nodes, which lowers f0 by about 0.4% and leaves Q within 0.002. The 1 MHz attenuation rises by up to 1.1 dB. The design review's rows that read device operating points (headroom, load resistance, Gm and the offset split) stay on the schematic, because the extracted netlist keeps no device names (design note 16).
+The extracted wiring adds capacitance at the OTA's inner nodes, which lowers f0 by about 0.4% and leaves Q within 0.001. The 1 MHz attenuation rises by up to 1.1 dB. The design review's rows that read device operating points (headroom, load resistance, Gm and the offset split) stay on the schematic, because the extracted netlist keeps no device names (design note 16).
