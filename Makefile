@@ -61,7 +61,7 @@ trim: netlists
 
 # the three corners of the specification on the main benches
 corners: netlists
-	$(SIGNOFF) sim signoff/bhal.toml f0 ac thd step servo startup --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim signoff/bhal.toml f0 ac thd thd10k step servo startup --corner tt,ss_cold,ff_hot
 
 # crossings of the ranges beyond CI, recorded in doc/corners.md; every
 # crossing runs, and the target fails if any of them missed a row
