@@ -118,7 +118,7 @@ Fix: the OTA is a small-signal three-port in the model. Gm(s), the common-mode a
 
 ## 20. What sets the model's THD
 
-The model reads THD at 5 kHz as 0.26% at tt, against 0.34% on the transistors. Each term was removed in turn from the fitted Iout(Vid, Vc) of the model bench at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-25), at 400 mVpp, with a short script that is not kept. When the linear Gm is held at its value at 0.6 V for every common level, THD falls to 0.048% at 5 kHz and to 0.25% at 10 kHz, so the swing of Gm with the input common level is the main cause. Holding it in OTA1 alone gives 0.090% at 5 kHz, and in OTA2 alone 0.227%, so OTA1, whose inputs follow IN, sets most of it. The even Vid terms and the Vc dependence of the offset current add less than 0.01%. At 10 kHz the odd Vid terms, mostly the cubic one, add about as much as the Gm swing, because Vid of OTA1 grows with frequency. The transistor points that `make model` ran at tt (2026-12-25) read 0.34% at 5 kHz and 0.93% at 10 kHz for 400 mVpp, against the model's 0.26% and 0.50%, so the model misses a part that grows with frequency. It is not yet traced. The likeliest cause is the load pairs' gate drive, whose diodes carry a few nA, so the gates lag their sources by a few degrees at 10 kHz and R moves with the signal in a way that a static Iout(Vid, Vc) cannot hold. The stretch row on THD at 10 kHz is judged on the model and reads 0.50, 0.66 and 0.46% at tt, ss_cold and ff_hot. The transistors read 0.93, 0.97 and 0.95% at the same points, inside the 1% limit with little to spare. The datasheet prints the transistor points beside the model curves so that the gap stays in view.
+The model reads THD at 5 kHz as 0.26% at tt, against 0.34% on the transistors. Each term was removed in turn from the fitted Iout(Vid, Vc) of the model bench at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-25), at 400 mVpp, with a short script that is not kept. When the linear Gm is held at its value at 0.6 V for every common level, THD falls to 0.048% at 5 kHz and to 0.25% at 10 kHz, so the swing of Gm with the input common level is the main cause. Holding it in OTA1 alone gives 0.090% at 5 kHz, and in OTA2 alone 0.227%, so OTA1, whose inputs follow IN, sets most of it. The even Vid terms and the Vc dependence of the offset current add less than 0.01%. At 10 kHz the odd Vid terms, mostly the cubic one, add about as much as the Gm swing, because Vid of OTA1 grows with frequency. The transistor points that `make model` ran at tt (2026-12-25) read 0.34% at 5 kHz and 0.93% at 10 kHz for 400 mVpp, against the model's 0.26% and 0.50%, so the model misses a part that grows with frequency. It is not yet traced. The likeliest cause is the load pairs' gate drive, whose diodes carry a few nA, so the gates lag their sources by a few degrees at 10 kHz and R moves with the signal in a way that a static Iout(Vid, Vc) cannot hold. The stretch row on THD at 10 kHz is judged on the model and reads 0.50, 0.66 and 0.46% at tt, ss_cold and ff_hot. The transistors read 0.93, 0.97 and 0.95% at the same points, inside the 1% limit with little to spare. The datasheet prints the transistor points beside the model curves so that the gap stays in view. Design notes 21 and 22 later traced the gap to the X capacitor, not to the gate drive.
 
 ## 21. The X capacitor and the 10 kHz distortion
 
