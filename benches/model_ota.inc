@@ -3,13 +3,15 @@
 * -----------------------------------------------------------------------------
 
 * Included after the corner's header and cells, with the vectors corner_vdd,
-* corner_temp and corner_code, and the parameters of the transfer sweep
-* (vid_limit, vc_low, vc_step, vc_levels, settle, ramp, x_draw). The OTA's
-* inputs straddle VC by VID/2 and OUT is held at VC, so the sweep gives
-* Iout(Vid, Vc) with every terminal where the biquad keeps it. The cells are a
-* copy in which bhal_ota brings out the loads' common node X as a last pin.
+* corner_temp, corner_code, x_draw, diode_raise and diode_lower, and the
+* parameters of the transfer sweep (vid_limit, vc_low, vc_step, vc_levels,
+* settle, ramp). The OTA's inputs straddle VC by VID/2 and OUT is held at VC,
+* so the sweep gives Iout(Vid, Vc) with every terminal where the biquad keeps
+* it. The cells are a copy in which bhal_ota brings out the loads' common node
+* X and the mirror diode nodes D1, D2 and P1 as its last pins.
 
 .param vdd=1.8 code=7 vid_ac=1 vc_ac=0 out_ac=0 x_ac=0 x_dc=0
+.param ac_d1=0 ac_d2=0 ac_p1=0 dc_d1=0 dc_d2=0 dc_p1=0
 
 VDD   vdd   0    {vdd}
 VCM   vcms  0    0.6
@@ -42,10 +44,16 @@ VOUT  out   outs dc 0   ac {out_ac}
 
 XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn bhal_bias
 XREP  vdd 0 vcm vref vbp vbn vctl bhal_replica
-XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl x bhal_ota
+XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl x d1 d2 p1 bhal_ota
 
 * current drawn out of X, as its capacitance draws it
 IX    x     0    dc {x_dc} ac {x_ac}
+
+* current that raises each mirror diode's own, fed into the NMOS diodes
+* and drawn out of the PMOS one
+ID1   0     d1   dc {dc_d1} ac {ac_d1}
+ID2   0     d2   dc {dc_d2} ac {ac_d2}
+IP1   p1    0    dc {dc_p1} ac {ac_p1}
 
 .control
 option temp = $&corner_temp
@@ -90,11 +98,27 @@ reset
 ac dec 20 100 100meg
 write ota_x.raw v(x) i(vout)
 
+* admittance of each mirror diode node at its bias, with its current raised
+* and with it lowered, nine plots in the order D1, D2 and P1
+alterparam x_ac = 0
+set appendwrite
+foreach node d1 d2 p1
+  alterparam ac_$node = 1
+  foreach drive 0 $&diode_raise $&diode_lower
+    alterparam dc_$node = $drive
+    reset
+    ac dec 10 100 100k
+    write ota_mirrors.raw v(d1) v(d2) v(p1)
+  end
+  alterparam ac_$node = 0
+  alterparam dc_$node = 0
+end
+unset appendwrite
+
 * Iout(Vid, Vc)
 * The kit's HSPICE compatibility sends every point of a DC sweep of this OTA
 * through gmin and source stepping, minutes a corner, so the transfer is
 * swept in a slow transient instead and read on both ramps.
-alterparam x_ac = 0
 reset
 tran 1u $&sweep_stop 0 2u
 write ota_sweep.raw v(vid) v(vc) i(vout) v(x)

@@ -15,9 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from bhal import measure
-from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, LoadNode, ModelError, Noise,
-                        Offset, Ota, TransferPolynomial, fit_admittance, fit_excess_phase,
-                        fit_transfer)
+from bhal.model import (CODES, F0_FIT_MAX_HZ, Admittance, Biquad, LoadNode, MirrorNode,
+                        Mirrors, ModelError, Noise, Offset, Ota, TransferPolynomial,
+                        fit_admittance, fit_excess_phase, fit_transfer)
 from bhal.raw import RawFileError, last_plot, read_raw
 
 ROOT          = Path(__file__).resolve().parent.parent
@@ -34,6 +34,8 @@ RAMP_S        = 400e-6
 PHASE_FIT_HZ  = 100e3
 ADMITTANCE_HZ = 30e3
 X_DRAW_A      = 20e-9
+DIODE_SHIFT_A = 20e-9
+PROBED_NODES  = ("X", "D1", "D2", "P1")
 TRIM_POINTS_HZ = (5e3, 10e3, 15e3)
 CAP_TEST_HZ   = 10e3
 THD_VPP       = 0.4
@@ -227,8 +229,8 @@ def read_sweep(path, vid, vc, settle, ramp, name="i(vout)"):
     return table, spread
 
 
-# The cells with bhal_ota's node X brought out as a last pin, so the OTA
-# deck can draw current from it and read it
+# The cells with bhal_ota's nodes X, D1, D2 and P1 brought out as its last
+# pins, so the OTA deck can draw current from them and read them
 def probe_cells(netlist, out):
     lines = Path(netlist).read_text().splitlines()
     header, body_end = None, None
@@ -245,15 +247,17 @@ def probe_cells(netlist, out):
     last = header
     while last + 1 < body_end and lines[last + 1].lstrip().startswith("+"):
         last += 1
-    ports = " ".join(lines[header:last + 1]).replace("+", " ").split()[2:]
-    if any(port.lower() == "x" for port in ports):
-        raise ModelError(f"{netlist}: X is already a pin of bhal_ota")
-    body = [line.split() for line in lines[last + 1:body_end]
-            if line.strip() and not line.lstrip().startswith("*")]
-    if not any(token.lower() == "x" for tokens in body for token in tokens[1:]):
-        raise ModelError(f"{netlist}: bhal_ota has no node X, the loads' common node")
+    ports = {port.lower() for port in " ".join(lines[header:last + 1]).replace("+", " ").split()[2:]}
+    nodes = {token.lower() for line in lines[last + 1:body_end]
+             if line.strip() and not line.lstrip().startswith("*")
+             for token in line.split()[1:]}
+    for name in PROBED_NODES:
+        if name.lower() in ports:
+            raise ModelError(f"{netlist}: {name} is already a pin of bhal_ota")
+        if name.lower() not in nodes:
+            raise ModelError(f"{netlist}: bhal_ota has no node {name}")
 
-    lines[last] += " X"
+    lines[last] += " " + " ".join(PROBED_NODES)
     Path(out).write_text("\n".join(lines) + "\n")
     return Path(out)
 
@@ -264,6 +268,8 @@ def run_ota(folder, corner, code):
     corner = dict(corner, netlist=probe)
     lines = deck_head("OTA", corner, [f".csparam corner_code={code}",
                                       f".csparam x_draw={X_DRAW_A:g}",
+                                      f".csparam diode_raise={DIODE_SHIFT_A:g}",
+                                      f".csparam diode_lower={-DIODE_SHIFT_A:g}",
                                       f".param vid_limit={VID_LIMIT} vc_low={VC_LOW} "
                                       f"vc_step={VC_STEP} vc_levels={vc.size}",
                                       f".param settle={SETTLE_S:g} ramp={RAMP_S:g}"])
@@ -290,18 +296,38 @@ def run_ota(folder, corner, code):
     current, spread = read_sweep(folder / "ota_sweep.raw", vid, vc, SETTLE_S, RAMP_S)
     transfer = fit_transfer(vid, vc, current, VID_LIMIT)
     load_node = fit_load_node(folder, vid, vc, admittance(-1.0 / runs["x"].vector("v(x)")))
+    mirrors = Mirrors(*(fit_mirror_node(folder / "ota_mirrors.raw", index, name)
+                        for index, name in enumerate(("d1", "d2", "p1"))))
+    mirrors.take_delay(fits[code, 1] - fits[code, 2])
 
     ota = Ota(gm_by_code=fits[:, 0], code=code, tau_pole_by_code=fits[:, 1],
               tau_zero_by_code=fits[:, 2],
               output=admittance(-runs["out"].vector("i(vout)")),
               common=admittance(runs["vc"].vector("i(vout)")),
               plus_pin=pin("i(vsp)"), minus_pin=pin("i(vsn)"), transfer=transfer,
-              load_node=load_node)
+              load_node=load_node, mirrors=mirrors)
     held = abs(runs["vid"].vector("i(vout)")[0]) / ota.gm0 - 1.0
     if abs(held) > 1e-3:
         raise ModelError(f"Gm at the held code differs by {100 * held:.2f}% between the "
                          "code sweep and the pin runs")
     return ota, spread
+
+
+# A mirror diode node from its admittance with its own current at bias, then
+# raised and lowered by DIODE_SHIFT_A. The PMOS diode's current is raised by
+# drawing from its node, so its voltage falls where the NMOS diodes' rise.
+def fit_mirror_node(path, index, name):
+    plots = read_raw(path)
+    if len(plots) != 9:
+        raise ModelError(f"{path}: {len(plots)} plots, 9 expected (bias, raised and "
+                         "lowered at D1, D2 and P1)")
+    sign = -1.0 if name.startswith("p") else 1.0
+    fits = [fit_admittance(np.real(plot.scale), sign / plot.vector(f"v({name})"), ADMITTANCE_HZ)
+            for plot in plots[3 * index:3 * index + 3]]
+    slope = (fits[1].g - fits[2].g) / (2.0 * DIODE_SHIFT_A)
+    if not slope > 0.0:
+        raise ModelError(f"{path}: the diode's conductance does not rise with its current")
+    return MirrorNode(capacitance=fits[0].c, conductance=fits[0].g, slope=slope)
 
 
 # X from the sweeps with no current, X_DRAW_A drawn and X_DRAW_A fed, and
@@ -409,7 +435,14 @@ def ota_record(ota):
                           "tau_x_ns": node.tau() * 1e9,
                           "v_x": polynomial_record(node.voltage),
                           "r_x": polynomial_record(node.resistance),
-                          "gain": polynomial_record(node.gain)}}
+                          "gain": polynomial_record(node.gain)},
+            "mirrors": {"tau_rest_ns": ota.mirrors.tau_rest * 1e9,
+                        **{name: {"c_pf": mirror.capacitance * 1e12,
+                                  "g_us": mirror.conductance * 1e6,
+                                  "slope_per_v": mirror.slope,
+                                  "pole_khz": 1e-3 / (2.0 * np.pi * mirror.tau)}
+                           for name, mirror in (("d1", ota.mirrors.d1), ("d2", ota.mirrors.d2),
+                                                ("p1", ota.mirrors.p1))}}}
 
 
 def polynomial_record(transfer):
@@ -435,13 +468,19 @@ def biquad_from_record(record):
                          voltage=polynomial_from_record(node["v_x"]),
                          resistance=polynomial_from_record(node["r_x"]),
                          gain=polynomial_from_record(node["gain"]))
+    nodes = ota.get("mirrors")
+    if not nodes or any(name not in nodes for name in ("d1", "d2", "p1", "tau_rest_ns")):
+        raise ModelError("the OTA record has no mirror nodes D1, D2 and P1 and rest lag")
+    mirrors = Mirrors(*(MirrorNode(nodes[name]["c_pf"] * 1e-12, nodes[name]["g_us"] * 1e-6,
+                                   nodes[name]["slope_per_v"]) for name in ("d1", "d2", "p1")),
+                      tau_rest=nodes["tau_rest_ns"] * 1e-9)
     pins = {name: tuple(Admittance(g, c, d) for g, c, d in values)
             for name, values in ota["pins"].items()}
     model_ota = Ota(gm_by_code=np.array(ota["gm_us"]) * 1e-6, code=record["code"],
                     tau_pole_by_code=ota["tau_pole_s"], tau_zero_by_code=ota["tau_zero_s"],
                     output=Admittance(*ota["output"]), common=Admittance(*ota["common"]),
                     plus_pin=pins["plus"], minus_pin=pins["minus"], transfer=transfer,
-                    load_node=load_node)
+                    load_node=load_node, mirrors=mirrors)
     noise = Noise(np.array(record["noise"]["freq_hz"]),
                   np.array(record["noise"]["density_nv"]) * 1e-9)
     return build_biquad(model_ota, record["passives"], noise)

@@ -17,6 +17,8 @@ DR_THD_PCT     = 1.0
 RATED_VPP      = 0.44
 THD_HARMONICS  = 9
 VCM            = 0.6
+DIODE_G_FLOOR  = 0.05
+FIT_ROUNDS     = 20
 F0_FREQ        = np.geomspace(200.0, 200e3, 121)
 
 
@@ -94,6 +96,84 @@ class LoadNode:
         return self.voltage.value(np.zeros_like(vc), vc)
 
 
+# A diode-connected mirror and the capacitance C on its diode node. The
+# diode's conductance is taken as linear in its current, g = g0 + k dI, which
+# is exact in weak inversion (g = I / n Vt). C dV/dt = Iin - I then gives the
+# shift dI of the mirrored current from its bias:
+#   dI/dt = g(dI) (dIin - dI) / C
+@dataclass
+class MirrorNode:
+    capacitance: float
+    conductance: float
+    slope:       float
+
+    def __post_init__(self):
+        if not (self.capacitance > 0.0 and self.conductance > 0.0):
+            raise ModelError(f"mirror node of {self.capacitance:g} F and "
+                             f"{self.conductance:g} S")
+
+    @property
+    def tau(self):
+        return self.capacitance / self.conductance
+
+    # A side driven near cut-off would give g <= 0, so g is held at a small
+    # share of g0; a time constant under tau_floor is raised to it.
+    def rate(self, shift, target, tau_floor=0.0):
+        conductance = np.maximum(self.conductance + self.slope * shift,
+                                 DIODE_G_FLOOR * self.conductance)
+        tau = np.maximum(self.capacitance / conductance, tau_floor)
+        return (target - shift) / tau
+
+
+# The OTA's two current paths to OUT. The pair's INP side feeds D1, whose
+# mirror sinks at OUT; the INN side feeds D2, whose mirror feeds the PMOS
+# diode P1, whose mirror sources at OUT. Each side carries half the static
+# current's shift from rest, so the mirrors hold the surface at DC. The part
+# of the OTA's excess delay that the mirrors do not hold is one linear lag,
+# tau_rest, on the output current.
+@dataclass
+class Mirrors:
+    d1:       MirrorNode
+    d2:       MirrorNode
+    p1:       MirrorNode
+    tau_rest: float = 0.0
+
+    def __post_init__(self):
+        if not self.tau_rest >= 0.0:
+            raise ModelError(f"mirror rest lag of {self.tau_rest:g} s")
+
+    # excess delay of the two paths at bias, half of each
+    @property
+    def delay(self):
+        return 0.5 * (self.d1.tau + self.d2.tau + self.p1.tau)
+
+    # tau_rest from the OTA's excess delay, as its Gm(s) fit gives it
+    def take_delay(self, delay):
+        if delay < self.delay:
+            raise ModelError(f"the mirrors' delay of {self.delay * 1e9:.0f} ns exceeds the "
+                             f"OTA's excess delay of {delay * 1e9:.0f} ns")
+        self.tau_rest = delay - self.delay
+
+    # Gm(s) / Gm0 of the two paths at bias
+    def lag(self, s):
+        return (0.5 * (1.0 / (1.0 + s * self.d1.tau)
+                       + 1.0 / ((1.0 + s * self.d2.tau) * (1.0 + s * self.p1.tau)))
+                / (1.0 + s * self.tau_rest))
+
+    # rates of the shifts (D1, D2, P1, output) for a static shift
+    def rates(self, shifts, static, tau_floor=0.0):
+        sink, feed, source, output = shifts
+        tau = np.maximum(self.tau_rest, tau_floor)
+        return np.array([self.d1.rate(sink, -0.5 * static, tau_floor),
+                         self.d2.rate(feed, 0.5 * static, tau_floor),
+                         self.p1.rate(source, feed, tau_floor),
+                         (source - sink - output) / tau])
+
+    @staticmethod
+    def output(shifts):
+        return shifts[3]
+
+
 # G + sC + s^2 D; D holds a current that lags a capacitive one, as where
 # the current drawn at X reaches the output through a slow mirror
 @dataclass
@@ -122,6 +202,7 @@ class Ota:
     minus_pin:        tuple = (Admittance(), Admittance(), Admittance())
     transfer:         TransferPolynomial = None
     load_node:        LoadNode = None
+    mirrors:          Mirrors = None
 
     def __post_init__(self):
         self.gm_by_code = np.asarray(self.gm_by_code, dtype=float)
@@ -289,8 +370,8 @@ class Biquad:
     c_pre: float = 0.0
     noise: Noise = None
 
-    # nodal equations Y V = I in (INF, N1, OUT), H = V_OUT / V_IN
-    def response(self, freq, code=None):
+    # nodal equations Y V = I in (INF, N1, OUT), each node over V_IN
+    def node_responses(self, freq, code=None):
         s = 2j * math.pi * np.asarray(freq, dtype=float)
         inf, n1, out = 0, 1, 2
         matrix = np.zeros(s.shape + (3, 3), dtype=complex)
@@ -311,7 +392,15 @@ class Biquad:
             source[..., inf] = 1.0
         matrix[..., n1, n1] += s * self.c1
         matrix[..., out, out] += s * (self.c2 + self.cl)
-        return np.linalg.solve(matrix, source[..., None])[..., out, 0]
+        return np.linalg.solve(matrix, source[..., None])[..., 0]
+
+    # H = V_OUT / V_IN
+    def response(self, freq, code=None):
+        return self.node_responses(freq, code)[..., 2]
+
+    # V_INF / V_IN, the prefilter as OTA1's input pins load it
+    def prefilter(self, freq, code=None):
+        return self.node_responses(freq, code)[..., 0]
 
     # f0 and Q as the f0 bench reads them, from the magnitude fit to 15 kHz
     def f0_q(self, freq, code=None):
@@ -319,56 +408,92 @@ class Biquad:
         return (measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ),
                 measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ))
 
-    # Integrators that give the two state equations the f0 and Q of the full
-    # response, which holds the excess phase: C1e = Gm / (w0 Q), C2e = Gm Q / w0
+    # Integrators that give the two state equations the f0 and Q of the
+    # response from INF to OUT, which holds the excess phase:
+    # C1e = Gm / (w0 Q), C2e = Gm Q / w0
     def effective_capacitors(self, freq):
-        f0, q = self.f0_q(freq)
+        voltages = self.node_responses(freq)
+        h = voltages[..., 2] / voltages[..., 0]
+        f0 = measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ)
+        q = measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)
         gm = self.ota.transfer.gm(VCM)
-        return gm / (2.0 * math.pi * f0 * q), gm * q / (2.0 * math.pi * f0)
+        c1, c2 = gm / (2.0 * math.pi * f0 * q), gm * q / (2.0 * math.pi * f0)
+        if self.ota.mirrors is None:
+            return c1, c2
 
-    # C1e dV1/dt = I(Vin - Vout) and C2e dVout/dt = I(V1 - Vout), each OTA at
-    # the mean of its inputs, with go for its output's distance from there and
-    # its load node's current when it has one. States are (V1, Vout, Vx1, Vx2).
+        # The mirror states already lag Gm in the transient, so C1e and C2e
+        # are scaled until the transient's own small-signal response has f0
+        # and Q, with f0 ~ 1 / sqrt(C1e C2e) and Q ~ sqrt(C2e / C1e).
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        lagged = gm * self.ota.mirrors.lag(s)
+        for _ in range(FIT_ROUNDS):
+            h = lagged ** 2 / (c1 * c2 * s ** 2 + lagged * c1 * s + lagged ** 2)
+            f0_ratio = measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ) / f0
+            q_ratio = measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ) / q
+            if abs(f0_ratio - 1.0) < 1e-7 and abs(q_ratio - 1.0) < 1e-7:
+                return c1, c2
+            c1, c2 = c1 * f0_ratio * q_ratio, c2 * f0_ratio / q_ratio
+        raise ModelError(f"effective capacitors miss f0 by {f0_ratio - 1:.2e} and Q by "
+                         f"{q_ratio - 1:.2e} after {FIT_ROUNDS} rounds")
+
+    # C1e dV1/dt = I1 and C2e dVout/dt = I2, each OTA at the mean of its
+    # inputs, with go for its output's distance from there, its load node's
+    # current and its mirrors' lag when it has them. States are V1, Vout, Vx1,
+    # Vx2 and, with mirrors, the shifts (D1, D2, P1, output) of OTA1 and then
+    # of OTA2.
     def derivatives(self, vin, states, c1, c2, tau_floor=0.0):
-        v1, vout, x1, x2 = states
-        transfer = self.ota.transfer
-        node = self.ota.load_node
-        go = self.ota.output.g
+        v1, vout, x1, x2 = states[:4]
+        ota = self.ota
+        transfer, node, mirrors = ota.transfer, ota.load_node, ota.mirrors
+        go = ota.output.g
         vid1, common1 = vin - vout, 0.5 * (vin + vout)
         vid2, common2 = v1 - vout, 0.5 * (v1 + vout)
-        i1 = transfer.current(vid1, common1) - go * (v1 - common1)
-        i2 = transfer.current(vid2, common2) - go * (vout - common2)
+        i1, i2 = transfer.current(vid1, common1), transfer.current(vid2, common2)
+        rates = []
+        if mirrors is not None:
+            rest = transfer.current(np.zeros_like(v1), np.full_like(v1, VCM))
+            rates = [mirrors.rates(states[4:8], i1 - rest, tau_floor),
+                     mirrors.rates(states[8:12], i2 - rest, tau_floor)]
+            i1 = rest + mirrors.output(states[4:8])
+            i2 = rest + mirrors.output(states[8:12])
+        i1 = i1 - go * (v1 - common1)
+        i2 = i2 - go * (vout - common2)
+
         if node is None:
             zero = np.zeros_like(v1)
-            return np.array([i1 / c1, i2 / c2, zero, zero])
-
+            return np.concatenate([[i1 / c1, i2 / c2, zero, zero], *rates])
         drawn1, slope1 = node.drawn(x1, vid1, common1, tau_floor)
         drawn2, slope2 = node.drawn(x2, vid2, common2, tau_floor)
         i1 = i1 + node.gain.value(vid1, common1) * drawn1
         i2 = i2 + node.gain.value(vid2, common2) * drawn2
-        return np.array([i1 / c1, i2 / c2, slope1, slope2])
+        return np.concatenate([[i1 / c1, i2 / c2, slope1, slope2], *rates])
 
-    # RK4 on a grid of whole periods, every amplitude at once. A load node
-    # faster than one step is slowed to the step, which adds a lag of under
-    # 360 / steps_per_period degrees at the tone to a node that lags less.
+    # RK4 on a grid of whole periods, every amplitude at once. A load node or
+    # mirror faster than one step is slowed to the step, which adds a lag of
+    # under 360 / steps_per_period degrees at the tone to a node that lags less.
+    # OTA1 sees INF, not IN. The prefilter is linear and settles within a few
+    # microseconds, so INF is the tone scaled and delayed by V_INF / V_IN.
     def sine_response(self, freq, amplitudes, vcm=VCM, settle_periods=3, periods=4,
                       steps_per_period=2 * measure.POINTS_PER_PERIOD):
         if self.ota.transfer is None:
             raise ModelError("the model has no Gm(Vid) polynomial for a transient")
         c1, c2 = self.effective_capacitors(F0_FREQ)
+        prefilter = complex(self.prefilter(np.array([freq]))[0])
+        gain, delay = abs(prefilter), math.atan2(prefilter.imag, prefilter.real)
         amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
         dt = 1.0 / (freq * steps_per_period)
         count = (settle_periods + periods) * steps_per_period
         t = np.arange(count + 1) * dt
         omega = 2.0 * math.pi * freq
-        states = np.array([np.full_like(amplitudes, vcm)] * 4)
+        states = np.array([np.full_like(amplitudes, vcm)] * 4
+                          + [np.zeros_like(amplitudes)] * (8 if self.ota.mirrors else 0))
         if self.ota.load_node is not None:
-            states[2:] = self.ota.load_node.rest(np.full_like(amplitudes, vcm))
+            states[2:4] = self.ota.load_node.rest(np.full_like(amplitudes, vcm))
         trace = np.empty((count + 1, amplitudes.size))
         trace[0] = states[1]
 
         def slope(time, values):
-            vin = vcm + amplitudes * math.sin(omega * time)
+            vin = vcm + gain * amplitudes * math.sin(omega * time + delay)
             return self.derivatives(vin, values, c1, c2, tau_floor=dt)
 
         for n in range(count):

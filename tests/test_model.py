@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from bhal import measure
-from bhal.fit import biquad_from_record, ota_record, probe_cells, read_passives, read_sweep
-from bhal.model import (RATED_VPP, Admittance, Biquad, LoadNode, ModelError, Noise, Ota,
-                        TransferPolynomial, dynamic_range_db, fit_admittance, fit_excess_phase,
-                        fit_transfer, largest_input_vpp)
+from bhal.fit import (DIODE_SHIFT_A, biquad_from_record, fit_mirror_node, ota_record,
+                      probe_cells, read_passives, read_sweep)
+from bhal.model import (F0_FREQ, RATED_VPP, Admittance, Biquad, LoadNode, MirrorNode, Mirrors,
+                        ModelError, Noise, Ota, TransferPolynomial, dynamic_range_db,
+                        fit_admittance, fit_excess_phase, fit_transfer, largest_input_vpp)
 from bhal.raw import RawFileError
 from conftest import CASES
 
@@ -217,7 +218,7 @@ def test_garbled_sweep_file_fails(name):
 
 def test_passives_of_the_biquad():
     caps, resistor, load = read_passives()
-    assert len(caps["N1"]) == 27 and len(caps["OUT"]) == 12
+    assert len(caps["N1"]) == 28 and len(caps["OUT"]) == 12
     assert resistor == ("IN", "INF", 200.0)
     assert load == pytest.approx(0.5e-12)
 
@@ -291,15 +292,16 @@ def test_negative_load_node_capacitance_fails():
         load_node(-1e-12, 276e3, 0.0)
 
 
-def test_probe_copy_brings_out_x(tmp_path):
-    out = probe_cells(CASES / "bhal_ota_split_header.spice", tmp_path / "cells.spice")
+def test_probe_copy_brings_out_x_and_the_mirror_nodes(tmp_path):
+    out = probe_cells(CASES / "bhal_ota_probed_nodes.spice", tmp_path / "cells.spice")
     lines = out.read_text().splitlines()
     assert lines[3] == ".subckt bhal_ota VDD VSS INP INN OUT"
-    assert lines[4] == "+ VBP VBPC VBNC VCTL X"
+    assert lines[4] == "+ VBP VBPC VBNC VCTL X D1 D2 P1"
     assert lines[1] == ".subckt bhal_bias VDD VSS IREF"
 
 
 @pytest.mark.parametrize("name, message", [("bhal_ota_no_x.spice", "no node X"),
+                                           ("bhal_ota_split_header.spice", "no node D1"),
                                            ("bhal_no_c1.spice", "no complete subcircuit")])
 def test_probe_copy_without_x_fails(tmp_path, name, message):
     with pytest.raises(ModelError, match=message):
@@ -314,13 +316,15 @@ def test_sweep_without_x_fails():
 def test_load_node_survives_the_model_file():
     node = load_node(2.3e-12, 276e3, 0.05 * GM / 24e-9)
     biquad = ideal_biquad(transfer=linear_transfer(), load_node=node)
+    biquad.ota.mirrors = diode_mirrors()
     freq = np.geomspace(10.0, 230e3, 8)
     record = {"ota": ota_record(biquad.ota), "code": 7,
               "passives": {"c1_pf": C1 * 1e12, "c2_pf": C2 * 1e12, "cl_pf": 0.0,
                            "r_pre_kohm": 0.0, "c_pre_pf": 0.0},
               "noise": {"freq_hz": list(freq), "density_nv": [100.0] * freq.size}}
     assert record["ota"]["load_node"]["tau_x_ns"] == pytest.approx(634.8)
-    states = np.array([[0.6], [0.55], [0.99], [0.975]])
+    states = np.array([[0.6], [0.55], [0.99], [0.975], [-2e-9], [3e-9], [1e-9], [2e-9],
+                       [0.0], [1e-9], [0.0], [-1e-9]])
     np.testing.assert_allclose(biquad_from_record(record).derivatives(np.array([0.65]), states, C1, C2),
                                biquad.derivatives(np.array([0.65]), states, C1, C2), rtol=1e-12)
 
@@ -368,3 +372,181 @@ def test_admittance_fit_recovers_its_terms():
 def test_admittance_fit_needs_points():
     with pytest.raises(ModelError, match="3 needed"):
         fit_admittance(np.array([100.0, 200.0, 40e3]), np.ones(3, dtype=complex), 30e3)
+
+
+# =============================================================================
+# Prefilter
+# =============================================================================
+
+# R_pre C_pre at its own corner gives INF = IN / sqrt(2) at -45 degrees, and
+# the transient's capacitors, fitted from INF to OUT, do not see it
+def test_prefilter_feeds_ota1_and_leaves_the_integrators():
+    plain = ideal_biquad(transfer=linear_transfer())
+    filtered = ideal_biquad(transfer=linear_transfer())
+    filtered.r_pre, filtered.c_pre = 200e3, 6.5e-12
+    corner = 1.0 / (2 * math.pi * 200e3 * 6.5e-12)
+    ratio = complex(filtered.prefilter(np.array([corner]))[0])
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-45.0, abs=1e-4)
+    assert corner == pytest.approx(122.4e3, rel=1e-3)
+    np.testing.assert_allclose(filtered.effective_capacitors(F0_FREQ),
+                               plain.effective_capacitors(F0_FREQ), rtol=1e-6)
+
+
+# =============================================================================
+# Mirror diode nodes
+# =============================================================================
+
+# weak-inversion diodes, g = I / n Vt, at the tt bias of D1 and P1
+BIAS = 280e-9
+N_VT = 0.0466
+
+
+def diode_mirrors(diode=1.58e-12, pmos=3.02e-12, tau_rest=215e-9):
+    return Mirrors(MirrorNode(diode, BIAS / N_VT, 1.0 / N_VT),
+                   MirrorNode(diode, BIAS / N_VT, 1.0 / N_VT),
+                   MirrorNode(pmos, BIAS / N_VT, 1.0 / N_VT), tau_rest)
+
+
+# C n Vt d ln(I)/dt = Iin - I. For a small tau w and Iin = I0 (1 + m sin wt),
+# I = Iin - tau I0 d ln(Iin)/dt, whose second harmonic is +tau w I0 m^2 / 2
+# in sin 2wt
+def test_weak_inversion_mirror_second_harmonic():
+    freq, depth = 10e3, 0.1
+    node = diode_mirrors().d1
+    omega = 2 * math.pi * freq
+    steps = 2000
+    dt = 1.0 / (freq * steps)
+
+    def rate(time, shift):
+        return node.rate(shift, depth * BIAS * math.sin(omega * time))
+
+    shift, trace = 0.0, []
+    for n in range(4 * steps):
+        time = n * dt
+        if n >= 3 * steps:
+            trace.append(shift)
+        k1 = rate(time, shift)
+        k2 = rate(time + dt / 2, shift + dt / 2 * k1)
+        k3 = rate(time + dt / 2, shift + dt / 2 * k2)
+        k4 = rate(time + dt, shift + dt * k3)
+        shift = shift + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+    phase = omega * dt * np.arange(3 * steps, 4 * steps)
+    second = 2 * np.mean(np.array(trace) * np.sin(2 * phase))
+    expected = node.tau * omega * BIAS * depth ** 2 / 2
+    assert second == pytest.approx(expected, rel=0.02)
+    assert node.tau == pytest.approx(263e-9, rel=0.01)
+
+
+# a delay of tp = (tA + tB + tP) / 2 + t_rest in all, the phase of Gm at low f
+def test_mirror_lag_holds_the_excess_delay():
+    mirrors = diode_mirrors()
+    s = 2j * math.pi * 1e3
+    delay = -np.angle(mirrors.lag(s)) / (2 * math.pi * 1e3)
+    assert delay == pytest.approx(mirrors.delay + 215e-9, rel=1e-3)
+    assert mirrors.delay == pytest.approx(0.5 * (2 * 263e-9 + 503e-9), rel=0.01)
+
+
+# Gm(s) = Gm0 (1 + s tz) / (1 + s tp) delays by tp - tz
+def test_rest_lag_takes_what_the_mirrors_leave():
+    mirrors = diode_mirrors(tau_rest=0.0)
+    mirrors.take_delay(mirrors.delay + 215e-9)
+    assert mirrors.tau_rest == pytest.approx(215e-9, rel=1e-9)
+    with pytest.raises(ModelError, match="exceeds"):
+        mirrors.take_delay(0.5 * mirrors.delay)
+
+
+def test_negative_rest_lag_fails():
+    with pytest.raises(ModelError, match="rest lag"):
+        diode_mirrors(tau_rest=-1e-9)
+
+
+def test_linear_mirror_is_a_first_order_lag():
+    node = MirrorNode(1.58e-12, BIAS / N_VT, 0.0)
+    assert node.rate(1e-9, 3e-9) == pytest.approx(2e-9 / node.tau, rel=1e-12)
+
+
+# At rest every mirror holds its share and OTA1 gives the static current
+def test_mirrors_hold_the_static_current():
+    transfer = TransferPolynomial(np.array([0.0, 1.8]),
+                                  np.array([[0.0, GM, 0.0, -4e-6]] * 2), 0.3)
+    biquad = ideal_biquad(transfer=transfer)
+    biquad.ota.mirrors = diode_mirrors()
+    static = transfer.current(np.array([0.1]), np.array([0.6]))[0]
+    states = np.array([[0.55], [0.55], [0.6], [0.6], [-static / 2], [static / 2], [static / 2],
+                       [static], [0.0], [0.0], [0.0], [0.0]])
+    slopes = biquad.derivatives(np.array([0.65]), states, C1, C2)
+    assert slopes[0, 0] * C1 == pytest.approx(static, rel=1e-12)
+    np.testing.assert_allclose(slopes[4:, 0], 0.0, atol=1e-9)
+    assert static == pytest.approx(GM * 0.1 - 4e-9, rel=1e-12)
+
+
+# C1e and C2e give the transient's own linear response, mirror lag and all,
+# the f0 and Q of the full one
+def test_effective_capacitors_take_up_the_mirror_lag():
+    biquad = ideal_biquad(transfer=linear_transfer())
+    plain = biquad.effective_capacitors(F0_FREQ)
+    biquad.ota.mirrors = diode_mirrors()
+    c1, c2 = biquad.effective_capacitors(F0_FREQ)
+    s = 2j * math.pi * F0_FREQ
+    lagged = GM * biquad.ota.mirrors.lag(s)
+    h = lagged ** 2 / (c1 * c2 * s ** 2 + lagged * c1 * s + lagged ** 2)
+    f0, q = biquad.f0_q(F0_FREQ)
+    assert measure.natural_frequency(F0_FREQ, h, f_max=15e3) == pytest.approx(f0, rel=1e-6)
+    assert measure.quality_factor(F0_FREQ, h, f_max=15e3) == pytest.approx(q, rel=1e-6)
+    assert c1 / plain[0] > 1.01
+
+
+# nine AC plots of V at D1, D2 and P1 per ampere, bias then raised and lowered
+def mirror_plots(capacitance, conductance, slope):
+    freq = np.geomspace(100.0, 100e3, 31)
+    plots = []
+    for index, name in enumerate(("d1", "d2", "p1")):
+        sign = -1.0 if name == "p1" else 1.0
+        for shift in (0.0, DIODE_SHIFT_A, -DIODE_SHIFT_A):
+            y = conductance + slope * shift + 2j * math.pi * freq * capacitance
+            vectors = {"frequency": freq.astype(complex)}
+            vectors.update({f"v({other})": sign / y if other == name else 1.0 / y
+                            for other in ("d1", "d2", "p1")})
+            plots.append(("AC Analysis", vectors))
+    return plots
+
+
+@pytest.mark.parametrize("index, name", [(0, "d1"), (2, "p1")])
+def test_mirror_node_fit_recovers_its_diode(tmp_path, raw_writer, index, name):
+    path = tmp_path / "ota_mirrors.raw"
+    raw_writer(path, mirror_plots(1.58e-12, 6.06e-6, 21.5))
+    node = fit_mirror_node(path, index, name)
+    assert node.capacitance == pytest.approx(1.58e-12, rel=1e-6)
+    assert node.conductance == pytest.approx(6.06e-6, rel=1e-6)
+    assert node.slope == pytest.approx(21.5, rel=1e-6)
+
+
+def test_mirror_node_whose_conductance_falls_fails(tmp_path, raw_writer):
+    path = tmp_path / "ota_mirrors.raw"
+    raw_writer(path, mirror_plots(1.58e-12, 6.06e-6, -21.5))
+    with pytest.raises(ModelError, match="does not rise"):
+        fit_mirror_node(path, 1, "d2")
+
+
+def test_mirror_file_short_of_plots_fails(tmp_path, raw_writer):
+    path = tmp_path / "ota_mirrors.raw"
+    raw_writer(path, mirror_plots(1.58e-12, 6.06e-6, 21.5)[:3])
+    with pytest.raises(ModelError, match="9 expected"):
+        fit_mirror_node(path, 0, "d1")
+
+
+@pytest.mark.parametrize("name", ["truncated_binary.garbled", "broken_header.garbled"])
+def test_garbled_mirror_file_fails(name):
+    with pytest.raises(RawFileError):
+        fit_mirror_node(CASES / name, 0, "d1")
+
+
+def test_record_without_mirror_nodes_fails():
+    biquad = ideal_biquad(transfer=linear_transfer(), load_node=load_node(2.3e-12, 276e3, 0.0))
+    biquad.ota.mirrors = diode_mirrors()
+    record = {"ota": ota_record(biquad.ota), "code": 7}
+    del record["ota"]["mirrors"]["p1"]
+    with pytest.raises(ModelError, match="mirror nodes"):
+        biquad_from_record(record)
