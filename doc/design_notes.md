@@ -177,3 +177,9 @@ Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followe
 The load-resistance row read the OTA load's zero-bias R 4.7 to 5.8% above the replica cell's. About 1.3 points came from the 43 mV drop across each replica cell. The rest came from the cells' gate-bias sinks NA and NB. The replica cells sit up to 0.15 V above the OTA loads, so their sinks saw 0.55 V of Vds against 0.40 V, drew 5.94 nA against 5.73 nA, and drove the replica's load gates 3.5 mV harder. Four replica cells at 31 mV each were tried first. rload fell only to 4.1%, and with half the chain current f0 fell from 19.96 to 16.80 kHz at code 7 and moved +4.7% and -5.6% at -40 and 105 C with the code held.
 
 Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C.
+
+## 28. Model THD at 10 kHz and the mirrors' own lag
+
+With CX gone and P1 and P2 at 20/20, the model read THD for 400 mVpp at 10 kHz 15.6, 23.1 and 1.0% above the transistors at tt, ss_cold and ff_hot, and the 20% row missed at ss_cold. OTA1 was replayed on the transistor filter's waveforms at INF, N1 and OUT at tt, with scratch decks that are not kept, and its current, read as C1 dV(N1)/dt, was compared with the model's on the same waveforms. The third harmonic agreed within 15%. The second harmonic was 0.28% of the fundamental at +69 degrees on the transistors against 0.32% at -69 degrees from the static Iout(Vid, Vc), so about 0.56% in quadrature was missing. A diode mirror in weak inversion draws C d(n Vt ln I)/dt. The D1 and D2 terms cancel between the two paths, but the D2 path also passes the PMOS diode P1, whose pole sits at 202 kHz at tt and gives about that quadrature part. The rest of the OTA's excess delay (215 ns of 870 ns at tt) had been folded into the transient's integrators rather than lagging the OTA's current.
+
+Fix: the OTA deck brings out D1, D2 and P1 and reads each node's capacitance and conductance at bias and with 20 nA more and less in the diode. The model carries each mirror as a state, dI/dt = g(I)(Iin - I)/C with g linear in I as in weak inversion, and the part of the fitted excess delay that the mirrors do not hold is one linear lag on the output current. The transient's capacitors are fitted from INF to OUT, and OTA1 is driven from INF. With `signoff sim signoff/bhal.toml model --corner tt,ss_cold` and `--corner ff_hot` on 2026-12-25 the model reads 0.407, 0.491 and 0.427% against 0.430, 0.529 and 0.455% on the transistors (-5.4, -7.2 and -6.1%). The f0 error is unchanged at about 0.02%.
