@@ -136,7 +136,7 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
      - lvs
      - LVS reports the mismatch
 
-The second fault must also move a figure of the model. The table compares the model bench's figures with and without it. Both runs used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` on 2026-12-25 with both OTAs extracted, the faulty one in a copy of the project with the patch applied. The trim search of the faulty copy stops at code 15 at every corner.
+The second fault must also move a figure of the model. The table compares the model bench's figures with and without it. The run without it is that of ``signoff run signoff/bhal.toml``, and the run with it used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` in a copy of the project with the patch applied, both on 2026-12-25 with both OTAs extracted. The trim search of the faulty copy stops at code 15 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +147,27 @@ The second fault must also move a figure of the model. The table compares the mo
      - ss_cold
      - ff_hot
    * - model f0, without the fault
-     - 19.99 kHz (code 7)
-     - 19.57 kHz (code 11)
-     - 19.54 kHz (code 3)
+     - 19.96 kHz (code 7)
+     - 19.10 kHz (code 10)
+     - 19.82 kHz (code 4)
    * - model f0, with the fault
-     - 15.72 kHz
-     - 13.97 kHz
-     - 17.28 kHz
+     - 16.60 kHz
+     - 14.60 kHz
+     - 18.40 kHz
    * - model THD at 5 kHz, without and with
-     - 0.26% and 0.51%
-     - 0.38% and 0.81%
-     - 0.23% and 0.41%
+     - 0.23% and 0.47%
+     - 0.37% and 0.76%
+     - 0.19% and 0.38%
+   * - model THD at 10 kHz against the transistors, with the fault
+     - -13.2%
+     - -12.4%
+     - -12.7%
    * - model f0 error against the transistors, with the fault
-     - 0.28%
-     - 0.27%
-     - 0.28%
+     - 0.010%
+     - 0.011%
+     - 0.011%
 
-The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.3%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (13.65 to 18.23 kHz).
+The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.02%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (16.78 and 16.20 kHz at -40 and 105 C at tt).
 
 
 5. Findings of the second review of the built filter
@@ -182,11 +186,11 @@ The built filter was reviewed a second time, on the extracted core with the revi
    * - W1
      - CX, 2 pF from the loads' common node X to VSS, drew the input common level's current through the loads, about 5% of each input device's current at 10 kHz, and modulated Gm. THD for 400 mVpp at 10 kHz read 0.93, 0.98 and 0.95%, and the model, which left X out, read 0.50, 0.66 and 0.46%.
      - CX is removed, and the prefilter ahead of OTA1 is 200 kOhm with 6.5 pF, which holds the 1 MHz attenuation (design note 21). X is a state of the model, with its capacitance and resistance from the extracted OTA at the corner (design notes 22 and 23). The model bench runs the transistor point itself.
-     - Rows thd_10k (1%) and its 0.5% stretch row: 0.43, 0.53 and 0.45%. ripple_1m: 60.2, 64.0 and 56.9 dB. ripple_dc: -0.05, -0.03 and -0.09 mV. Row model_thd_10k, model against transistors within 20%: MODEL_ERR. At the crossings THD at 10 kHz reads 0.58% or less (doc/corners.md).
+     - Rows thd_10k (1%) and its 0.5% stretch row: 0.43, 0.53 and 0.45%. ripple_1m: 60.2, 64.0 and 56.9 dB. ripple_dc: -0.05, -0.03 and -0.09 mV. Row model_thd_10k, model against transistors within 20%: -5.4, -7.2 and -6.1% (design notes 22 and 28). At the crossings THD at 10 kHz reads 0.58% or less (doc/corners.md).
    * - W2
      - The model's dynamic range took the 1 kHz input at 1% THD, about 1 Vpp, so IN swung to 0.09 and 1.11 V, beyond the rated 0.38 to 0.82 V.
      - The rated input range stays 0.38 to 0.82 V, where the headroom rows are checked at every corner. The model bench prints dr_db by the specification's definition and dr_in_range_db with the input held within the rated range, and the datasheet shows both.
-     - Stretch rows dynamic_range_model and dynamic_range_in_range: MODEL_DRBOTH.
+     - Stretch rows dynamic_range_model and dynamic_range_in_range: 69.0, 70.0 and 66.0 dB by the specification's definition, and 61.7, 63.2 and 60.3 dB within the rated range, which misses 62 dB at tt and ff_hot.
    * - W3
      - The datasheet interpolated the model's THD curve between amplitudes, and printed 4.67% at 1 kHz and 1.2 Vpp where the model gives 5.37%.
      - ``make model`` evaluates the model at every transistor amplitude, and the datasheet fails if the amplitudes differ (design note 24).

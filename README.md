@@ -21,7 +21,7 @@ IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25 unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
@@ -39,11 +39,11 @@ The table gives each row of the specification with its limit and the figure at e
 | Start-up settling | 1000 us max | 106 us | 117 us | 97 us | extracted core |
 | f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.96 kHz | 19.10 kHz | 19.82 kHz | extracted core |
 | OTA area | reported | 9490 um2 | | | layout |
-| Model f0 against transistors | 3% max | MODEL_F0 | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | MODEL_THD10K | model |
-| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | MODEL_DR | model |
+| Model f0 against transistors | 3% max | 0.014% | 0.016% | 0.018% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.43% | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.0 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. At ss_cold f0 lies 0.5% above its limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. The model's f0 is 19.96, 19.10 and 19.82 kHz and its Q 0.704, 0.689 and 0.721, and it reads THD at 5 kHz as 0.23, 0.37 and 0.19% against 0.23, 0.37 and 0.19% on the transistors. At ss_cold f0 lies 0.5% above its limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
 
 The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
 
@@ -51,8 +51,8 @@ The project's own rows follow. The first group runs on the extracted core in sig
 |---|---|---|---|---|---|
 | THD, 400 mVpp at 10 kHz | 1% max | 0.43% | 0.53% | 0.45% | extracted core |
 | THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.43% | 0.53% | 0.45% | extracted core |
-| Model THD at 10 kHz against transistors | 20% max | MODEL_ERR | model |
-| Dynamic range within the rated IN range (stretch) | 62 dB min | MODEL_DRIN | model |
+| Model THD at 10 kHz against transistors | 20% max | -5.4% | -7.2% | -6.1% | model |
+| Dynamic range within the rated IN range (stretch) | 62 dB min | 61.7 dB | 63.2 dB | 60.3 dB | model |
 | Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0014 dB | 0.0043 dB | extracted core |
 | f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.64 and 19.65 kHz | | | extracted core |
 | Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.03 mV | -0.09 mV | extracted core |
