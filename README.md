@@ -43,7 +43,7 @@ The table gives each row of the specification with its limit and the figure at e
 | THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.43% | model |
 | Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.0 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. The model's f0 is 19.96, 19.10 and 19.82 kHz and its Q 0.704, 0.689 and 0.721, and it reads THD at 5 kHz as 0.23, 0.37 and 0.19% against 0.23, 0.37 and 0.19% on the transistors. At ss_cold f0 lies 0.5% above its limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. The model's f0 is 19.96, 19.10 and 19.82 kHz and its Q 0.704, 0.689 and 0.721, and it reads THD at 5 kHz as 0.23, 0.37 and 0.19% against 0.23, 0.37 and 0.19% on the transistors. At ss_cold f0 lies 0.5% above its lower limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
 
 The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
 
