@@ -113,7 +113,7 @@ bhal/coefficients.json and doc/datasheet.md are generated files and say so at th
 
 The trim sets I_T = IREF (24 + code) / 31. One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings lie within 3 to 12 (doc/corners.md). `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and prints the code and f0 of every sample. On 2026-12-25 (seed 7) every code lay within 2 to 13, and 8 samples at ss_rc_low ended between 18.47 and 18.99 kHz at -40 C and 1.62 V, which doc/corners.md lists.
 
-CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 480 s. The spec rows of `signoff run signoff/bhal.toml` took 160 s and its two planted faults 17 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 30 s, the design review rows of signoff/bhal_review.toml 56 s, and `make model` with `make datasheet` about 190 s. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
+CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 717 s. pytest reported 117 passed. The spec rows of `signoff run signoff/bhal.toml` took 226 s and its two planted faults 15 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 25 s, and the design review rows of signoff/bhal_review.toml 44 s. `make model` and `make datasheet` took most of the rest. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
 
 ## 5. Sources
 
