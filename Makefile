@@ -91,34 +91,12 @@ mc: netlists
 # Trim coverage under mismatch
 # =============================================================================
 
-# Every sample at the passives crossings searches its own code. The target
-# fails when a sample's code lies outside 1 to 14, its f0 outside 19 to
-# 21 kHz, or a sample's run left no code or f0 behind.
-TRIM_SEED    ?= 7
-TRIM_SAMPLES ?= 30
-TRIM_OUT     := build/signoff/mc-trim
+# Every sample at the passives crossings searches its own code, and the
+# rows of benches/trim_coverage.toml judge each sample.
+TRIM_SEED ?= 7
 mc-trim: netlists $(LAYOUT)
-	@status=0; \
-	$(SIGNOFF) sim -j 2 benches/crossings.toml f0 --corner ss_rc_low,ff_rc_high \
-	    --samples $(TRIM_SAMPLES) --seed $(TRIM_SEED) --out $(TRIM_OUT) || status=1; \
-	for corner in ss_rc_low ff_rc_high; do \
-	    found=0; \
-	    for run in $(TRIM_OUT)/spec/f0/$${corner}_sample_*; do \
-	        test -d $$run || continue; \
-	        found=$$((found + 1)); \
-	        code=$$(awk '/^trim_best = /{print int($$3)}' $$run/run.log 2>/dev/null | tail -1); \
-	        f0=$$(awk '/^f0_hz = /{printf "%.0f", $$3}' $$run/post.log 2>/dev/null | tail -1); \
-	        verdict=met; \
-	        if [ -z "$$code" ] || [ -z "$$f0" ]; then verdict="MISS, no figure"; \
-	        elif [ $$code -lt 1 ] || [ $$code -gt 14 ] || [ $$f0 -lt 19000 ] || [ $$f0 -gt 21000 ]; then verdict=MISS; fi; \
-	        printf '%-12s %-24s code %-3s f0 %-6s Hz  %s\n' $$corner $${run##*/} "$$code" "$$f0" "$$verdict"; \
-	        case $$verdict in MISS*) status=1;; esac; \
-	    done; \
-	    if [ $$found -ne $(TRIM_SAMPLES) ]; then \
-	        echo "$$corner: $$found sample runs of $(TRIM_SAMPLES)"; status=1; \
-	    fi; \
-	done; \
-	exit $$status
+	$(SIGNOFF) sim -j 4 benches/trim_coverage.toml f0 --corner ss_rc_low,ff_rc_high \
+	    --samples 30 --seed $(TRIM_SEED)
 
 # =============================================================================
 # Datasheet

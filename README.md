@@ -102,7 +102,7 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make corners` | the main benches at tt, ss_cold and ff_hot |
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
-| `make mc-trim` | 30 fixed-seed mismatch samples at ss_rc_low and ff_rc_high, each with its own trim search (`TRIM_SEED=` picks another draw) |
+| `make mc-trim` | 30 fixed-seed mismatch samples at ss_rc_low and ff_rc_high, each with its own trim search, judged by benches/trim_coverage.toml (`TRIM_SEED=` picks another draw) |
 | `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
 | `make model` | the model bench at tt, ss_cold and ff_hot, the 30 offset samples and nine transistor THD points at tt, fitted and written to bhal/coefficients.json |
 | `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module |
@@ -111,7 +111,7 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 
 bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.22 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 1.10, tail 0.88, n14 1.77, n23 2.08 and p12 0.71 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 6 to 8 (sigma 0.70 codes), because mismatch in the bias, replica and loads moves Gm.
 
-The trim sets I_T = IREF (24 + code) / 31. One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings lie within 3 to 12 (doc/corners.md). `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and prints the code and f0 of every sample. On 2026-12-25 (seed 7) every code lay within 2 to 13, and 8 samples at ss_rc_low ended between 18.47 and 18.99 kHz at -40 C and 1.62 V, which doc/corners.md lists.
+The trim sets I_T = IREF (24 + code) / 31. One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings lie within 3 to 12 (doc/corners.md). `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows trim_code (1 to 14) and trim_f0 (19 to 21 kHz) of benches/trim_coverage.toml judge every sample. On 2026-12-25 (seed 7) every code lay within 2 to 13, and 8 samples at ss_rc_low ended between 18.47 and 18.99 kHz at -40 C and 1.62 V, which doc/corners.md lists. The target exits non-zero while a sample misses.
 
 CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 717 s. pytest reported 117 passed. The spec rows of `signoff run signoff/bhal.toml` took 226 s and its two planted faults 15 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 25 s, and the design review rows of signoff/bhal_review.toml 44 s. `make model` and `make datasheet` took most of the rest. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
 

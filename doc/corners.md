@@ -29,7 +29,7 @@ The codes found at the corners and crossings lie within 3 to 12, which leaves th
 
 ## 2. Trim under mismatch
 
-`make mc-trim` runs the f0 bench on 30 fixed-seed mismatch samples at ss_rc_low and at ff_rc_high (seed 7, samples 70001 to 70030). Each sample searches its own code at 27 C and 1.8 V and is then measured at its corner with that code held. The aim is a code within 1 to 14 and f0 within 19 to 21 kHz in every sample. The table gives the spread.
+`make mc-trim` runs the f0 bench on 30 fixed-seed mismatch samples at ss_rc_low and at ff_rc_high (seed 7, samples 70001 to 70030). Each sample searches its own code at 27 C and 1.8 V and is then measured at its corner with that code held. The aim is a code within 1 to 14 and f0 within 19 to 21 kHz in every sample, which the rows trim_code and trim_f0 of benches/trim_coverage.toml hold for each sample. The table gives the spread.
 
 | Corner | Codes found | Code sigma | f0 after trim | f0 sigma | Misses |
 |---|---|---|---|---|---|
