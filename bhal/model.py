@@ -254,19 +254,23 @@ def _finite(name, *arrays):
             raise ModelError(f"{name}: empty or non-finite data")
 
 
+# finite points of a complex response up to f_max, at least `needed` of them
+def _points_up_to(name, freq, y, f_max, needed):
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    _finite(name, freq, y)
+    selected = freq <= f_max
+    if np.count_nonzero(selected) < needed:
+        raise ModelError(f"{name}: {np.count_nonzero(selected)} points up to "
+                         f"{f_max:g} Hz, {needed} needed")
+    return freq[selected], y[selected]
+
+
 # Levy's linearisation of Gm (1 + s tp) = Gm0 (1 + s tz), solved by least
 # squares on the real and imaginary parts up to f_max.
 def fit_excess_phase(freq, gm, f_max):
-    freq = np.asarray(freq, dtype=float)
-    gm = np.asarray(gm, dtype=complex)
-    _finite("excess-phase fit", freq, gm)
-    selected = freq <= f_max
-    if np.count_nonzero(selected) < 4:
-        raise ModelError(f"excess-phase fit: {np.count_nonzero(selected)} points "
-                         f"up to {f_max:g} Hz, 4 needed")
-
-    s = 2j * math.pi * freq[selected]
-    y = gm[selected]
+    freq, y = _points_up_to("excess-phase fit", freq, gm, f_max, 4)
+    s = 2j * math.pi * freq
     basis = np.column_stack([np.ones_like(s), s, -s * y])
     rows = np.vstack([basis.real, basis.imag])
     target = np.concatenate([y.real, y.imag])
@@ -280,17 +284,11 @@ def fit_excess_phase(freq, gm, f_max):
 # G and D from the real part (G - w^2 D) and C from the imaginary part (w C),
 # by least squares up to f_max
 def fit_admittance(freq, y, f_max):
-    freq = np.asarray(freq, dtype=float)
-    y = np.asarray(y, dtype=complex)
-    _finite("admittance fit", freq, y)
-    selected = freq <= f_max
-    if np.count_nonzero(selected) < 3:
-        raise ModelError(f"admittance fit: {np.count_nonzero(selected)} points up to "
-                         f"{f_max:g} Hz, 3 needed")
-    omega = 2.0 * math.pi * freq[selected]
+    freq, y = _points_up_to("admittance fit", freq, y, f_max, 3)
+    omega = 2.0 * math.pi * freq
     real = np.column_stack([np.ones_like(omega), -omega ** 2 / omega[-1] ** 2])
-    g, d = np.linalg.lstsq(real, y[selected].real, rcond=None)[0]
-    c = np.dot(omega, y[selected].imag) / np.dot(omega, omega)
+    g, d = np.linalg.lstsq(real, y.real, rcond=None)[0]
+    c = np.dot(omega, y.imag) / np.dot(omega, omega)
     return Admittance(float(g), float(c), float(d / omega[-1] ** 2))
 
 

@@ -170,13 +170,13 @@ Attempt 1 met both shares, but the D1 and D2 poles fell from about 450 kHz to 11
 
 Mismatch moved the trim code found with a sigma of 1.4 codes at tt, so at the passives crossings some parts needed a code beyond 0 to 15. Splitting the f0 spread of 30 samples at tt by source showed the servo's input offset as the largest part (3.65 mV from a 20 um2 PMOS pair, 0.67% of Gm a mV), then the follower pair FP and FN (2.0 mV), MFA and MFB (1.8 mV), and the OTA loads against the replica cells (2.0% of R). f0 had a sigma of 3.15% at code 7.
 
-Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes, and to 8 once the sink resistor of design note 27 was added, which moves f0's cold drift by about 0.25%. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves about a quarter of the samples just under 19 kHz (doc/corners.md, trim_coverage in signoff/pending). A cascode on TR does not fit in 0.25 V.
+Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes, and to 8 once the sink resistor of design note 27 was added, which moves f0's cold drift by about 0.25%. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves about a quarter of the samples just under 19 kHz (doc/corners.md, trim_coverage in signoff/pending). A cascode on TR does not fit in 0.25 V. Drawing TR and TA at the tails' 10.85/19.6 in place of 7.5/14 was tried on the schematic and made it worse, with f0 at ss_cold falling from 19.10 to 19.02 kHz and at tt, -40 C from 19.64 to 19.49 kHz (`signoff sim signoff/bhal.toml f0 --corner ss_cold,tt`, 2026-12-25), so TR keeps the bias diode's size. The same drift leaves f0 at ss_cold 0.5% above its lower limit.
 
 ## 27. Replica sinks above the OTA loads
 
 The load-resistance row read the OTA load's zero-bias R 4.7 to 5.8% above the replica cell's. About 1.3 points came from the 43 mV drop across each replica cell. The rest came from the cells' gate-bias sinks NA and NB. The replica cells sit up to 0.15 V above the OTA loads, so their sinks saw 0.55 V of Vds against 0.40 V, drew 5.94 nA against 5.73 nA, and drove the replica's load gates 3.5 mV harder. Four replica cells at 31 mV each were tried first. rload fell only to 4.1%, and with half the chain current f0 fell from 19.96 to 16.80 kHz at code 7 and moved +4.7% and -5.6% at -40 and 105 C with the code held.
 
-Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C.
+Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C. The resistor costs the OTA's load gate-bias sinks some room. With high resistors RSINK is larger, so VCTL and the OTA sinks' current rise and the load gates sit lower, and at the ff_rc_high crossing with IN at 0.38 V the sink margin reads 49.3 mV against the 50 mV rule (`make crossings`, 2026-12-25). No fix is in yet, and the case stands as crossing_sink in signoff/pending.
 
 ## 28. Model THD at 10 kHz and the mirrors' own lag
 
