@@ -170,7 +170,7 @@ Attempt 1 met both shares, but the D1 and D2 poles fell from about 450 kHz to 11
 
 Mismatch moved the trim code found with a sigma of 1.4 codes at tt, so at the passives crossings some parts needed a code beyond 0 to 15. Splitting the f0 spread of 30 samples at tt by source showed the servo's input offset as the largest part (3.65 mV from a 20 um2 PMOS pair, 0.67% of Gm a mV), then the follower pair FP and FN (2.0 mV), MFA and MFB (1.8 mV), and the OTA loads against the replica cells (2.0% of R). f0 had a sigma of 3.15% at code 7.
 
-Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes, and to 8 once the sink resistor of design note 27 was added, which moves f0's cold drift by about 0.25%. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves about a quarter of the samples just under 19 kHz (doc/corners.md, trim_coverage in signoff/pending). A cascode on TR does not fit in 0.25 V. Drawing TR and TA at the tails' 10.85/19.6 in place of 7.5/14 was tried on the schematic and made it worse, with f0 at ss_cold falling from 19.10 to 19.02 kHz and at tt, -40 C from 19.64 to 19.49 kHz (`signoff sim signoff/bhal.toml f0 --corner ss_cold,tt`, 2026-12-25), so TR keeps the bias diode's size. The same drift leaves f0 at ss_cold 0.5% above its lower limit.
+Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes, and to 8 once the sink resistor of design note 27 was added, which moves f0's cold drift by about 0.25%. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves about a quarter of the samples just under 19 kHz (doc/corners.md, trim_coverage in signoff/pending). A cascode on TR does not fit in 0.25 V. Drawing TR and TA at the tails' 10.85/19.6 in place of 7.5/14 was tried in a scratch netlist of the replica, with the core extracted, and made it worse, with f0 at ss_cold falling from 19.10 to 19.02 kHz and at tt, -40 C from 19.64 to 19.49 kHz (`signoff sim signoff/bhal.toml f0 --corner ss_cold,tt`, 2026-12-25), so TR keeps the bias diode's size. The same drift leaves f0 at ss_cold 0.5% above its lower limit.
 
 ## 27. Replica sinks above the OTA loads
 
