@@ -24,8 +24,8 @@ VINP  inp   0    dc 0.6 ac 0.5
 VINN  inn   0    dc 0.6 ac 0.5 180
 VOUT  out   0    0.6
 
-XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn bhal_bias
-XREP  vdd 0 vcm vref vbp vbn vctl bhal_replica
+XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn isr bhal_bias
+XREP  vdd 0 vcm vref vbp vbn isr vctl bhal_replica
 XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl bhal_ota
 
 .control

@@ -38,7 +38,7 @@ foreach vin_now 0.38 0.82
   let headroom_ota_mv = least*1e3
 
   let least = 10
-  foreach cell xota1.xl1 xota1.xl2 xota2.xl1 xota2.xl2 xrep.xlr0 xrep.xlr1
+  foreach cell xota1.xl1 xota1.xl2 xota2.xl1 xota2.xl2 xrep.xlr0 xrep.xlr1 xrep.xlr2
     foreach dev xna xnb
       let margin = @m.xdut.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       let least = (margin lt least) ? margin : least
@@ -47,15 +47,17 @@ foreach vin_now 0.38 0.82
   let headroom_sink_mv = least*1e3
 
   let least = 10
-  foreach dev xtr xta
-    let margin = abs(@m.xdut.xrep.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-    let least = (margin lt least) ? margin : least
-  end
+  * The TA and BA units are vector instances. TR and BR share their gates and,
+  * with RA held on SA, their drain voltage, so they stand in.
+  let margin = abs(@m.xdut.xrep.xtr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xtr.msky130_fd_pr__pfet_01v8[vdsat])
+  let least = (margin lt least) ? margin : least
+  let margin = @m.xdut.xrep.xbr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrep.xbr.msky130_fd_pr__nfet_01v8[vdsat]
+  let least = (margin lt least) ? margin : least
   foreach dev xmfa xmfb
     let margin = abs(@m.xdut.xrep.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let least = (margin lt least) ? margin : least
   end
-  foreach dev xfp xfn xsp xsn xnda xndb
+  foreach dev xfp xfn xsp xsn xndb
     let margin = @m.xdut.xrep.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrep.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let least = (margin lt least) ? margin : least
   end
@@ -98,6 +100,14 @@ foreach code_now 0 15
   let least = (margin lt least) ? margin : least
   if $code_now > 0
     let margin = v(xdut.vbp) - v(xdut.xbias.o0) - @m.xdut.xbias.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let least = (margin lt least) ? margin : least
+  end
+
+  * the copy that sinks the replica's current from ISR, read the same way
+  let margin = v(xdut.xbias.q0) - @m.xdut.xbias.xro1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let least = (margin lt least) ? margin : least
+  if $code_now > 0
+    let margin = v(xdut.isr) - v(xdut.xbias.q0) - @m.xdut.xbias.xrc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let least = (margin lt least) ? margin : least
   end
   let headroom_bias_mv = least*1e3

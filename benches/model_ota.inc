@@ -42,8 +42,8 @@ VSN   inn   inns dc 0
 BOUT  outs  0    v = v(vc)
 VOUT  out   outs dc 0   ac {out_ac}
 
-XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn bhal_bias
-XREP  vdd 0 vcm vref vbp vbn vctl bhal_replica
+XBIAS vdd 0 iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vbn isr bhal_bias
+XREP  vdd 0 vcm vref vbp vbn isr vctl bhal_replica
 XOTA  vdd 0 inp inn out vbp vbpc vbnc vctl x d1 d2 p1 bhal_ota
 
 * current drawn out of X, as its capacitance draws it

@@ -9,7 +9,10 @@
 * c0 + c1 u + c2 u^2 (u = w^2) through 5, 10 and 15 kHz. The magnitude is
 * nearly blind to the far mirror poles, which shift the -90 degree point.
 
+* The target sits 0.65% above 20 kHz, the middle of the drift from the trim
+* point to the ends of the temperature range (design note 30).
 .control
+let trim_target = 20.13e3
 let vdd_run   = vdd_corner
 let vin_run   = vin_bench
 let trial     = 0
@@ -31,8 +34,8 @@ while trial < 16
   let q0 = y[0] - q1*u[0] - q2*u[0]^2
   let trial_f0 = (q0/q2)^0.25/(2*pi)
   let trim_f0[trial] = trial_f0
-  if abs(trial_f0 - 20e3) < trim_err
-    let trim_err  = abs(trial_f0 - 20e3)
+  if abs(trial_f0 - trim_target) < trim_err
+    let trim_err  = abs(trial_f0 - trim_target)
     let trim_best = trial
   end
   let trial = trial + 1

@@ -195,6 +195,14 @@ def corner_frequency(freq, h, drop_db=3.0103):
     return 10.0 ** log_f
 
 
+def drift_percent(value, reference):
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise MeasureError(f"drift of {value:g} against {reference:g} is not finite")
+    if reference <= 0.0 or value <= 0.0:
+        raise MeasureError(f"drift needs positive values, got {value:g} against {reference:g}")
+    return (value / reference - 1.0) * 100.0
+
+
 # =============================================================================
 # Transient
 # =============================================================================

@@ -28,10 +28,20 @@ def _transfer(args):
 def figures_f0(args):
     freq, h = _transfer(args)
     # The fit stops at 15 kHz, the top point of the trim search, so both read the same f0.
-    return [("f0_hz",   measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ)),
-            ("q",       measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)),
-            ("f90_hz",  measure.phase_crossing(freq, h, -90.0)),
-            ("f3db_hz", measure.corner_frequency(freq, h, 3.0103))]
+    f0 = measure.natural_frequency(freq, h, f_max=F0_FIT_MAX_HZ)
+    figures = [("f0_hz",   f0),
+               ("q",       measure.quality_factor(freq, h, f_max=F0_FIT_MAX_HZ)),
+               ("f90_hz",  measure.phase_crossing(freq, h, -90.0)),
+               ("f3db_hz", measure.corner_frequency(freq, h, 3.0103))]
+
+    # drift from the trim point, same code, process and passives
+    if args.trim_raw:
+        plot = last_plot(args.trim_raw, "AC")
+        h_trim = plot.vector(args.out_node) / plot.vector(args.in_node)
+        f0_trim = measure.natural_frequency(plot.scale, h_trim, f_max=F0_FIT_MAX_HZ)
+        figures += [("f0_trim_hz", f0_trim),
+                    ("drift_pct",  measure.drift_percent(f0, f0_trim))]
+    return figures
 
 
 def figures_ac(args):
@@ -80,7 +90,9 @@ def parser():
         sub.add_argument("--in",  dest="in_node",  default="in")
         sub.add_argument("--out", dest="out_node", default="out")
 
-    nodes(kind("f0", figures_f0))
+    sub = kind("f0", figures_f0)
+    sub.add_argument("--trim-raw")
+    nodes(sub)
     nodes(kind("ac", figures_ac))
 
     sub = kind("thd", figures_thd)

@@ -208,3 +208,29 @@ The built filter was reviewed a second time, on the extracted core with the revi
      - The replica and servo comments give the simulated sizes and currents. The trim range is stated once, in doc/corners.md, and the README cites it. doc/layout.md names the netlist that ``signoff run`` simulates. The datasheet states that the model holds no mismatch. The port-name row is removed.
      - Read again after the changes. The rload row, which the stale comments sat beside, is met (design note 27).
 
+
+6. Findings of the third review of the built filter
+---------------------------------------------------
+
+A third review ran the filter on the extracted core with its own decks. It agreed with the project on the trim code at ss_cold, the 10 kHz distortion, the noise and the dynamic range, and its findings concern the first row of the specification, f0 held from the trim point. Runs are of 2026-12-26 and come from ``signoff run signoff/bhal.toml`` unless named, with figures at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test and result
+   * - X1
+     - f0 fell 3.3% from 27 C and 1.8 V to -40 C and 1.62 V at ss_cold and 1.6% at both of tt's temperature ends, against a trim step of 3.2%. At ss_cold the part read 19.10 kHz, and 30 samples with seed 4242, each with its own trim, read a mean of 19.30 kHz with a sigma of 273 Hz, so four samples and the mean less three sigma (18.48 kHz) fell under 19 kHz.
+     - The drift was taken apart by suspect (design note 26). The replica's current no longer follows TR's Vsd. A second trimmed NMOS array in the bias sinks I_T from the follower MFA, bleeders take TA's excess, and a copy of one bleeder takes the same excess off TR. Dummy load cells on SA make TR also supply the chain's gate-bias sink current, and three replica cells at I_T / 3 cut the cells' sinh error (design note 29). The trim aims at 20.13 kHz, which centres f0 over temperature (design note 30).
+     - Rows f0_hold and f0_hold_ends, drift within 1.5%: 0, -1.36 and -1.23% at the corners and -0.74 and -1.31% at -40 and 105 C. Row f0: 19.90, 19.88 and 19.95 kHz. Row trim_f0_3sigma, 30 samples each with its own trim: 19.21 to 20.67 kHz at ss_cold and 19.30 to 20.64 kHz at ff_hot. The review's seed at ss_cold is in doc/corners.md.
+   * - X2
+     - Design note 26 put the cold drift on TR's Vsd and found no room for a cascode, but no study had measured the share of each source.
+     - Scratch netlists idealised each suspect in turn. TR carried -2.25 points of -3.55% at ss_cold and -1.31 of -1.58% at tt, -40 C. When hot the load match and the pair's 1/gm pulled f0 down by about 1 to 1.8 points each, and TR's gain hid part of that.
+     - The table of design note 26. The passives carry under 0.05 points, and the kit's MIM model has no temperature coefficient.
+   * - X3
+     - The -3 dB frequency sits under f0 wherever Q is under 0.707. At ss_cold it read 18.50 kHz against f0 of 19.10 kHz, and no row or README figure gave it.
+     - The f0 bench's f3db_hz is a stretch row, f3db, within 19 to 21 kHz, and the README gives it beside f0.
+     - Stretch row f3db: 19.66, 19.25 and 20.16 kHz, met.

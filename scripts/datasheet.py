@@ -862,7 +862,7 @@ The magnitude response and the step response at the three corners are plotted be
     codes_curve(model, spec_f0, staging / codes_png.name)
     parts.append(f"""## 4. Reading f0 and trimming
 
-f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20 kHz, as the benches do.
+f0 is the natural frequency of the second-order magnitude fit of 1/|H|^2 = c0 + c1 w^2 + c2 w^4, with f0 = (c0/c2)^(1/4) / 2 pi. The fit is blind to the small excess phase of the OTAs' mirror poles, which moves the -90 degree point. A host that trims bhal measures |OUT/IN| at 5, 10 and 15 kHz, solves the three equations for c0, c1 and c2, and picks the code whose f0 lies nearest 20.13 kHz, as the benches do. The target lies 0.65% above 20 kHz, so that f0 is centred over the temperature range.
 
 The table gives the code that the f0 bench of `{bhal.command}` ({bhal.date}, {bench_source(bhal, 'f0')}) found at each corner, with f0 and Q of the fit, and the frequencies of the -90 degree point and of the -3 dB point of the same response.
 

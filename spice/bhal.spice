@@ -5,8 +5,8 @@
 .subckt bhal VDD VSS IN OUT VCM VREF IREF TRIM3 TRIM2 TRIM1 TRIM0
 
 * bias and replica servo
-XBIAS VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN bhal_bias
-XREP  VDD VSS VCM VREF VBP VBN VCTL bhal_replica
+XBIAS VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN ISR bhal_bias
+XREP  VDD VSS VCM VREF VBP VBN ISR VCTL bhal_replica
 
 * ripple prefilter, pole near 120 kHz
 * It carries the whole 1 MHz attenuation that a capacitor on the loads' node X

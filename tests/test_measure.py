@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from bhal.measure import (MeasureError, corner_frequency, gain_db, natural_frequency,
+from bhal.measure import (MeasureError, corner_frequency, drift_percent, gain_db,
+                          natural_frequency,
                           natural_frequency_3pt, overshoot_percent, peaking_db,
                           phase_crossing, quality_factor, settling_time, thd_percent,
                           window_mean)
@@ -163,6 +164,14 @@ def test_corner_frequency():
     assert corner_frequency(FREQ, 2.0 * biquad(FREQ)) == pytest.approx(F0_HZ, rel=2e-3)
     with pytest.raises(MeasureError):
         corner_frequency(FREQ, np.ones_like(FREQ))
+
+
+def test_drift_percent():
+    assert drift_percent(19.7e3, 20e3) == pytest.approx(-1.5)
+    assert drift_percent(20e3, 19.7e3) == pytest.approx(1.5228, abs=1e-4)
+    for value, reference in ((20e3, 0.0), (-1.0, 20e3), (math.nan, 20e3), (20e3, math.inf)):
+        with pytest.raises(MeasureError):
+            drift_percent(value, reference)
 
 
 # =============================================================================

@@ -33,9 +33,9 @@ def assert_fails(run, figures):
     assert run.stderr.strip()
 
 
-def biquad(freq):
+def biquad(freq, f0_hz=F0_HZ):
     s = 2j * np.pi * freq
-    w0 = 2 * np.pi * F0_HZ
+    w0 = 2 * np.pi * f0_hz
     return w0 ** 2 / (s ** 2 + s * w0 / Q + w0 ** 2)
 
 
@@ -65,6 +65,34 @@ def test_f0(ac_raw):
     assert figures["q"] == pytest.approx(Q, rel=1e-3)
     assert figures["f90_hz"] == pytest.approx(F0_HZ, rel=1e-3)
     assert figures["f3db_hz"] == pytest.approx(F0_HZ, rel=2e-3)
+
+
+def biquad_raw(path, raw_writer, f0_hz):
+    vin = np.full(FREQ.shape, 0.5 + 0j)
+    raw_writer(path, [("AC Analysis", {"frequency": FREQ + 0j, "v(in)": vin,
+                                       "v(out)": vin * biquad(FREQ, f0_hz)})])
+    return path
+
+
+# a corner 3% under its trim point, then the two swapped
+@pytest.mark.parametrize("corner_hz, trim_hz, drift", [(19.4e3, 20e3, -3.0),
+                                                       (20e3, 19.4e3, 3.0928)])
+def test_f0_drift(tmp_path, raw_writer, corner_hz, trim_hz, drift):
+    corner = biquad_raw(tmp_path / "f0.raw", raw_writer, corner_hz)
+    trim = biquad_raw(tmp_path / "f0_trim.raw", raw_writer, trim_hz)
+    run, figures = post("f0", "--raw", corner, "--trim-raw", trim)
+    assert run.returncode == 0, run.stderr
+    assert figures["f0_hz"] == pytest.approx(corner_hz, rel=1e-3)
+    assert figures["f0_trim_hz"] == pytest.approx(trim_hz, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(drift, abs=0.01)
+
+
+def test_f0_drift_missing_trim_raw(ac_raw, tmp_path):
+    assert_fails(*post("f0", "--raw", ac_raw, "--trim-raw", tmp_path / "absent.raw"))
+
+
+def test_f0_drift_garbled_trim_raw(ac_raw):
+    assert_fails(*post("f0", "--raw", ac_raw, "--trim-raw", CASES / "broken_header.garbled"))
 
 
 def test_ac(ac_raw):

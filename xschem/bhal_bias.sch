@@ -626,3 +626,301 @@ T {narrow diode
 sets VBNC} 3000 830 0 0 0.25 0.25 {layer=8}
 T {VBNC is fed from IREF alone, so the cascoded
 mirror cannot hold itself off at power-up} 2720 900 0 0 0.25 0.25 {layer=8}
+
+T {replica sink copy} 500 1000 0 0 0.5 0.5 {layer=4}
+T {matches the VBP array} 500 1120 0 0 0.25 0.25 {layer=8}
+
+C {opin.sym} 1940 1200 0 0 {name=p12 lab=ISR}
+
+N 40 800 40 1700 {lab=VSS}
+N 40 1700 600 1700 {lab=VSS}
+N 600 1700 710 1700 {lab=VSS}
+N 710 1700 880 1700 {lab=VSS}
+N 880 1700 990 1700 {lab=VSS}
+N 990 1700 1160 1700 {lab=VSS}
+N 1160 1700 1270 1700 {lab=VSS}
+N 1270 1700 1440 1700 {lab=VSS}
+N 1440 1700 1550 1700 {lab=VSS}
+N 1550 1700 1720 1700 {lab=VSS}
+N 1720 1700 1830 1700 {lab=VSS}
+
+N 600 1200 880 1200 {lab=ISR}
+N 880 1200 1160 1200 {lab=ISR}
+N 1160 1200 1440 1200 {lab=ISR}
+N 1440 1200 1720 1200 {lab=ISR}
+N 1720 1200 1940 1200 {lab=ISR}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1440 0 0 {name=RC0[23:0]
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1580 0 0 {name=RO0[23:0]
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 560 1440 0 0 {name=l25 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 560 1580 0 0 {name=l26 sig_type=std_logic lab=IREF}
+N 600 1410 600 1200 {lab=ISR}
+N 600 1470 600 1550 {lab=Q0}
+C {lab_wire.sym} 600 1510 0 0 {name=l27 sig_type=std_logic lab=Q0}
+N 600 1440 710 1440 {lab=VSS}
+N 710 1440 710 1580 {lab=VSS}
+N 600 1580 710 1580 {lab=VSS}
+N 710 1580 710 1700 {lab=VSS}
+N 600 1610 600 1700 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 860 1300 0 0 {name=RS1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1440 0 0 {name=RC1
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1580 0 0 {name=RO1
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1440 0 0 {name=l28 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 840 1580 0 0 {name=l29 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 820 1300 0 0 {name=l30 sig_type=std_logic lab=TRIM0}
+N 820 1300 840 1300 {lab=TRIM0}
+N 880 1270 880 1200 {lab=ISR}
+N 880 1330 880 1410 {lab=U1}
+C {lab_wire.sym} 880 1370 0 0 {name=l31 sig_type=std_logic lab=U1}
+N 880 1470 880 1550 {lab=Q1}
+C {lab_wire.sym} 880 1510 0 0 {name=l32 sig_type=std_logic lab=Q1}
+N 880 1300 990 1300 {lab=VSS}
+N 990 1300 990 1440 {lab=VSS}
+N 880 1440 990 1440 {lab=VSS}
+N 990 1440 990 1580 {lab=VSS}
+N 880 1580 990 1580 {lab=VSS}
+N 990 1580 990 1700 {lab=VSS}
+N 880 1610 880 1700 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1300 0 0 {name=RS2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1440 0 0 {name=RC2[1:0]
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1580 0 0 {name=RO2[1:0]
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 1440 0 0 {name=l33 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1120 1580 0 0 {name=l34 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1100 1300 0 0 {name=l35 sig_type=std_logic lab=TRIM1}
+N 1100 1300 1120 1300 {lab=TRIM1}
+N 1160 1270 1160 1200 {lab=ISR}
+N 1160 1330 1160 1410 {lab=U2}
+C {lab_wire.sym} 1160 1370 0 0 {name=l36 sig_type=std_logic lab=U2}
+N 1160 1470 1160 1550 {lab=Q2}
+C {lab_wire.sym} 1160 1510 0 0 {name=l37 sig_type=std_logic lab=Q2}
+N 1160 1300 1270 1300 {lab=VSS}
+N 1270 1300 1270 1440 {lab=VSS}
+N 1160 1440 1270 1440 {lab=VSS}
+N 1270 1440 1270 1580 {lab=VSS}
+N 1160 1580 1270 1580 {lab=VSS}
+N 1270 1580 1270 1700 {lab=VSS}
+N 1160 1610 1160 1700 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1420 1300 0 0 {name=RS3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1440 0 0 {name=RC3[3:0]
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1580 0 0 {name=RO3[3:0]
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 1440 0 0 {name=l38 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1400 1580 0 0 {name=l39 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1380 1300 0 0 {name=l40 sig_type=std_logic lab=TRIM2}
+N 1380 1300 1400 1300 {lab=TRIM2}
+N 1440 1270 1440 1200 {lab=ISR}
+N 1440 1330 1440 1410 {lab=U3}
+C {lab_wire.sym} 1440 1370 0 0 {name=l41 sig_type=std_logic lab=U3}
+N 1440 1470 1440 1550 {lab=Q3}
+C {lab_wire.sym} 1440 1510 0 0 {name=l42 sig_type=std_logic lab=Q3}
+N 1440 1300 1550 1300 {lab=VSS}
+N 1550 1300 1550 1440 {lab=VSS}
+N 1440 1440 1550 1440 {lab=VSS}
+N 1550 1440 1550 1580 {lab=VSS}
+N 1440 1580 1550 1580 {lab=VSS}
+N 1550 1580 1550 1700 {lab=VSS}
+N 1440 1610 1440 1700 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=RS4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1440 0 0 {name=RC4[7:0]
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1580 0 0 {name=RO4[7:0]
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1440 0 0 {name=l43 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1680 1580 0 0 {name=l44 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1660 1300 0 0 {name=l45 sig_type=std_logic lab=TRIM3}
+N 1660 1300 1680 1300 {lab=TRIM3}
+N 1720 1270 1720 1200 {lab=ISR}
+N 1720 1330 1720 1410 {lab=U4}
+C {lab_wire.sym} 1720 1370 0 0 {name=l46 sig_type=std_logic lab=U4}
+N 1720 1470 1720 1550 {lab=Q4}
+C {lab_wire.sym} 1720 1510 0 0 {name=l47 sig_type=std_logic lab=Q4}
+N 1720 1300 1830 1300 {lab=VSS}
+N 1830 1300 1830 1440 {lab=VSS}
+N 1720 1440 1830 1440 {lab=VSS}
+N 1830 1440 1830 1580 {lab=VSS}
+N 1720 1580 1830 1580 {lab=VSS}
+N 1830 1580 1830 1700 {lab=VSS}
+N 1720 1610 1720 1700 {lab=VSS}

@@ -22,6 +22,7 @@ L 4 70 -30 90 -30 {}
 L 4 70 -10 90 -10 {}
 L 4 70 10 90 10 {}
 L 4 70 30 90 30 {}
+L 4 70 50 90 50 {}
 L 4 -70 -70 70 -70 {}
 L 4 70 -70 70 70 {}
 L 4 70 70 -70 70 {}
@@ -37,6 +38,7 @@ B 5 87.5 -32.5 92.5 -27.5 {name=VBP dir=out}
 B 5 87.5 -12.5 92.5 -7.5 {name=VBPC dir=out}
 B 5 87.5 7.5 92.5 12.5 {name=VBNC dir=out}
 B 5 87.5 27.5 92.5 32.5 {name=VBN dir=out}
+B 5 87.5 47.5 92.5 52.5 {name=ISR dir=out}
 T {VDD} 5 -68 0 0 0.2 0.2 {}
 T {VSS} 5 56 0 0 0.2 0.2 {}
 T {IREF} -65 -46 0 0 0.2 0.2 {}
@@ -48,5 +50,6 @@ T {VBP} 65 -36 0 1 0.2 0.2 {}
 T {VBPC} 65 -16 0 1 0.2 0.2 {}
 T {VBNC} 65 4 0 1 0.2 0.2 {}
 T {VBN} 65 24 0 1 0.2 0.2 {}
+T {ISR} 65 44 0 1 0.2 0.2 {}
 T {@symname} -65 75 0 0 0.25 0.25 {}
 T {@name} -65 -90 0 0 0.25 0.25 {}

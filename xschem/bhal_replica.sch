@@ -16,11 +16,12 @@ T {servo} 1720 -80 0 0 0.5 0.5 {layer=4}
 
 C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 1000 0 1 {name=p2 lab=VSS}
-C {ipin.sym} 120 620 0 0 {name=p3 lab=VCM}
+C {ipin.sym} 120 800 0 0 {name=p3 lab=VCM}
 C {ipin.sym} 880 300 0 0 {name=p4 lab=VREF}
 C {ipin.sym} 120 100 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 560 900 0 0 {name=p6 lab=VBN}
 C {opin.sym} 2220 500 0 0 {name=p7 lab=VCTL}
+C {ipin.sym} 900 820 0 0 {name=p8 lab=ISR}
 
 N 40 0 310 0 {lab=VDD}
 N 310 0 420 0 {lab=VDD}
@@ -42,7 +43,7 @@ N 1800 1000 1960 1000 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 290 100 0 0 {name=TR
 L=14
-W=7.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,7 +64,7 @@ N 310 150 310 180 {lab=RA}
 N 310 180 310 230 {lab=RA}
 N 310 150 680 150 {lab=RA}
 C {lab_wire.sym} 500 150 0 0 {name=l1 sig_type=std_logic lab=RA}
-T {one unit, I_T / 2} 440 90 0 0 0.25 0.25 {layer=8}
+T {one unit of TA,\nBR takes its excess} 440 80 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 200 230 0 0 {name=CWRA
 m=1
@@ -72,6 +73,29 @@ footprint=1206
 device="ceramic capacitor"}
 N 310 180 200 180 {lab=RA}
 N 200 180 200 200 {lab=RA}
+N 200 180 120 180 {lab=RA}
+N 120 180 120 300 {lab=RA}
+
+C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=BR
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 80 330 0 0 {name=l32 sig_type=std_logic lab=ISR}
+N 120 330 150 330 {lab=VSS}
+C {lab_pin.sym} 150 330 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N 120 360 120 400 {lab=VSS}
+C {lab_pin.sym} 120 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {copy of one BA} 30 420 0 0 0.25 0.25 {layer=8}
 C {lab_pin.sym} 200 260 1 0 {name=l2 sig_type=std_logic lab=VSS}
 T {wire-load
 estimate} 180 215 0 1 0.25 0.25 {layer=8}
@@ -88,37 +112,46 @@ N 490 240 560 240 {lab=R1}
 N 560 240 560 410 {lab=R1}
 N 560 410 490 410 {lab=R1}
 C {lab_wire.sym} 520 240 0 0 {name=l9 sig_type=std_logic lab=R1}
-N 310 420 310 470 {lab=RB}
-N 310 470 310 560 {lab=RB}
-C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=RB}
-T {two loads,
-as SP to SN} 580 320 0 0 0.25 0.25 {layer=8}
+N 310 420 310 590 {lab=R2}
+C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=R2}
+T {three loads, so each
+drop is near 30 mV} 580 320 0 0 0.25 0.25 {layer=8}
+
+C {bhal_load.sym} 400 600 0 0 {name=XLR2}
+C {lab_pin.sym} 310 610 0 0 {name=l28 sig_type=std_logic lab=VCTL}
+C {lab_pin.sym} 400 540 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 660 0 1 {name=l30 sig_type=std_logic lab=LSINK}
+N 490 600 560 600 {lab=RB}
+N 560 600 560 720 {lab=RB}
+N 560 720 310 720 {lab=RB}
+N 310 720 310 770 {lab=RB}
+C {lab_wire.sym} 460 720 0 0 {name=l31 sig_type=std_logic lab=RB}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 460 0 0 {name=RSINK
-L=165
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 430 0 1 {name=l25 sig_type=std_logic lab=LSINK}
 C {lab_pin.sym} 600 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {165k. The replica cells sit up to 0.15 V
-above the OTA loads, so their gate-bias
-sinks see more Vds. The drop lowers the
-sinks' Vgs to draw the OTA's current.} 630 440 0 0 0.25 0.25 {layer=8}
+T {110k for six sinks. The replica cells sit
+up to 0.15 V above the OTA loads, so their
+gate-bias sinks see more Vds. The drop
+lowers the sinks' Vgs to draw the OTA's
+current.} 630 440 0 0 0.25 0.25 {layer=8}
 
-C {capa.sym} 200 520 0 0 {name=CWRB
+C {capa.sym} 200 750 0 0 {name=CWRB
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-N 310 470 200 470 {lab=RB}
-N 200 470 200 490 {lab=RB}
-C {lab_pin.sym} 200 550 1 0 {name=l11 sig_type=std_logic lab=VSS}
+N 310 720 200 720 {lab=RB}
+C {lab_pin.sym} 200 780 1 0 {name=l11 sig_type=std_logic lab=VSS}
 T {wire-load
-estimate} 180 505 0 1 0.25 0.25 {layer=8}
+estimate} 180 735 0 1 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 290 620 0 0 {name=MFB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 290 800 0 0 {name=MFB
 L=4.8
 W=5.6
 nf=1
@@ -132,15 +165,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 120 620 270 620 {lab=VCM}
-N 310 590 310 560 {lab=RB}
-N 310 620 420 620 {lab=RB}
-N 420 620 420 560 {lab=RB}
-N 420 560 310 560 {lab=RB}
-T {3.2 x the current density
-of MFA, Gm = I_T / dV} 440 600 0 0 0.25 0.25 {layer=8}
+N 120 800 270 800 {lab=VCM}
+N 310 800 420 800 {lab=RB}
+N 420 800 420 720 {lab=RB}
+T {current density above
+MFA's, Gm = I_T / dV} 440 790 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 780 0 0 {name=NDB
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 290 940 0 0 {name=NDB
 L=20
 W=5
 nf=1
@@ -154,17 +185,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 310 650 310 700 {lab=RBD}
-N 310 700 310 750 {lab=RBD}
-N 270 780 230 780 {lab=RBD}
-N 230 780 230 700 {lab=RBD}
-N 230 700 310 700 {lab=RBD}
-C {lab_wire.sym} 260 700 0 0 {name=l12 sig_type=std_logic lab=RBD}
-N 310 780 420 780 {lab=VSS}
-N 420 780 420 1000 {lab=VSS}
-N 310 810 310 1000 {lab=VSS}
-T {W/L one eighth of the OTA's N1,
-Vsd within 12 mV of its M1} 440 770 0 0 0.25 0.25 {layer=8}
+N 310 830 310 870 {lab=RBD}
+N 310 870 310 910 {lab=RBD}
+N 270 940 230 940 {lab=RBD}
+N 230 940 230 870 {lab=RBD}
+N 230 870 310 870 {lab=RBD}
+C {lab_wire.sym} 260 870 0 0 {name=l12 sig_type=std_logic lab=RBD}
+N 310 940 420 940 {lab=VSS}
+N 420 940 420 1000 {lab=VSS}
+N 310 970 310 1000 {lab=VSS}
+T {W/L one eighth of the OTA's N1} 440 930 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=FP
 L=12
@@ -219,9 +249,9 @@ C {lab_pin.sym} 620 680 1 0 {name=l15 sig_type=std_logic lab=VSS}
 T {wire-load
 estimate} 600 635 0 1 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/pfet_01v8.sym} 990 100 0 0 {name=TA
+C {sky130_fd_pr/pfet_01v8.sym} 990 100 0 0 {name=TA[2:0]
 L=14
-W=7.5
+W=8.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,9 +271,53 @@ N 1010 130 1010 200 {lab=SA}
 N 1010 200 1010 230 {lab=SA}
 N 1010 230 1010 270 {lab=SA}
 N 1010 200 1200 200 {lab=SA}
-N 1200 200 1380 200 {lab=SA}
+N 1200 200 1300 200 {lab=SA}
+N 1300 200 1380 200 {lab=SA}
+N 1300 200 1300 350 {lab=SA}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1280 380 0 0 {name=BA[2:0]
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 380 0 0 {name=l35 sig_type=std_logic lab=ISR}
+N 1300 380 1340 380 {lab=VSS}
+C {lab_pin.sym} 1340 380 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 1300 410 1300 440 {lab=VSS}
+C {lab_pin.sym} 1300 440 0 0 {name=l37 sig_type=std_logic lab=VSS}
+T {one bleeder a TA unit} 1170 450 0 0 0.25 0.25 {layer=8}
+
+C {bhal_load.sym} 1200 720 0 0 {name=XLD[5:0]}
+C {lab_pin.sym} 1110 710 0 0 {name=l38 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 1290 720 0 1 {name=l39 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 1110 730 0 0 {name=l40 sig_type=std_logic lab=VCTL}
+C {lab_pin.sym} 1200 660 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 780 0 1 {name=l42 sig_type=std_logic lab=LSINK2}
+T {dummy loads, S and X on SA} 1080 800 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RSINK2
+L=115
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 870 0 1 {name=l43 sig_type=std_logic lab=LSINK2}
+C {lab_pin.sym} 1200 930 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 900 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {Their sinks make TA, and so TR, also
+supply what the chain's own sinks draw,
+so the cells' mean current holds at I_T / 3.
+115k leaves them a little above that
+share, which levels the cold drift.} 1230 890 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1060 200 0 0 {name=l17 sig_type=std_logic lab=SA}
-T {matches TR current} 1140 90 0 0 0.25 0.25 {layer=8}
+T {three units of TR} 1140 90 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 1200 260 0 0 {name=CWSA
 m=1
@@ -256,8 +330,8 @@ T {wire-load estimate} 1230 300 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 990 300 0 0 {name=MFA
 L=4.8
-W=21.6
-nf=2
+W=50
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,33 +347,25 @@ N 1010 300 1120 300 {lab=SA}
 N 1120 300 1120 230 {lab=SA}
 N 1120 230 1010 230 {lab=SA}
 T {SA one Vsg above VREF,
-width trimmed with RSINK
-for Gm dV / I_T = 1.00} 1030 350 0 0 0.25 0.25 {layer=8}
+carries the trimmed I_T
+that the bias sinks at ISR} 1030 350 0 0 0.25 0.25 {layer=8}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 900 0 0 {name=NDA
-L=20
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1010 330 1010 820 {lab=SAD}
-N 1010 820 1010 870 {lab=SAD}
-N 970 900 930 900 {lab=SAD}
-N 930 900 930 820 {lab=SAD}
-N 930 820 1010 820 {lab=SAD}
-C {lab_wire.sym} 1010 620 0 0 {name=l19 sig_type=std_logic lab=SAD}
-N 1010 900 1120 900 {lab=VSS}
-N 1120 900 1120 1000 {lab=VSS}
-N 1010 930 1010 1000 {lab=VSS}
-T {same diode as NDB} 1140 890 0 0 0.25 0.25 {layer=8}
+N 1010 330 1010 820 {lab=ISR}
+N 900 820 1010 820 {lab=ISR}
+C {capa.sym} 940 900 0 0 {name=CWISR
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+N 940 820 940 870 {lab=ISR}
+C {lab_pin.sym} 940 930 1 0 {name=l46 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+route to the bias} 800 950 0 0 0.25 0.25 {layer=8}
+C {lab_wire.sym} 1010 620 0 0 {name=l19 sig_type=std_logic lab=ISR}
+T {The loop through BA holds MFA at
+the bias sink's current whatever
+TA's Vsd, and BR takes the same
+excess off TR.} 700 850 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=FN
 L=12

@@ -1,13 +1,13 @@
 # bhal
 
-bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 6.5 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
+bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 7.1 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
 
 ```
             VREF  VCM                     IREF  TRIM[3:0]
               |    |                        |      |
         +-----v----v------+           +-----v------v-----+
         |  bhal_replica   |<--VBP-----|    bhal_bias     |
-        | 2 loads + servo |<--VBN-----| cascode mirror,  |
+        | 3 loads + servo |<--ISR-----| cascode mirror,  |
         +-------+---------+           | 4-bit trim       |
                 | VCTL                +--+------+--------+
                 |                        | VBP, VBPC, VBNC
@@ -21,43 +21,47 @@ IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.96 kHz | 19.10 kHz | 19.82 kHz | extracted core |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.23% | 0.37% | 0.19% | extracted core |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.5 uV | | | extracted core |
+| f0 (natural frequency) | 19 to 21 kHz | 19.90 kHz | 19.88 kHz | 19.95 kHz | extracted core |
+| -3 dB frequency, f3db_hz of the f0 bench (stretch) | 19 to 21 kHz | 19.66 kHz | 19.25 kHz | 20.16 kHz | extracted core |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.24% | 0.35% | 0.19% | extracted core |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.6 uV | | | extracted core |
 | Step overshoot, 0.4 to 0.8 V | 10% max | 3.5% | 3.2% | 4.1% | extracted core |
-| Output offset sigma, 30 samples | 6 mV max, tt | 2.97 mV | | | extracted core |
-| Supply power at 1.8 V | 18 uW max, tt | 6.5 uW | | | extracted core |
+| Output offset sigma, 30 samples | 6 mV max, tt | 2.12 mV | | | extracted core |
+| Supply power at 1.8 V | 18 uW max, tt | 7.1 uW | | | extracted core |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted core |
-| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 64.0 dB | 56.9 dB | extracted core |
-| Servo phase margin | 45 deg min | 65.0 deg | 59.4 deg | 67.2 deg | extracted core |
-| Start-up settling | 1000 us max | 106 us | 117 us | 97 us | extracted core |
-| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.96 kHz | 19.10 kHz | 19.82 kHz | extracted core |
+| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 63.8 dB | 56.8 dB | extracted core |
+| Servo phase margin | 45 deg min | 67.0 deg | 61.5 deg | 70.6 deg | extracted core |
+| Start-up settling | 1000 us max | 115 us | 124 us | 104 us | extracted core |
+| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.90 kHz | 19.88 kHz | 19.95 kHz | extracted core |
 | OTA area | reported | 9490 um2 | | | layout |
-| Model f0 against transistors | 3% max | 0.014% | 0.016% | 0.018% | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.43% | model |
-| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.0 dB | model |
+| Model f0 against transistors | 3% max | 0.013% | 0.015% | 0.017% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.40% | 0.49% | 0.44% | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 10 and 4. The model's f0 is 19.96, 19.10 and 19.82 kHz and its Q 0.704, 0.689 and 0.721, and it reads THD at 5 kHz as 0.23, 0.37 and 0.19% against 0.23, 0.37 and 0.19% on the transistors. At ss_cold f0 lies 0.5% above its lower limit, because the trim at 27 C and 1.8 V picked code 10 (19.75 kHz there) and the part then loses 3.3% at -40 C and 1.62 V. doc/layout.md sets each row on the schematic beside the extracted core.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model's f0 is 19.91, 19.88 and 19.96 kHz and its Q 0.704, 0.690 and 0.722, and it reads THD at 5 kHz as 0.24, 0.36 and 0.19% against 0.24, 0.35 and 0.19% on the transistors. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.25 kHz at ss_cold. doc/layout.md sets each row on the schematic beside the extracted core.
 
 The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| THD, 400 mVpp at 10 kHz | 1% max | 0.43% | 0.53% | 0.45% | extracted core |
-| THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.43% | 0.53% | 0.45% | extracted core |
-| Model THD at 10 kHz against transistors | 20% max | -5.4% | -7.2% | -6.1% | model |
+| THD, 400 mVpp at 10 kHz | 1% max | 0.45% | 0.55% | 0.48% | extracted core |
+| THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.45% | 0.55% | 0.48% | extracted core |
+| Model THD at 10 kHz against transistors | 20% max | -10.0% | -11.2% | -8.8% | model |
 | Dynamic range within the rated IN range (stretch) | 62 dB min | 61.7 dB | 63.2 dB | 60.3 dB | model |
-| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0014 dB | 0.0043 dB | extracted core |
-| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.64 and 19.65 kHz | | | extracted core |
-| Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.03 mV | -0.09 mV | extracted core |
+| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0012 dB | 0.0047 dB | extracted core |
+| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.76 and 19.64 kHz | | | extracted core |
+| f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.36% | -1.23% | extracted core |
+| f0 held at -40 and 105 C, tt | 1.5% max | -0.74 and -1.31% | | | extracted core |
+| f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.21 to 20.67 kHz | 19.30 to 20.64 kHz | extracted core |
+| Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.02 mV | -0.09 mV | extracted core |
 
-The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Two of them, the N1 to N4 and N2 to N3 shares of the offset (2.14 and 2.15 mV against 1.2 mV each), are missed after three recorded attempts (design note 25) and stand in signoff/pending with the trim coverage under mismatch and one sink margin at a crossing (doc/corners.md). The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
+The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Four of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.43 and 1.73 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) and the load match at ff_hot (-2.04% against 2%) were met before the replica of design note 29 and are missed now, with no attempt yet. The total offset sigma is 2.12 mV against 6 mV. The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
 
 ## 2. Pins
 

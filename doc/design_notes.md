@@ -172,14 +172,63 @@ Mismatch moved the trim code found with a sigma of 1.4 codes at tt, so at the pa
 
 Fix: the servo input pair is 24/4.8 in two fingers, its mirror 16/8, the followers 12/12, and a second 30 um MIM unit on VCTL holds the loop's phase margin. A first try with 16/8 followers left the servo 47.5 mV of room at sf_cold, under the 50 mV rule. The f0 sigma at code 7 fell to 2.27%, and the code sigma at tt to 0.76. The trim step was then widened to I_T = IREF (24 + code) / 31, 3.1% at code 7, so that the passives crossings stay inside codes 1 to 14 under mismatch. `make mc-trim` (30 samples with seed 7 at ss_rc_low and ff_rc_high, each with its own trim search) went from 21 misses to 5 with these changes, and to 8 once the sink resistor of design note 27 was added, which moves f0's cold drift by about 0.25%. What remains is at ss_rc_low, where f0 drifts 3.9% from 27 C and 1.8 V to -40 C and 1.62 V, mostly because the replica's tail TR loses current against the bias diode as its Vds falls to 0.25 V. Together with half a step and the mismatch spread this leaves about a quarter of the samples just under 19 kHz (doc/corners.md, trim_coverage in signoff/pending). A cascode on TR does not fit in 0.25 V. Drawing TR and TA at the tails' 10.85/19.6 in place of 7.5/14 was tried in a scratch netlist of the replica, with the core extracted, and made it worse, with f0 at ss_cold falling from 19.10 to 19.02 kHz and at tt, -40 C from 19.64 to 19.49 kHz (`signoff sim signoff/bhal.toml f0 --corner ss_cold,tt`, 2026-12-25), so TR keeps the bias diode's size. The same drift leaves f0 at ss_cold 0.5% above its lower limit.
 
+The drift from 27 C and 1.8 V to each corner was then taken apart in scratch netlists of the f0 deck with the core extracted, codes 10, 4 and 7 held, f0 from the full fit, one suspect idealised at a time (2026-12-25). The netlists are not kept. The table gives the drift as drawn and, for each suspect, the points that it carries, which is the drift as drawn less the drift with that suspect ideal. The rows do not add up, because the tails act only through the pair's 1/gm and RSINK is part of the load match. The pair rows are calculated from the operating point and the measured Gm, Gm = 2 / (R_L + 1/gm_p + 1/gm_n), which holds within 0.1% at every point. The others are simulated.
+
+| Suspect, how it was idealised | ss_cold | ff_hot | tt, -40 C | tt, 105 C |
+|---|---|---|---|---|
+| Drift as drawn | -3.55% | -1.14% | -1.58% | -1.56% |
+| TR and TA as currents held at their trim-point value | -2.25 | +1.43 | -1.31 | +0.90 |
+| OTA load R held at its trim-point ratio to the replica R | +0.04 | -1.08 | +0.27 | -0.94 |
+| RSINK at its trim-point value, part of the above | -0.09 | +0.17 | -0.10 | +0.17 |
+| Pair 1/gm held (calculated) | +3.52 | -3.79 | +4.01 | -4.21 |
+| Pair 1/gm and the MFA, MFB Vsg difference both held (calculated) | -1.36 | -1.76 | -0.46 | -1.75 |
+| OTAs as ideal Gm of their 100 Hz value, bounding the mirrors' excess phase | -0.42 | +0.30 | -0.38 | +0.30 |
+| MIM capacitors as ideal C | 0.00 | 0.00 | 0.00 | 0.00 |
+| Prefilter resistor at its trim-point value | +0.05 | -0.03 | +0.03 | -0.05 |
+| OTA tails as currents held, part of the pair's 1/gm | -1.01 | +1.08 | -0.68 | +0.74 |
+| PV as a current held | 0.00 | 0.00 | 0.00 | 0.00 |
+
+TR's current copy carries most of the cold drift. Its Vsd falls from 0.55 to 0.24 V at ss_cold, gds rises from 7.2 to 13.0 nS and I_TR falls from 97.4% to 94.4% of the bias diode's current, which itself holds within 0.14%. When hot it gains 1.6 to 2.4% and hides part of the hot losses, which come from the load match and from the pair's 1/gm that the followers cancel only in part. The kit's MIM model has no temperature coefficient, and the passives carry less than 0.05 points. Design note 29 gives the changes that followed.
+
 ## 27. Replica sinks above the OTA loads
 
 The load-resistance row read the OTA load's zero-bias R 4.7 to 5.8% above the replica cell's. About 1.3 points came from the 43 mV drop across each replica cell. The rest came from the cells' gate-bias sinks NA and NB. The replica cells sit up to 0.15 V above the OTA loads, so their sinks saw 0.55 V of Vds against 0.40 V, drew 5.94 nA against 5.73 nA, and drove the replica's load gates 3.5 mV harder. Four replica cells at 31 mV each were tried first. rload fell only to 4.1%, and with half the chain current f0 fell from 19.96 to 16.80 kHz at code 7 and moved +4.7% and -5.6% at -40 and 105 C with the code held.
 
 Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C. The resistor costs the OTA's load gate-bias sinks some room. With high resistors RSINK is larger, so VCTL and the OTA sinks' current rise and the load gates sit lower, and at the ff_rc_high crossing with IN at 0.38 V the sink margin reads 49.3 mV against the 50 mV rule (`make crossings`, 2026-12-25). No fix is in yet, and the case stands as crossing_sink in signoff/pending.
 
+Since design note 29 the replica has three cells, and RSINK is 110 kOhm for their six sinks, which keeps the drop per sink. MFA is 50/4.8 in four fingers.
+
 ## 28. Model THD at 10 kHz and the mirrors' own lag
 
 With CX gone and P1 and P2 at 20/20, the model read THD for 400 mVpp at 10 kHz 15.6, 23.1 and 1.0% above the transistors at tt, ss_cold and ff_hot, and the 20% row missed at ss_cold. OTA1 was replayed on the transistor filter's waveforms at INF, N1 and OUT at tt, with scratch decks that are not kept, and its current, read as C1 dV(N1)/dt, was compared with the model's on the same waveforms. The third harmonic agreed within 15%. The second harmonic was 0.28% of the fundamental at +69 degrees on the transistors against 0.32% at -69 degrees from the static Iout(Vid, Vc), so about 0.56% in quadrature was missing. A diode mirror in weak inversion draws C d(n Vt ln I)/dt. The D1 and D2 terms cancel between the two paths, but the D2 path also passes the PMOS diode P1, whose pole sits at 202 kHz at tt and gives about that quadrature part. The rest of the OTA's excess delay (215 ns of 870 ns at tt) had been folded into the transient's integrators rather than lagging the OTA's current.
 
 Fix: the OTA deck brings out D1, D2 and P1 and reads each node's capacitance and conductance at bias and with 20 nA more and less in the diode. The model carries each mirror as a state, dI/dt = g(I)(Iin - I)/C with g linear in I as in weak inversion, and the part of the fitted excess delay that the mirrors do not hold is one linear lag on the output current. The transient's capacitors are fitted from INF to OUT, and OTA1 is driven from INF. With `signoff sim signoff/bhal.toml model --corner tt,ss_cold` and `--corner ff_hot` on 2026-12-25 the model reads 0.407, 0.491 and 0.427% against 0.430, 0.529 and 0.455% on the transistors (-5.4, -7.2 and -6.1%). The f0 error is unchanged at about 0.02%.
+
+## 29. The replica's current held against its own Vsd
+
+The f0 row at ss_cold was met only 0.5% inside its limit, because f0 fell 3.3 to 3.6% from the trim point to -40 C and 1.62 V (design note 26). The replica's copies TR and TA, uncascoded pfet_01v8 on VBP, lost 3.1% of their current as their Vsd fell to 0.24 V, and there is no room for a cascode. The attempts below were made in scratch netlists of the f0 deck with the core extracted and the codes held, and the last two in the schematics with the f0 bench (`signoff sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot`, whose tt run includes -40 and 105 C). Attempts 1 to 6 read f0 from the three-point fit of the trim search, the last two from the bench's full fit. Drift is f0 at the corner against f0 at the trim point with the same code.
+
+| Attempt | Change | ss_cold | ff_hot | tt, -40 C | tt, 105 C |
+|---|---|---|---|---|---|
+| as drawn | | -3.52% | -1.18% | -1.54% | -1.60% |
+| 1 | TR and TA at 10.7/20 | -4.23% | -0.59% | -2.33% | -1.05% |
+| 2 | an ideal sink under MFB sets the chain current, a bleeder at RA takes TR's excess | -7.75% | +4.03% | -7.35% | +5.73% |
+| 3 | a cascoded copy of VBP into an NMOS diode sets MFA's current, BA and BR bleed TA and TR | -2.77% | -1.46% | -1.67% | -1.47% |
+| 4 | a second trimmed NMOS array sinks I_T from MFA, BA and BR bleed TA and TR | -1.11% | -2.61% | -0.12% | -2.57% |
+| 5 | 4, with dummy gate-bias stacks at SA for the chain's sink current | -3.67% | -0.20% | -2.89% | -0.29% |
+| 6 | 5, with three cells at I_T / 3 | -0.38% | -2.04% | +0.35% | -2.01% |
+| 7 | 6, with six dummy cells over 100 kOhm, C1 and C2 re-centred | -1.37% | -0.83% | -0.76% | -1.00% |
+| 8, kept | 7, with MFA 50/4.8 over 115 kOhm and the capacitors as before | -1.36% | -1.23% | -0.74% | -1.31% |
+
+A longer TR did not help, because its gds hardly falls with L in this kit's bins. Setting the chain current at its bottom (attempt 2) turned the cells' gate-bias sink currents from a loss into a gain for the mean cell current, and their temperature slope swung the drift by about 5 points. A cascoded copy of VBP (attempt 3) has the same fault as TR, since its own Vsd is only 0.2 V. Copies of different widths also fall into different model bins, so a 3.5 um copy of the 7.5 um diode carried 23% more than its ratio.
+
+Attempt 4 is the fix. The bias block holds a second copy of its trimmed segment array, cascoded NMOS devices whose current does not follow the supply, and sinks I_T from MFA's drain (ISR). TA is three units of TR. The bleeders BA, one a TA unit, take whatever TA gives beyond the sink, and BR, a copy of one of them, takes the same excess off TR, so TR delivers exactly a third of the sink current into RA whatever its Vsd. The cells' mean current was then still I_T / 3 less their gate-bias sinks, which draw 3 to 7 nA each and rise with temperature, so f0 fell 2.6% when hot. Dummy load cells on SA (S and X tied) make TA, and so TR, also supply that current (attempt 5). The cold slope that remained is the cells' sinh law. The replica cell's R at its drop lies below its zero-bias R by an amount that grows as the drop over nVt grows when cold. Three cells at a third of the current, about 30 mV each, cut that error (attempt 6). The dummy cells' resistor then balances the slope. Six dummy cells over 115 kOhm draw a little more than the chain's sinks, and MFA at 50/4.8 puts Gm dV / I_T at 1.001 at tt (gm row), so the capacitors stay as they were. Attempt 7 re-centred f0 with C1 and C2 in place of MFA, and the gm row read 0.959.
+
+With attempt 8 the trim codes are 7, 10 and 3 at tt, ss_cold and ff_hot, f0 at ss_cold reads 19.88 kHz, and the f0_hold rows hold with at least 0.14 points to spare (`signoff sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot`, 2026-12-26). The bleeders add about 0.1 uA and the sink array 39 units of 2/16 and 1/2. TA, BA and the dummy cells are vector instances, which no probe reaches, so the headroom bench reads TR and BR in their place. Their gates and, with RA held on SA, their drains are shared.
+
+
+## 30. Trim target against the temperature drift
+
+With design note 29 every corner's drift from the trim point is negative. At tt f0 falls 0.74% at -40 C and 1.31% at 105 C, so a part trimmed to 20 kHz at 27 C spends the whole range below 20 kHz. Thirty mismatch samples at ss_cold, each with its own trim search (`signoff sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot`, 2026-12-26), read f0 after trim with a mean of 19.80 kHz and a sigma of 275 Hz, so the mean less three sigma was 18.97 kHz, under the 19 kHz limit. The sigma is the trim step's quantisation (about 0.9%) and the spread of the drift under mismatch (0.71%).
+
+Fix: the trim search aims at 20.13 kHz, 0.65% above 20 kHz, which centres f0 at tt between -40 and 105 C. The drift itself is unchanged, because the f0_hold rows read f0 against the trim point at the same code.
