@@ -126,11 +126,11 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
    * - swapped_capacitors
      - The C1 and C2 arrays are swapped between N1 and OUT in spice/bhal.spice, so Q becomes about sqrt(C1 / C2).
      - spec:overshoot
-     - overshoot 55.8, 48.2 and 58.2%, against 3.5, 3.2 and 4.1%
+     - overshoot 58.4, 48.1 and 55.9%, against 3.5, 3.2 and 4.1%
    * - mfb_sized_as_mfa
-     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (21.6/4.8 in two fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. The followers then no longer set the designed replica drop, the servo sets a higher load R, and Gm falls by about a third, beyond the trim's reach.
+     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (51/4.8 in four fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. The followers then no longer set the designed replica drop, the servo sets a higher load R, and Gm falls by about half, beyond the trim's reach.
      - spec:f0
-     - f0 16.60, 14.60 and 18.39 kHz at code 15
+     - f0 13.68, 12.40 and 14.98 kHz at code 15
    * - pair_drain_on_sn
      - In layout/bhal_ota.tcl the SN strap over the input pair takes its first via on contact 1 of M2, a D2 drain, in place of contact 0, an off-by-one slip in the contact index. D2 is shorted to SN and M2's outer source is left open. This entry is in signoff/bhal_ota.toml.
      - lvs
@@ -147,27 +147,27 @@ The second fault must also move a figure of the model. The table compares the mo
      - ss_cold
      - ff_hot
    * - model f0, without the fault
-     - 19.96 kHz (code 7)
-     - 19.10 kHz (code 10)
-     - 19.82 kHz (code 4)
+     - 19.94 kHz (code 7)
+     - 19.92 kHz (code 11)
+     - 19.98 kHz (code 4)
    * - model f0, with the fault
-     - 16.60 kHz
-     - 14.60 kHz
-     - 18.40 kHz
+     - 13.68 kHz
+     - 12.40 kHz
+     - 14.98 kHz
    * - model THD at 5 kHz, without and with
-     - 0.23% and 0.47%
-     - 0.37% and 0.76%
-     - 0.19% and 0.38%
+     - 0.24% and 0.65%
+     - 0.35% and 0.99%
+     - 0.19% and 0.53%
    * - model THD at 10 kHz against the transistors, with the fault
-     - -13.2%
-     - -12.4%
-     - -12.7%
+     - -15.3%
+     - -14.5%
+     - -14.8%
    * - model f0 error against the transistors, with the fault
-     - 0.010%
-     - 0.011%
-     - 0.011%
+     - 0.008%
+     - 0.008%
+     - 0.008%
 
-The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.02%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (16.78 and 16.20 kHz at -40 and 105 C at tt).
+The model follows the fault, because it fits Gm against code from one OTA with the faulty replica, so its f0 tracks the transistors' to 0.02%. The binding row f0 catches the fault at all three corners, and f0_drift misses with it as well (14.13 and 13.11 kHz at -40 and 105 C at tt).
 
 
 5. Findings of the second review of the built filter
@@ -212,7 +212,7 @@ The built filter was reviewed a second time, on the extracted core with the revi
 6. Findings of the third review of the built filter
 ---------------------------------------------------
 
-A third review ran the filter on the extracted core with its own decks. It agreed with the project on the trim code at ss_cold, the 10 kHz distortion, the noise and the dynamic range, and its findings concern the first row of the specification, f0 held from the trim point. Runs are of 2026-12-26 and come from ``signoff run signoff/bhal.toml`` unless named, with figures at tt, ss_cold and ff_hot.
+A third review ran the filter on the extracted core with its own decks. It agreed with the project on the trim code at ss_cold, the 10 kHz distortion, the noise and the dynamic range, and its findings concern the first row of the specification, f0 held from the trim point. Runs are of 2026-12-25 and come from ``signoff run signoff/bhal.toml`` unless named, with figures at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ A third review ran the filter on the extracted core with its own decks. It agree
    * - X1
      - f0 fell 3.3% from 27 C and 1.8 V to -40 C and 1.62 V at ss_cold and 1.6% at both of tt's temperature ends, against a trim step of 3.2%. At ss_cold the part read 19.10 kHz, and 30 samples with seed 4242, each with its own trim, read a mean of 19.30 kHz with a sigma of 273 Hz, so four samples and the mean less three sigma (18.48 kHz) fell under 19 kHz.
      - The drift was taken apart by suspect (design note 26). The replica's current no longer follows TR's Vsd. A second trimmed NMOS array in the bias sinks I_T from the follower MFA, bleeders take TA's excess, and a copy of one bleeder takes the same excess off TR. Dummy load cells on SA make TR also supply the chain's gate-bias sink current, and three replica cells at I_T / 3 cut the cells' sinh error (design note 29). The trim aims at 20.13 kHz, which centres f0 over temperature (design note 30).
-     - Rows f0_hold and f0_hold_ends, drift within 1.5%: 0, -1.36 and -1.23% at the corners and -0.74 and -1.31% at -40 and 105 C. Row f0: 19.90, 19.88 and 19.95 kHz. Row trim_f0_3sigma, 30 samples each with its own trim: 19.21 to 20.67 kHz at ss_cold and 19.30 to 20.64 kHz at ff_hot. The review's seed at ss_cold is in doc/corners.md.
+     - Rows f0_hold and f0_hold_ends, drift within 1.5%: 0, -1.31 and -1.28% at the corners and -0.69 and -1.38% at -40 and 105 C. Row f0: 19.94, 19.92 and 19.97 kHz. Row trim_f0_3sigma, 30 samples each with its own trim: 19.29 to 20.47 kHz at ss_cold and 19.26 to 20.60 kHz at ff_hot. The review's draw at ss_cold (seed 4242) and the crossings, where the drift still exceeds 1.5%, are in doc/corners.md and signoff/pending.
    * - X2
      - Design note 26 put the cold drift on TR's Vsd and found no room for a cascode, but no study had measured the share of each source.
      - Scratch netlists idealised each suspect in turn. TR carried -2.25 points of -3.55% at ss_cold and -1.31 of -1.58% at tt, -40 C. When hot the load match and the pair's 1/gm pulled f0 down by about 1 to 1.8 points each, and TR's gain hid part of that.
@@ -233,4 +233,4 @@ A third review ran the filter on the extracted core with its own decks. It agree
    * - X3
      - The -3 dB frequency sits under f0 wherever Q is under 0.707. At ss_cold it read 18.50 kHz against f0 of 19.10 kHz, and no row or README figure gave it.
      - The f0 bench's f3db_hz is a stretch row, f3db, within 19 to 21 kHz, and the README gives it beside f0.
-     - Stretch row f3db: 19.66, 19.25 and 20.16 kHz, met.
+     - Stretch row f3db: 19.69, 19.30 and 20.18 kHz, met.

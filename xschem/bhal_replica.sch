@@ -43,7 +43,7 @@ N 1800 1000 1960 1000 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 290 100 0 0 {name=TR
 L=14
-W=8.5
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,7 +64,8 @@ N 310 150 310 180 {lab=RA}
 N 310 180 310 230 {lab=RA}
 N 310 150 680 150 {lab=RA}
 C {lab_wire.sym} 500 150 0 0 {name=l1 sig_type=std_logic lab=RA}
-T {one unit of TA,\nBR takes its excess} 440 80 0 0 0.25 0.25 {layer=8}
+T {the bias diode's unit,
+BR takes its excess} 440 80 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 200 230 0 0 {name=CWRA
 m=1
@@ -77,8 +78,8 @@ N 200 180 120 180 {lab=RA}
 N 120 180 120 300 {lab=RA}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=BR
-L=4
-W=1
+L=16
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -115,7 +116,7 @@ C {lab_wire.sym} 520 240 0 0 {name=l9 sig_type=std_logic lab=R1}
 N 310 420 310 590 {lab=R2}
 C {lab_wire.sym} 310 520 0 0 {name=l10 sig_type=std_logic lab=R2}
 T {three loads, so each
-drop is near 30 mV} 580 320 0 0 0.25 0.25 {layer=8}
+drop is near 37 mV} 580 320 0 0 0.25 0.25 {layer=8}
 
 C {bhal_load.sym} 400 600 0 0 {name=XLR2}
 C {lab_pin.sym} 310 610 0 0 {name=l28 sig_type=std_logic lab=VCTL}
@@ -128,14 +129,14 @@ N 310 720 310 770 {lab=RB}
 C {lab_wire.sym} 460 720 0 0 {name=l31 sig_type=std_logic lab=RB}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 460 0 0 {name=RSINK
-L=110
+L=95
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 430 0 1 {name=l25 sig_type=std_logic lab=LSINK}
 C {lab_pin.sym} 600 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {110k for six sinks. The replica cells sit
+T {95k for six sinks. The replica cells sit
 up to 0.15 V above the OTA loads, so their
 gate-bias sinks see more Vds. The drop
 lowers the sinks' Vgs to draw the OTA's
@@ -251,7 +252,7 @@ estimate} 600 635 0 1 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 990 100 0 0 {name=TA[2:0]
 L=14
-W=8.5
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,8 +277,8 @@ N 1300 200 1380 200 {lab=SA}
 N 1300 200 1300 350 {lab=SA}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1280 380 0 0 {name=BA[2:0]
-L=4
-W=1
+L=16
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,7 +295,9 @@ N 1300 380 1340 380 {lab=VSS}
 C {lab_pin.sym} 1340 380 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 1300 410 1300 440 {lab=VSS}
 C {lab_pin.sym} 1300 440 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {one bleeder a TA unit} 1170 450 0 0 0.25 0.25 {layer=8}
+T {one bleeder a TA unit, 32 um2
+against mismatch, long for Vgs
+so ISR leaves the sink room} 1170 450 0 0 0.25 0.25 {layer=8}
 
 C {bhal_load.sym} 1200 720 0 0 {name=XLD[5:0]}
 C {lab_pin.sym} 1110 710 0 0 {name=l38 sig_type=std_logic lab=SA}
@@ -304,7 +307,7 @@ C {lab_pin.sym} 1200 660 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 780 0 1 {name=l42 sig_type=std_logic lab=LSINK2}
 T {dummy loads, S and X on SA} 1080 800 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RSINK2
-L=115
+L=108
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -314,7 +317,7 @@ C {lab_pin.sym} 1180 900 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {Their sinks make TA, and so TR, also
 supply what the chain's own sinks draw,
 so the cells' mean current holds at I_T / 3.
-115k leaves them a little above that
+108k leaves them a little above that
 share, which levels the cold drift.} 1230 890 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1060 200 0 0 {name=l17 sig_type=std_logic lab=SA}
 T {three units of TR} 1140 90 0 0 0.25 0.25 {layer=8}
@@ -330,7 +333,7 @@ T {wire-load estimate} 1230 300 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 990 300 0 0 {name=MFA
 L=4.8
-W=50
+W=51
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

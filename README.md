@@ -1,6 +1,6 @@
 # bhal
 
-bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 7.1 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
+bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 7.0 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
 
 ```
             VREF  VCM                     IREF  TRIM[3:0]
@@ -21,30 +21,30 @@ IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
+Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.90 kHz | 19.88 kHz | 19.95 kHz | extracted core |
-| -3 dB frequency, f3db_hz of the f0 bench (stretch) | 19 to 21 kHz | 19.66 kHz | 19.25 kHz | 20.16 kHz | extracted core |
+| f0 (natural frequency) | 19 to 21 kHz | 19.94 kHz | 19.92 kHz | 19.97 kHz | extracted core |
+| -3 dB frequency, f3db_hz of the f0 bench (stretch) | 19 to 21 kHz | 19.69 kHz | 19.30 kHz | 20.18 kHz | extracted core |
 | THD, 400 mVpp at 5 kHz | 1% max | 0.24% | 0.35% | 0.19% | extracted core |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.6 uV | | | extracted core |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.5 uV | | | extracted core |
 | Step overshoot, 0.4 to 0.8 V | 10% max | 3.5% | 3.2% | 4.1% | extracted core |
 | Output offset sigma, 30 samples | 6 mV max, tt | 2.12 mV | | | extracted core |
-| Supply power at 1.8 V | 18 uW max, tt | 7.1 uW | | | extracted core |
+| Supply power at 1.8 V | 18 uW max, tt | 7.0 uW | | | extracted core |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted core |
-| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 63.8 dB | 56.8 dB | extracted core |
-| Servo phase margin | 45 deg min | 67.0 deg | 61.5 deg | 70.6 deg | extracted core |
-| Start-up settling | 1000 us max | 115 us | 124 us | 104 us | extracted core |
-| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.90 kHz | 19.88 kHz | 19.95 kHz | extracted core |
+| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 63.7 dB | 56.8 dB | extracted core |
+| Servo phase margin | 45 deg min | 69.7 deg | 62.9 deg | 75.9 deg | extracted core |
+| Start-up settling | 1000 us max | 114 us | 123 us | 104 us | extracted core |
+| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.94 kHz | 19.92 kHz | 19.97 kHz | extracted core |
 | OTA area | reported | 9490 um2 | | | layout |
-| Model f0 against transistors | 3% max | 0.013% | 0.015% | 0.017% | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.40% | 0.49% | 0.44% | model |
+| Model f0 against transistors | 3% max | 0.013% | 0.016% | 0.017% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.44% | model |
 | Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model's f0 is 19.91, 19.88 and 19.96 kHz and its Q 0.704, 0.690 and 0.722, and it reads THD at 5 kHz as 0.24, 0.36 and 0.19% against 0.24, 0.35 and 0.19% on the transistors. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.25 kHz at ss_cold. doc/layout.md sets each row on the schematic beside the extracted core.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model's f0 is 19.94, 19.92 and 19.98 kHz and its Q 0.704, 0.690 and 0.722, and it reads THD at 5 kHz as 0.24, 0.35 and 0.19% against 0.24, 0.35 and 0.19% on the transistors. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.30 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core.
 
 The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
 
@@ -52,16 +52,16 @@ The project's own rows follow. The first group runs on the extracted core in sig
 |---|---|---|---|---|---|
 | THD, 400 mVpp at 10 kHz | 1% max | 0.45% | 0.55% | 0.48% | extracted core |
 | THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.45% | 0.55% | 0.48% | extracted core |
-| Model THD at 10 kHz against transistors | 20% max | -10.0% | -11.2% | -8.8% | model |
+| Model THD at 10 kHz against transistors | 20% max | -9.8% | -11.2% | -8.5% | model |
 | Dynamic range within the rated IN range (stretch) | 62 dB min | 61.7 dB | 63.2 dB | 60.3 dB | model |
-| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0012 dB | 0.0047 dB | extracted core |
-| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.76 and 19.64 kHz | | | extracted core |
-| f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.36% | -1.23% | extracted core |
-| f0 held at -40 and 105 C, tt | 1.5% max | -0.74 and -1.31% | | | extracted core |
-| f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.21 to 20.67 kHz | 19.30 to 20.64 kHz | extracted core |
+| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0012 dB | 0.0048 dB | extracted core |
+| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.80 and 19.66 kHz | | | extracted core |
+| f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.31% | -1.28% | extracted core |
+| f0 held at -40 and 105 C, tt | 1.5% max | -0.69 and -1.38% | | | extracted core |
+| f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.29 to 20.47 kHz | 19.26 to 20.60 kHz | extracted core |
 | Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.02 mV | -0.09 mV | extracted core |
 
-The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Four of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.43 and 1.73 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) and the load match at ff_hot (-2.04% against 2%) were met before the replica of design note 29 and are missed now, with no attempt yet. The total offset sigma is 2.12 mV against 6 mV. The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
+The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Three of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.43 and 1.73 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) was met before the replica of design note 29 gave the mismatch run a new draw and is missed now, with no attempt yet. The total offset sigma is 2.12 mV against 6 mV. The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
 
 ## 2. Pins
 
@@ -89,7 +89,7 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | One load in each source lead, two tails, no DC load current | the 1.8 V supply leaves no room for a stack or a load drop |
 | Q near 0.707 | the filter must not peak |
 | Load gates referenced to their own terminals through diodes | keeps R independent of the input common mode, as the depletion pair's gate-source tie did |
-| Replica of two load cells with a follower pair and a servo | sets Gm = I_T / dV over temperature, so one trim at 27 C holds |
+| Replica of three load cells with a follower pair and a servo, its current set by a trimmed NMOS sink | sets Gm = I_T / dV over temperature and supply, so one trim at 27 C holds (design note 29) |
 | 200 kOhm and 6.5 pF ahead of OTA1, a pole near 120 kHz | carries the 1 MHz attenuation and keeps ripple from overdriving OTA1, with no capacitor on the loads' common node, which would modulate Gm with the input common level |
 | C1 and C2 at about 23 pF and 10.2 pF node totals | the OTAs' excess phase raises f0 and Q, so the arrays are sized by the f0 bench's fit with the trim range centred and Q near 0.72 at ff_hot |
 | Trim code on pins, no logic | the host's register or fuses hold the code |
@@ -113,9 +113,9 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make check` | netlists, layout, pytest, `signoff run` on every configuration, then `make model` and `make datasheet` |
 | `make plots` | the same as `make datasheet` |
 
-bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 3.22 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 1.10, tail 0.88, n14 1.77, n23 2.08 and p12 0.71 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 6 to 8 (sigma 0.70 codes), because mismatch in the bias, replica and loads moves Gm.
+bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 2.80 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.75, tail 0.77, n14 2.24, n23 1.93 and p12 0.94 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 5 to 9 (sigma 0.97 codes), because mismatch in the bias, replica and loads moves Gm. Before design note 29 the same draw gave a sigma of 0.70 codes. Design note 29 discusses the replica's share of that spread, which was not split by device.
 
-The trim sets I_T = IREF (24 + code) / 31. One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings lie within 3 to 12 (doc/corners.md). `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows trim_code (1 to 14) and trim_f0 (19 to 21 kHz) of benches/trim_coverage.toml judge every sample. On 2026-12-25 (seed 7) every code lay within 2 to 13, and 8 samples at ss_rc_low ended between 18.47 and 18.99 kHz at -40 C and 1.62 V, which doc/corners.md lists. The target exits non-zero while a sample misses.
+The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-25 (seed 7) every code lay within 2 to 14 and every f0 within 19.04 to 20.28 kHz, and the three-sigma row missed at both crossings (18.89 and 18.99 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
 CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 717 s. pytest reported 117 passed. The spec rows of `signoff run signoff/bhal.toml` took 226 s and its two planted faults 15 s, the drawn core's checks, f0 and fault in signoff/bhal_ota.toml about 25 s, and the design review rows of signoff/bhal_review.toml 44 s. `make model` and `make datasheet` took most of the rest. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote were identical to the committed ones. CI aims at 30 minutes.
 

@@ -30,7 +30,7 @@ The table gives the checks of the drawn core from `signoff run signoff/bhal_ota.
 | DRC, Magic's full rules and the kit's KLayout deck | no violation (antenna and density rules not run) |
 | LVS, netgen against the schematic netlist | 38 devices and 9 ports match, dummies dropped |
 | Extraction | capacitance only, the netlist that the run simulates is left in build/signoff/bhal_ota/netlists/bhal_ota.spice |
-| f0 with both OTAs extracted | 19.96, 19.10 and 19.82 kHz at tt, ss_cold and ff_hot |
+| f0 with both OTAs extracted | 19.94, 19.92 and 19.97 kHz at tt, ss_cold and ff_hot |
 | Area | 9490 um2, reported only |
 | Planted fault pair_drain_on_sn | caught by lvs |
 
@@ -38,39 +38,39 @@ The planted fault moves the SN strap's first via over the input pair from M2's o
 
 ## 3. Extraction against the schematic
 
-The table compares each row of the whole filter on the schematic netlists with the same row with both OTAs from the extracted core. The schematic figures come from `signoff sim signoff/bhal.toml f0 ac thd thd10k step noise power servo startup ripple --schematic --corner tt,ss_cold,ff_hot` and the extracted ones from `signoff run signoff/bhal.toml`, both on 2026-12-25. In both, the bias and the replica are their schematics. The offset row's mismatch samples were not repeated on the schematic, and its extracted figure is in the README.
+The table compares each row of the whole filter on the schematic netlists with the same row with both OTAs from the extracted core. The schematic figures come from `signoff sim signoff/bhal.toml f0 ac thd thd10k step noise power servo startup ripple --schematic --corner tt,ss_cold,ff_hot --samples 0` and the extracted ones from `signoff run signoff/bhal.toml`, both on 2026-12-25 with the replica of design note 29. In both, the bias and the replica are their schematics. The offset row's mismatch samples were not repeated on the schematic, and its extracted figure is in the README.
 
 | Row | Corner | Schematic | Extracted core | Shift |
 |---|---|---|---|---|
-| f0 | tt | 20.04 kHz | 19.96 kHz | -0.08 kHz |
-| f0 | ss_cold | 19.17 kHz | 19.10 kHz | -0.07 kHz |
-| f0 | ff_hot | 19.91 kHz | 19.82 kHz | -0.09 kHz |
-| THD, 400 mVpp at 5 kHz | tt | 0.23% | 0.23% | +0.00% |
-| THD, 400 mVpp at 5 kHz | ss_cold | 0.37% | 0.37% | +0.00% |
+| f0 | tt | 20.02 kHz | 19.94 kHz | -0.08 kHz |
+| f0 | ss_cold | 20.00 kHz | 19.92 kHz | -0.08 kHz |
+| f0 | ff_hot | 20.07 kHz | 19.97 kHz | -0.09 kHz |
+| THD, 400 mVpp at 5 kHz | tt | 0.23% | 0.24% | +0.00% |
+| THD, 400 mVpp at 5 kHz | ss_cold | 0.35% | 0.35% | +0.00% |
 | THD, 400 mVpp at 5 kHz | ff_hot | 0.19% | 0.19% | +0.00% |
-| THD, 400 mVpp at 10 kHz | tt | 0.47% | 0.43% | -0.04% |
-| THD, 400 mVpp at 10 kHz | ss_cold | 0.54% | 0.53% | -0.01% |
-| THD, 400 mVpp at 10 kHz | ff_hot | 0.52% | 0.45% | -0.07% |
+| THD, 400 mVpp at 10 kHz | tt | 0.47% | 0.45% | -0.02% |
+| THD, 400 mVpp at 10 kHz | ss_cold | 0.55% | 0.55% | +0.00% |
+| THD, 400 mVpp at 10 kHz | ff_hot | 0.53% | 0.48% | -0.06% |
 | Output noise, 10 Hz to 200 kHz | tt | 127.9 uV | 127.5 uV | -0.4 uV |
 | Step overshoot | tt | 3.51% | 3.54% | +0.03% |
-| Step overshoot | ss_cold | 3.14% | 3.16% | +0.01% |
-| Step overshoot | ff_hot | 4.06% | 4.11% | +0.06% |
-| Supply power | tt | 6.51 uW | 6.51 uW | +0.00 uW |
+| Step overshoot | ss_cold | 3.14% | 3.16% | +0.02% |
+| Step overshoot | ff_hot | 4.05% | 4.11% | +0.06% |
+| Supply power | tt | 6.98 uW | 6.98 uW | +0.00 uW |
 | Gain at 1 kHz | tt | -0.0031 dB | -0.0031 dB | +0.0000 dB |
 | Attenuation at 1 MHz | tt | 59.5 dB | 60.2 dB | +0.7 dB |
-| Attenuation at 1 MHz | ss_cold | 63.6 dB | 64.0 dB | +0.4 dB |
-| Attenuation at 1 MHz | ff_hot | 55.8 dB | 56.9 dB | +1.1 dB |
-| Servo phase margin | tt | 64.7 deg | 65.0 deg | +0.3 deg |
-| Servo phase margin | ss_cold | 59.1 deg | 59.4 deg | +0.3 deg |
-| Servo phase margin | ff_hot | 66.8 deg | 67.2 deg | +0.3 deg |
-| Start-up settling | tt | 104.6 us | 105.7 us | +1.1 us |
-| Start-up settling | ss_cold | 116.1 us | 117.2 us | +1.0 us |
-| Start-up settling | ff_hot | 95.7 us | 96.6 us | +0.9 us |
+| Attenuation at 1 MHz | ss_cold | 63.4 dB | 63.7 dB | +0.4 dB |
+| Attenuation at 1 MHz | ff_hot | 55.7 dB | 56.8 dB | +1.1 dB |
+| Servo phase margin | tt | 69.4 deg | 69.7 deg | +0.2 deg |
+| Servo phase margin | ss_cold | 62.7 deg | 62.9 deg | +0.2 deg |
+| Servo phase margin | ff_hot | 75.7 deg | 75.9 deg | +0.2 deg |
+| Start-up settling | tt | 113.2 us | 114.3 us | +1.1 us |
+| Start-up settling | ss_cold | 122.0 us | 123.0 us | +1.0 us |
+| Start-up settling | ff_hot | 102.8 us | 103.7 us | +0.9 us |
 | Peaking, 100 Hz to 20 kHz | tt | 0.0004 dB | 0.0003 dB | 0.0000 dB |
-| Peaking, 100 Hz to 20 kHz | ss_cold | 0.0014 dB | 0.0014 dB | +0.0000 dB |
-| Peaking, 100 Hz to 20 kHz | ff_hot | 0.0038 dB | 0.0043 dB | +0.0004 dB |
+| Peaking, 100 Hz to 20 kHz | ss_cold | 0.0012 dB | 0.0012 dB | 0.0000 dB |
+| Peaking, 100 Hz to 20 kHz | ff_hot | 0.0043 dB | 0.0048 dB | +0.0005 dB |
 | OUT shift under 1 MHz ripple | tt | 0.00 mV | -0.05 mV | -0.05 mV |
-| OUT shift under 1 MHz ripple | ss_cold | 0.01 mV | -0.03 mV | -0.03 mV |
+| OUT shift under 1 MHz ripple | ss_cold | 0.01 mV | -0.02 mV | -0.03 mV |
 | OUT shift under 1 MHz ripple | ff_hot | 0.00 mV | -0.09 mV | -0.09 mV |
 
 The extracted wiring adds capacitance at the OTA's inner nodes, which lowers f0 by about 0.4% and leaves Q within 0.001. The 1 MHz attenuation rises by up to 1.1 dB. The design review's rows that read device operating points (headroom, load resistance, Gm and the offset split) stay on the schematic, because the extracted netlist keeps no device names (design note 16).
