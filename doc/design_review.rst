@@ -223,7 +223,7 @@ A third review ran the filter on the extracted core with its own decks. It agree
      - Fix
      - Test and result
    * - X1
-     - f0 fell 3.3% from 27 C and 1.8 V to -40 C and 1.62 V at ss_cold and 1.6% at both of tt's temperature ends, against a trim step of 3.2%. At ss_cold the part read 19.10 kHz, and 30 samples with seed 4242, each with its own trim, read a mean of 19.30 kHz with a sigma of 273 Hz, so four samples and the mean less three sigma (18.48 kHz) fell under 19 kHz.
+     - f0 fell 3.3% from 27 C and 1.8 V to -40 C and 1.62 V at ss_cold and 1.6% at both of tt's temperature ends, against a trim step of 3.2%. At ss_cold the part read 19.10 kHz, and in the review's run 30 samples with seed 4242, each with its own trim, read a mean of 19.30 kHz with a sigma of 273 Hz, so four samples and the mean less three sigma (18.48 kHz) fell under 19 kHz.
      - The drift was taken apart by suspect (design note 26). The replica's current no longer follows TR's Vsd. A second trimmed NMOS array in the bias sinks I_T from the follower MFA, bleeders take TA's excess, and a copy of one bleeder takes the same excess off TR. Dummy load cells on SA make TR also supply the chain's gate-bias sink current, and three replica cells at I_T / 3 cut the cells' sinh error (design note 29). The trim aims at 20.13 kHz, which centres f0 over temperature (design note 30).
      - Rows f0_hold and f0_hold_ends, drift within 1.5%: 0, -1.31 and -1.28% at the corners and -0.69 and -1.38% at -40 and 105 C. Row f0: 19.94, 19.92 and 19.97 kHz. Row trim_f0_3sigma, 30 samples each with its own trim: 19.29 to 20.47 kHz at ss_cold and 19.26 to 20.60 kHz at ff_hot. The review's draw at ss_cold (seed 4242) and the crossings, where the drift still exceeds 1.5%, are in doc/corners.md and signoff/pending.
    * - X2

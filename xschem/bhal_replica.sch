@@ -140,7 +140,7 @@ T {95k for six sinks. The replica cells sit
 up to 0.15 V above the OTA loads, so their
 gate-bias sinks see more Vds. The drop
 lowers the sinks' Vgs to draw the OTA's
-current.} 630 440 0 0 0.25 0.25 {layer=8}
+current.} 440 1030 0 0 0.25 0.25 {layer=8}
 
 C {capa.sym} 200 750 0 0 {name=CWRB
 m=1
@@ -318,7 +318,7 @@ T {Their sinks make TA, and so TR, also
 supply what the chain's own sinks draw,
 so the cells' mean current holds at I_T / 3.
 108k leaves them a little above that
-share, which levels the cold drift.} 1230 890 0 0 0.25 0.25 {layer=8}
+share, which levels the cold drift.} 1200 1030 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1060 200 0 0 {name=l17 sig_type=std_logic lab=SA}
 T {three units of TR} 1140 90 0 0 0.25 0.25 {layer=8}
 
@@ -363,12 +363,12 @@ device="ceramic capacitor"}
 N 940 820 940 870 {lab=ISR}
 C {lab_pin.sym} 940 930 1 0 {name=l46 sig_type=std_logic lab=VSS}
 T {wire-load estimate,
-route to the bias} 800 950 0 0 0.25 0.25 {layer=8}
+route to the bias} 960 880 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1010 620 0 0 {name=l19 sig_type=std_logic lab=ISR}
 T {The loop through BA holds MFA at
 the bias sink's current whatever
 TA's Vsd, and BR takes the same
-excess off TR.} 700 850 0 0 0.25 0.25 {layer=8}
+excess off TR.} 880 1030 0 0 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=FN
 L=12
