@@ -10,7 +10,6 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   ?= magic
-LAYOUT  := build/layout/bhal_ota.gds
 COEFFICIENTS ?= bhal/coefficients.json
 
 PDK_ROOT ?= /opt/pdk
@@ -25,10 +24,14 @@ all: netlists
 # Netlists from the schematics
 # =============================================================================
 
-netlists: $(CELLS:%=$(NETLIST)/%.spice)
+netlists: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/bhal.spice
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wildcard xschem/*.sym) scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
+
+# the whole filter, for LVS of the top cell
+$(NETLIST)/bhal.spice: spice/bhal.spice $(CELLS:%=$(NETLIST)/%.spice) scripts/netlist_top.py
+	$(PYTHON) scripts/netlist_top.py spice/bhal.spice $(CELLS:%=$(NETLIST)/%.spice) --out $@
 
 # =============================================================================
 # Layout
@@ -36,16 +39,27 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wi
 
 # Magic returns 0 after a script error, so the GDS is removed first and
 # its absence is the failure
-$(LAYOUT): layout/bhal_ota.tcl
+LEAVES  := bhal_ota bhal_bias bhal_replica
+LAYOUT  := $(LEAVES:%=build/layout/%.gds)
+DRAWN   := $(filter $(LEAVES:%=signoff/%.toml),$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    layout/bhal_ota.tcl </dev/null >$(@D)/magic.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
-# DRC, LVS and extraction of the drawn OTA core
-layout: netlists $(LAYOUT)
-	$(SIGNOFF) run signoff/bhal_ota.toml --only drc,lvs,pex
+# the whole filter places the leaves' GDS and writes its LEF abstract
+TOP := build/layout/bhal.gds
+$(TOP): $(LAYOUT)
+
+# DRC, LVS and extraction of every drawn block, and the abstract's check
+layout: netlists $(LAYOUT) $(TOP)
+	@for config in $(DRAWN); do \
+	    $(SIGNOFF) run $$config --only drc,lvs,pex || exit 1; \
+	done
+	$(SIGNOFF) run signoff/bhal_filter.toml --only drc,lvs,pex,lef
 
 # =============================================================================
 # Simulation

@@ -67,14 +67,7 @@ C {lab_wire.sym} 500 150 0 0 {name=l1 sig_type=std_logic lab=RA}
 T {the bias diode's unit,
 BR takes its excess} 440 80 0 0 0.25 0.25 {layer=8}
 
-C {capa.sym} 200 230 0 0 {name=CWRA
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 310 180 200 180 {lab=RA}
-N 200 180 200 200 {lab=RA}
-N 200 180 120 180 {lab=RA}
+N 310 180 120 180 {lab=RA}
 N 120 180 120 300 {lab=RA}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=BR
@@ -97,9 +90,6 @@ C {lab_pin.sym} 150 330 0 1 {name=l33 sig_type=std_logic lab=VSS}
 N 120 360 120 400 {lab=VSS}
 C {lab_pin.sym} 120 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {copy of one BA} 30 420 0 0 0.25 0.25 {layer=8}
-C {lab_pin.sym} 200 260 1 0 {name=l2 sig_type=std_logic lab=VSS}
-T {wire-load
-estimate} 180 215 0 1 0.25 0.25 {layer=8}
 
 C {bhal_load.sym} 400 240 0 0 {name=XLR0}
 C {bhal_load.sym} 400 420 0 1 {name=XLR1}
@@ -141,16 +131,6 @@ up to 0.15 V above the OTA loads, so their
 gate-bias sinks see more Vds. The drop
 lowers the sinks' Vgs to draw the OTA's
 current.} 440 1030 0 0 0.25 0.25 {layer=8}
-
-C {capa.sym} 200 750 0 0 {name=CWRB
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 310 720 200 720 {lab=RB}
-C {lab_pin.sym} 200 780 1 0 {name=l11 sig_type=std_logic lab=VSS}
-T {wire-load
-estimate} 180 735 0 1 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 290 800 0 0 {name=MFB
 L=4.8
@@ -229,8 +209,7 @@ N 720 120 720 0 {lab=VDD}
 N 720 150 830 150 {lab=VSS}
 C {lab_pin.sym} 830 150 0 1 {name=l13 sig_type=std_logic lab=VSS}
 N 720 180 720 480 {lab=FP}
-N 720 480 720 600 {lab=FP}
-N 720 600 720 870 {lab=FP}
+N 720 480 720 870 {lab=FP}
 C {lab_wire.sym} 720 300 0 0 {name=l14 sig_type=std_logic lab=FP}
 N 720 480 1710 480 {lab=FP}
 N 560 900 680 900 {lab=VBN}
@@ -238,17 +217,6 @@ N 720 900 830 900 {lab=VSS}
 N 830 900 830 1000 {lab=VSS}
 N 720 930 720 1000 {lab=VSS}
 T {follower sink, 219 nA} 740 940 0 0 0.25 0.25 {layer=8}
-
-C {capa.sym} 620 650 0 0 {name=CWFP
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 720 600 620 600 {lab=FP}
-N 620 600 620 620 {lab=FP}
-C {lab_pin.sym} 620 680 1 0 {name=l15 sig_type=std_logic lab=VSS}
-T {wire-load
-estimate} 600 635 0 1 0.25 0.25 {layer=8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 990 100 0 0 {name=TA[2:0]
 L=14
@@ -271,8 +239,7 @@ N 1120 100 1120 0 {lab=VDD}
 N 1010 130 1010 200 {lab=SA}
 N 1010 200 1010 230 {lab=SA}
 N 1010 230 1010 270 {lab=SA}
-N 1010 200 1200 200 {lab=SA}
-N 1200 200 1300 200 {lab=SA}
+N 1010 200 1300 200 {lab=SA}
 N 1300 200 1380 200 {lab=SA}
 N 1300 200 1300 350 {lab=SA}
 
@@ -322,15 +289,6 @@ share, which levels the cold drift.} 1200 1030 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1060 200 0 0 {name=l17 sig_type=std_logic lab=SA}
 T {three units of TR} 1140 90 0 0 0.25 0.25 {layer=8}
 
-C {capa.sym} 1200 260 0 0 {name=CWSA
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 1200 200 1200 230 {lab=SA}
-C {lab_pin.sym} 1200 290 1 0 {name=l18 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1230 300 0 0 0.25 0.25 {layer=8}
-
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 990 300 0 0 {name=MFA
 L=4.8
 W=51
@@ -355,15 +313,6 @@ that the bias sinks at ISR} 1030 350 0 0 0.25 0.25 {layer=8}
 
 N 1010 330 1010 820 {lab=ISR}
 N 900 820 1010 820 {lab=ISR}
-C {capa.sym} 940 900 0 0 {name=CWISR
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 940 820 940 870 {lab=ISR}
-C {lab_pin.sym} 940 930 1 0 {name=l46 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-route to the bias} 960 880 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 1010 620 0 0 {name=l19 sig_type=std_logic lab=ISR}
 T {The loop through BA holds MFA at
 the bias sink's current whatever
@@ -402,8 +351,7 @@ N 1420 170 1420 0 {lab=VDD}
 N 1420 200 1530 200 {lab=VSS}
 C {lab_pin.sym} 1530 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 1420 230 1420 500 {lab=FN}
-N 1420 500 1420 600 {lab=FN}
-N 1420 600 1420 870 {lab=FN}
+N 1420 500 1420 870 {lab=FN}
 C {lab_wire.sym} 1420 330 0 0 {name=l21 sig_type=std_logic lab=FN}
 N 1420 500 1710 500 {lab=FN}
 C {lab_pin.sym} 1380 900 0 0 {name=l22 sig_type=std_logic lab=VBN}
@@ -413,17 +361,6 @@ N 1420 930 1420 1000 {lab=VSS}
 T {shift RA, SA down 0.53 V,
 144 um2 for 0.9 mV of
 Vgs mismatch} 1440 250 0 0 0.25 0.25 {layer=8}
-
-C {capa.sym} 1320 650 0 0 {name=CWFN
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 1420 600 1320 600 {lab=FN}
-N 1320 600 1320 620 {lab=FN}
-C {lab_pin.sym} 1320 680 1 0 {name=l23 sig_type=std_logic lab=VSS}
-T {wire-load
-estimate} 1300 635 0 1 0.25 0.25 {layer=8}
 
 C {bhal_servo.sym} 1800 500 0 0 {name=XS}
 C {lab_pin.sym} 1710 520 0 0 {name=l24 sig_type=std_logic lab=VBP}

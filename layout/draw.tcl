@@ -1,0 +1,108 @@
+# -----------------------------------------------------------------------------
+# draw.tcl  wire, via, pin and device primitives for the drawn blocks
+# -----------------------------------------------------------------------------
+
+# coordinates are microns, on the 5 nm grid
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+               [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 {width 0.4}} {
+    rect $layer $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y0 y1 {width 0.4}} {
+    rect $layer [expr {$x - $width / 2}] $y0 [expr {$x + $width / 2}] $y1
+}
+
+proc cut {x y size draw} {
+    set half [expr {$size / 2}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+               [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    $draw
+}
+
+proc via1 {x y} { cut $x $y 0.26 sky130::via1_draw }
+proc via2 {x y} { cut $x $y 0.28 sky130::via2_draw }
+proc stack {x y} { via1 $x $y; via2 $x $y }
+
+# m2 track with a via1 down at each listed x; 0.4 wide covers the via pads
+proc track {y x0 x1 vias} {
+    hwire m2 $y [expr {min($x0, $x1) - 0.15}] [expr {max($x0, $x1) + 0.15}]
+    foreach x $vias { via1 $x $y }
+}
+
+# ring through the centres of its contacts: n ties a well, p the substrate
+proc ring {kind x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    if {$kind eq "n"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+}
+
+# ring tie up to m2
+proc tap {x y} {
+    rect li [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    cut $x $y 0.17 sky130::mcon_draw
+    via1 $x $y
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
+               [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# one kit device centred at x y, with no guard ring of its own
+proc mos {name kind x y w l nf args} {
+    global device
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+                  w $w l $l nf $nf guard 0 {*}$args]
+
+    # the generator centres the outline, so a device with one row of gate
+    # contacts sits off its origin by half the missing row
+    set poly [expr {[string match p* $kind] ? 0.32 : 0.275}]
+    set shift [expr {[string match p* $kind] ? 0.18 : 0.155}]
+    set origin $y
+    if {[dict exists $args botc] && ![dict get $args botc]} { set origin [expr {$y + $shift}] }
+    if {[dict exists $args topc] && ![dict get $args topc]} { set origin [expr {$y - $shift}] }
+    getcell $cell child 0 0 parent [um $x] [um $origin]
+    identify $name
+    set device($name) [list $x $y $w $l $nf $poly]
+}
+
+# diffusion contact k, 0 to nf from the left
+proc sd {name k} {
+    lassign $::device($name) x y w l nf
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# centre of finger j, from the left
+proc finger {name j} {
+    lassign $::device($name) x y w l nf
+    return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# gate contact row, side 1 above and -1 below
+proc gate {name side} {
+    lassign $::device($name) x y w l nf poly
+    return [expr {$y + $side * ($w / 2.0 + $poly)}]
+}
+
+# m1 over the gate contacts of every finger
+proc gatebar {name side} {
+    lassign $::device($name) x y w l nf
+    set half [expr {$l / 2.0 - 0.02}]
+    hwire m1 [gate $name $side] [expr {[finger $name 0] - $half}] \
+        [expr {[finger $name [expr {$nf - 1}]] + $half}] 0.23
+}
+
+# dummy: gate and both contacts on one net
+proc tie {name side} {
+    lassign $::device($name) x y w l nf
+    rect m1 [expr {[sd $name 0] - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.4)}] \
+            [expr {[sd $name $nf] + 0.115}] [expr {[gate $name $side] + $side * 0.115}]
+}

@@ -226,7 +226,7 @@ A longer TR did not help, because its gds hardly falls with L in this kit's bins
 
 Attempt 4 is the fix. The bias block holds a second copy of its trimmed segment array, cascoded NMOS devices whose current does not follow the supply, and sinks I_T from MFA's drain (ISR). TA is three units of TR. The bleeders BA, one a TA unit, take whatever TA gives beyond the sink, and BR, a copy of one of them, takes the same excess off TR, so TR delivers exactly a third of the sink current into RA whatever its Vsd. The cells' mean current was then still I_T / 3 less their gate-bias sinks, which draw 3 to 7 nA each and rise with temperature, so f0 fell 2.6% when hot. Dummy load cells on SA (S and X tied) make TA, and so TR, also supply that current (attempt 5). The cold slope that remained is the cells' sinh law. The replica cell's R at its drop lies below its zero-bias R by an amount that grows as the drop over nVt grows when cold. Three cells at a third of the current, about 37 mV each against 43 mV, cut that error (attempt 6). The dummy cells' resistor then balances the slope. Attempt 7 re-centred f0 with C1 and C2, and the gm row read 0.959, so attempt 8 re-centred it with MFA at 50/4.8 and kept the capacitors. The load-match row (rload) then read -1.43, +0.10 and -2.04% at tt, ss_cold and ff_hot, because the three cells' sinks sat over 110 kOhm. With RSINK at 95 kOhm (attempt 9) it reads -0.75, +0.67 and -1.30%, and the dummy cells over 108 kOhm and MFA at 51/4.8 restore the slope and Gm dV / I_T, 1.003 at tt. A try at 85 kOhm with 102 kOhm and 52/4.8 met both rows too but left 0.07 points at tt, 105 C. Six dummy cells over 108 kOhm draw a little more than the chain's sinks, which levels the cold slope.
 
-With attempt 10 the trim codes are 7, 11 and 4 at tt, ss_cold and ff_hot, f0 at ss_cold reads 19.92 kHz, and the f0_hold rows hold with at least 0.12 points to spare (`signoff run signoff/bhal.toml`, 2026-12-25). Attempts 8 to 10 were also run at the crossings, where the drift is larger (doc/corners.md, section 3). Attempts 4 to 9 drew TR and TA at 8.5/14 and the bleeders at 1/4, so the bleed was about a third of TR's current, and the bleeders' threshold mismatch passed into the chain current. Thirty samples at tt found codes with a sigma of 1.18 (`signoff sim signoff/bhal_review.toml pairs --corner tt --samples 30 --seed 7`) against 0.70 before the change. In attempt 10 TR and TA are the bias diode's 7.5/14 unit, which leaves a bleed near a tenth of I_T at tt and still covers the chain's sinks at ff_rc_high, and the bleeders are 2/16. At 4/8 they read a code sigma of 0.96 (`signoff sim signoff/bhal.toml f0 --corner tt --samples 30 --seed 7`, 2026-12-25), but the lower bleed let ISR fall, and the bias row's margin, which includes the sink array under ISR, read 54 mV at ff_hot. At 2/16, the same area with a higher Vgs, it reads 131 mV there, and `make mc SEED=7` reads a code sigma of D10SIGMA. What remains is TR against the mean of the TA units. The chain carries only about two thirds of TR's current, so that mismatch weighs 1.5 times more than TR's own did before. The bleeders add about 0.1 uA and the sink array 39 units of 2/16 and 1/2. TA, BA and the dummy cells are vector instances, which no probe reaches, so the headroom bench reads TR and BR in their place. Their gates and, with RA held on SA, their drains are shared.
+With attempt 10 the trim codes are 7, 11 and 4 at tt, ss_cold and ff_hot, f0 at ss_cold reads 19.92 kHz, and the f0_hold rows hold with at least 0.12 points to spare (`signoff run signoff/bhal.toml`, 2026-12-25). Attempts 8 to 10 were also run at the crossings, where the drift is larger (doc/corners.md, section 3). Attempts 4 to 9 drew TR and TA at 8.5/14 and the bleeders at 1/4, so the bleed was about a third of TR's current, and the bleeders' threshold mismatch passed into the chain current. Thirty samples at tt found codes with a sigma of 1.18 (`signoff sim signoff/bhal_review.toml pairs --corner tt --samples 30 --seed 7`) against 0.70 before the change. In attempt 10 TR and TA are the bias diode's 7.5/14 unit, which leaves a bleed near a tenth of I_T at tt and still covers the chain's sinks at ff_rc_high, and the bleeders are 2/16. At 4/8 they read a code sigma of 0.96 (`signoff sim signoff/bhal.toml f0 --corner tt --samples 30 --seed 7`, 2026-12-25), but the lower bleed let ISR fall, and the bias row's margin, which includes the sink array under ISR, read 54 mV at ff_hot. At 2/16, the same area with a higher Vgs, it reads 131 mV there, and `make mc SEED=7` reads a code sigma of 0.97 (2026-12-25). What remains is TR against the mean of the TA units. The chain carries only about two thirds of TR's current, so that mismatch weighs 1.5 times more than TR's own did before. The bleeders add about 0.1 uA and the sink array 39 units of 2/16 and 1/2. TA, BA and the dummy cells are vector instances, which no probe reaches, so the headroom bench reads TR and BR in their place. Their gates and, with RA held on SA, their drains are shared.
 
 ## 30. Trim target against the temperature drift
 
