@@ -66,15 +66,15 @@ layout: netlists $(LAYOUT) $(TOP)
 # =============================================================================
 
 # AC, step and 5 kHz THD of the whole filter at one corner
-sim: netlists
+sim: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim signoff/bhal.toml ac step thd --corner $(CORNER)
 
 # the trim search of every corner, read from the f0 bench
-trim: netlists
+trim: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot
 
 # the three corners of the specification on the main benches
-corners: netlists
+corners: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim signoff/bhal.toml f0 ac thd thd10k step servo startup --corner tt,ss_cold,ff_hot
 
 # crossings of the ranges beyond CI, recorded in doc/corners.md; every
@@ -82,7 +82,7 @@ corners: netlists
 CROSS        = f0 ac thd thd10k step servo
 CROSS_REVIEW = headroom
 CROSSINGS    = sf_cold,fs_hot,ss_rc_low,ff_rc_high
-crossings: netlists
+crossings: netlists $(LAYOUT) $(TOP)
 	@status=0; \
 	for at in "ss_cold --at temp=105" "ff_hot --at temp=-40" "ff_hot --at vdd=1.62"; do \
 	    $(SIGNOFF) sim signoff/bhal.toml $(CROSS) --corner $$at || status=1; \
@@ -93,11 +93,11 @@ crossings: netlists
 	exit $$status
 
 # f0 at every trim code, at the sign-off corners and the crossings' processes
-codes: netlists
+codes: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim benches/crossings.toml codes --corner tt,ss_cold,ff_hot,$(CROSSINGS)
 
 # fixed-seed mismatch samples of the offset bench; SEED=N picks another fixed draw
-mc: netlists
+mc: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 	$(SIGNOFF) sim signoff/bhal_review.toml pairs --corner tt --samples 30 $(if $(SEED),--seed $(SEED))
 
@@ -108,7 +108,7 @@ mc: netlists
 # Every sample at the passives crossings searches its own code, and the
 # rows of benches/trim_coverage.toml judge each sample.
 TRIM_SEED ?= 7
-mc-trim: netlists $(LAYOUT)
+mc-trim: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim -j 4 benches/trim_coverage.toml f0 --corner ss_rc_low,ff_rc_high \
 	    --samples 30 --seed $(TRIM_SEED)
 
@@ -127,15 +127,16 @@ mc-trim: netlists $(LAYOUT)
 # written with the transistor THD points to the coefficients file
 MODEL_RUNS  := build/signoff/bhal.sim.model/spec/model
 OFFSET_RUNS := build/signoff/bhal.sim.offset/spec/offset
-model: netlists $(LAYOUT)
+model: netlists $(LAYOUT) $(TOP)
 	$(SIGNOFF) sim signoff/bhal.toml model --corner tt,ss_cold,ff_hot
 	$(SIGNOFF) sim signoff/bhal.toml offset --corner tt --samples 30
 	$(PYTHON) -m bhal.fit write --runs $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
 	    --offset $(OFFSET_RUNS) --out $(COEFFICIENTS)
 
-datasheet: $(LAYOUT)
+datasheet: $(LAYOUT) $(TOP)
 	@test -f $(COEFFICIENTS) || { echo "datasheet: $(COEFFICIENTS) is missing; run make model first" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/layout_plot.py
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py --gds $(TOP) --out doc/plots/bhal_layout.png
 	$(PYTHON) scripts/datasheet.py --coefficients $(COEFFICIENTS)
 
 plots: datasheet
@@ -147,7 +148,7 @@ plots: datasheet
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT)
+signoff: netlists $(LAYOUT) $(TOP)
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -16,8 +16,6 @@ foreach cell {bhal_ota bhal_replica bhal_bias} { gds read $out/$cell.gds }
 
 # The blocks wire on m3 and below, so m4 runs north-south and m5 east-west
 # over them. Vias are placed only where a net is meant to join.
-proc via3 {x y} { cut $x $y 0.32 sky130::via3_draw }
-proc via4 {x y} { cut $x $y 1.18 sky130::via4_draw }
 
 # Every m4 column is kept on record, and one that would touch another
 # net's column stops the build.
@@ -144,18 +142,20 @@ place XOTA2 bhal_ota $xOta2 $yOta
 # =============================================================================
 
 # Unit MIM capacitors on a 22 by 21 um pitch over one VSS plate of m3.
-# Rows 1 to 5 hold C1 (A) and C2 (B, and b the 12 um unit) about a common
-# centre: every slot's image through the centre of those rows holds the
-# same capacitor, so a linear gradient moves C1 and C2 alike and Q holds.
-# Row 6 holds the prefilter's CIN (P). A ring of dummies (D) with the top
-# plate tied down gives every unit the same neighbours.
+# Rows 1 to 5 hold C1 (A) and C2 (B) about a common centre: every slot's
+# image through the centre of those rows holds the same capacitor, so a
+# linear gradient moves C1 and C2 alike and Q holds. C1 and C2 both count
+# odd, so the two slots either side of the centre hold one of each, and
+# two inner corners are dummies. Row 6 holds the prefilter's CIN (P). A
+# ring of dummies (D), top plate tied down, gives every unit the same
+# neighbours.
 set capRows {
     {D D D D D D D D D D}
-    {D A B A A A A B A D}
+    {D D B A A A A B A D}
     {D B A A A B A A A D}
-    {D B A A b B A A B D}
+    {D B A A A B A A B D}
     {D A A A B A A A B D}
-    {D A B A A A A B A D}
+    {D A B A A A A B D D}
     {D P P P P P P P P D}
     {D D D D D D D D D D}
 }
@@ -190,7 +190,6 @@ set xN1Bus  [expr {$xArray - 3}]
 set xInfBus [expr {$xArray - 6}]
 set xOutBus [expr {max($xArray + $arrayWidth + 3, $xOta2 + $otaX1 + 2)}]
 set netOf(A) N1
-set netOf(b) OUT
 set netOf(B) OUT
 set netOf(P) INF
 set offset(N1) 4.5
@@ -209,8 +208,7 @@ foreach row $capRows {
             mim $x $y 20 1
         } else {
             set net $netOf($kind)
-            set size [expr {$kind eq "b" ? 12 : 20}]
-            lappend taps($net) [mim $x $y $size 0 $offset($net)]
+            lappend taps($net) [mim $x $y 20 0 $offset($net)]
         }
         incr i
     }

@@ -57,8 +57,6 @@ array set xPad {VDD 1.2 VSS 7.0 VCM 16.0 VREF 42.0 VBP 46.0 VBN 50.0 ISR 54.0 VC
 # Primitives of this block
 # =============================================================================
 
-proc via3 {x y} { cut $x $y 0.32 sky130::via3_draw }
-
 # label an inner net so the extraction keeps its name
 proc netlabel {net layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \

@@ -28,6 +28,8 @@ proc cut {x y size draw} {
 
 proc via1 {x y} { cut $x $y 0.26 sky130::via1_draw }
 proc via2 {x y} { cut $x $y 0.28 sky130::via2_draw }
+proc via3 {x y} { cut $x $y 0.32 sky130::via3_draw }
+proc via4 {x y} { cut $x $y 1.18 sky130::via4_draw }
 proc stack {x y} { via1 $x $y; via2 $x $y }
 
 # m2 track with a via1 down at each listed x; 0.4 wide covers the via pads

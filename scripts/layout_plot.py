@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# layout_plot.py  PNG of the built OTA core layout
+# layout_plot.py  PNG of a built layout, OTA core by default
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -24,6 +24,7 @@ SHOWN = {
     (69, 20),   # met2
     (70, 20),   # met3
     (71, 20),   # met4
+    (72, 20),   # met5
     (89, 44),   # capm
 }
 
