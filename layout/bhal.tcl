@@ -142,18 +142,18 @@ place XOTA2 bhal_ota $xOta2 $yOta
 # =============================================================================
 
 # Unit MIM capacitors on a 22 by 21 um pitch over one VSS plate of m3.
-# Rows 1 to 5 hold C1 (A) and C2 (B) about a common centre: every slot's
-# image through the centre of those rows holds the same capacitor, so a
-# linear gradient moves C1 and C2 alike and Q holds. C1 and C2 both count
-# odd, so the two slots either side of the centre hold one of each, and
-# two inner corners are dummies. Row 6 holds the prefilter's CIN (P). A
-# ring of dummies (D), top plate tied down, gives every unit the same
-# neighbours.
+# Rows 1 to 5 hold C1 (A) and C2 (B, and c the 16 um unit) about a common
+# centre: every slot's image through the centre of those rows holds the
+# same capacitor, so a linear gradient moves C1 and C2 alike and Q holds.
+# Both count odd, so the two slots either side of the centre hold one of
+# each, and two inner corners are dummies. Row 6 holds the prefilter's CIN
+# (P). A ring of dummies (D), top plate tied down, gives every unit the
+# same neighbours.
 set capRows {
     {D D D D D D D D D D}
     {D D B A A A A B A D}
     {D B A A A B A A A D}
-    {D B A A A B A A B D}
+    {D B A A A c A A B D}
     {D A A A B A A A B D}
     {D A B A A A A B D D}
     {D P P P P P P P P D}
@@ -191,6 +191,7 @@ set xInfBus [expr {$xArray - 6}]
 set xOutBus [expr {max($xArray + $arrayWidth + 3, $xOta2 + $otaX1 + 2)}]
 set netOf(A) N1
 set netOf(B) OUT
+set netOf(c) OUT
 set netOf(P) INF
 set offset(N1) 4.5
 set offset(OUT) -4.5
@@ -208,7 +209,8 @@ foreach row $capRows {
             mim $x $y 20 1
         } else {
             set net $netOf($kind)
-            lappend taps($net) [mim $x $y 20 0 $offset($net)]
+            set size [expr {$kind eq "c" ? 16 : 20}]
+            lappend taps($net) [mim $x $y $size 0 $offset($net)]
         }
         incr i
     }

@@ -28,11 +28,10 @@ XOTA2 VDD VSS N1 OUT OUT VBP VBPC VBNC VCTL bhal_ota
 
 * C1, 27 units of 0.81 pF
 * The OTAs' excess phase raises f0 and Q above Gm / (2 pi sqrt(C1 C2)) and
-* sqrt(C2 / C1), so the arrays are sized by the f0 bench's fit with f0
-* centred at code 7 at tt and Q near 0.72 at ff_hot, where the mirror
-* poles lag most. The drawn array's top-plate wiring adds about 0.75 pF on
-* N1 and 0.4 pF on OUT, which one unit of C1 and the 12 um unit of C2
-* once stood for.
+* sqrt(C2 / C1), so the arrays are sized on the whole extracted filter,
+* with Q near 0.72 at ff_hot, where the mirror poles lag most. The drawn
+* array's top-plate wiring adds about 0.75 pF on N1 and 0.4 pF on OUT.
+* The 16 um unit in C2 sets the ratio.
 XC1_00 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_01 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_02 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -61,7 +60,7 @@ XC1_24 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_25 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC1_26 N1  VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* C2, 11 units, with the 0.5 pF load at OUT
+* C2, 10 units and one of 0.52 pF, with the 0.5 pF load at OUT
 XC2_00 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_01 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_02 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -72,6 +71,6 @@ XC2_06 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_07 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_08 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_09 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XC2_10 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XC2_10 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 
 .ends
