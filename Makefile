@@ -16,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 .PHONY: all netlists layout sim check test signoff corners crossings codes mc trim model datasheet plots clean
-.PHONY: mc-trim
+.PHONY: mc-trim model-from-signoff
 
 all: netlists
 
@@ -113,13 +113,6 @@ mc-trim: netlists $(LAYOUT) $(TOP)
 	    --samples 30 --seed $(TRIM_SEED)
 
 # =============================================================================
-# Datasheet
-# =============================================================================
-
-# doc/datasheet.md and doc/plots from the last signoff run of every
-# configuration and the model file. It runs no simulation, so the figures
-# are those of the runs left in build/signoff.
-# =============================================================================
 # Model and datasheet
 # =============================================================================
 
@@ -133,6 +126,17 @@ model: netlists $(LAYOUT) $(TOP)
 	$(PYTHON) -m bhal.fit write --runs $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
 	    --offset $(OFFSET_RUNS) --out $(COEFFICIENTS)
 
+# the same fit from the model and offset benches of the last signoff run,
+# so that make check simulates each of them once
+SIGNOFF_RUNS := build/signoff/bhal/spec
+model-from-signoff:
+	$(PYTHON) -m bhal.fit write --source signoff \
+	    --runs $(SIGNOFF_RUNS)/model/tt $(SIGNOFF_RUNS)/model/ss_cold $(SIGNOFF_RUNS)/model/ff_hot \
+	    --offset $(SIGNOFF_RUNS)/offset --out $(COEFFICIENTS)
+
+# doc/datasheet.md and doc/plots from the last signoff run of every
+# configuration and the model file. It runs no simulation, so the figures
+# are those of the runs left in build/signoff.
 datasheet: $(LAYOUT) $(TOP)
 	@test -f $(COEFFICIENTS) || { echo "datasheet: $(COEFFICIENTS) is missing; run make model first" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/layout_plot.py
@@ -154,7 +158,7 @@ signoff: netlists $(LAYOUT) $(TOP)
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: netlists test signoff model datasheet
+check: netlists test signoff model-from-signoff datasheet
 
 clean:
 	rm -rf build

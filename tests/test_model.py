@@ -218,7 +218,8 @@ def test_garbled_sweep_file_fails(name):
 
 def test_passives_of_the_biquad():
     caps, resistor, load = read_passives()
-    assert len(caps["N1"]) == 28 and len(caps["OUT"]) == 12
+    assert len(caps["N1"]) == 27 and len(caps["OUT"]) == 11
+    assert sorted(set(caps["OUT"])) == [(16.0, 16.0), (20.0, 20.0)]
     assert resistor == ("IN", "INF", 200.0)
     assert load == pytest.approx(0.5e-12)
 
