@@ -152,11 +152,20 @@ plots: datasheet
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, three at a time beside the long whole-filter
+# run; each log is printed whole when its run ends, and any failure fails
+# the target once all have ended.
+RUN_LOGS := $(CONFIGS:signoff/%.toml=build/runs/%.log)
+
 signoff: netlists $(LAYOUT) $(TOP)
-	@for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@rm -rf build/runs
+	$(MAKE) -k -j 3 --no-print-directory $(RUN_LOGS)
+
+build/runs/%.log:
+	@mkdir -p $(@D)
+	@$(SIGNOFF) run signoff/$*.toml >$@.part 2>&1; status=$$?; \
+	    echo "== $(SIGNOFF) run signoff/$*.toml"; cat $@.part; \
+	    test $$status -eq 0 && mv $@.part $@
 
 check: netlists test signoff model-from-signoff datasheet
 

@@ -21,47 +21,51 @@ IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
 
 ## 1. Results
 
-Both OTAs are simulated from the extracted netlist of the drawn core (layout/bhal_ota.tcl, capacitance only), and the bias and the replica from their xschem schematics, with the kit's junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/bhal.toml` on 2026-12-25, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of one extracted OTA with its bias and replica, the passives and the whole filter. The trim code is searched once per process at 27 C and 1.8 V and then held.
+The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top, which lacks the top-level wiring (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| f0 (natural frequency) | 19 to 21 kHz | 19.94 kHz | 19.92 kHz | 19.97 kHz | extracted core |
-| -3 dB frequency, f3db_hz of the f0 bench (stretch) | 19 to 21 kHz | 19.69 kHz | 19.30 kHz | 20.18 kHz | extracted core |
-| THD, 400 mVpp at 5 kHz | 1% max | 0.24% | 0.35% | 0.19% | extracted core |
-| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.5 uV | | | extracted core |
-| Step overshoot, 0.4 to 0.8 V | 10% max | 3.5% | 3.2% | 4.1% | extracted core |
-| Output offset sigma, 30 samples | 6 mV max, tt | 2.12 mV | | | extracted core |
-| Supply power at 1.8 V | 18 uW max, tt | 7.0 uW | | | extracted core |
-| Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted core |
-| Attenuation at 1 MHz | 50 dB min | 60.2 dB | 63.7 dB | 56.8 dB | extracted core |
-| Servo phase margin | 45 deg min | 69.7 deg | 62.9 deg | 75.9 deg | extracted core |
-| Start-up settling | 1000 us max | 114 us | 123 us | 104 us | extracted core |
-| f0 of the drawn core, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 19.94 kHz | 19.92 kHz | 19.97 kHz | extracted core |
+| f0 (natural frequency) | 19 to 21 kHz | 19.97 kHz | 20.01 kHz | 19.91 kHz | extracted filter |
+| -3 dB frequency, f3db_hz of the f0 bench (stretch) | 19 to 21 kHz | 19.58 kHz | 19.24 kHz | 20.00 kHz | extracted filter |
+| THD, 400 mVpp at 5 kHz | 1% max | 0.24% | 0.36% | 0.20% | extracted filter |
+| Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.8 uV | | | extracted filter |
+| Step overshoot, 0.4 to 0.8 V | 10% max | 3.4% | 3.0% | 4.0% | extracted filter |
+| Output offset sigma, 30 samples | 6 mV max, tt | 3.93 mV | | | extracted filter |
+| Supply power at 1.8 V | 18 uW max, tt | 7.0 uW | | | extracted filter |
+| Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted filter |
+| Attenuation at 1 MHz | 50 dB min | 60.3 dB | 63.8 dB | 57.0 dB | extracted filter |
+| Servo phase margin | 45 deg min | 71.3 deg | 63.6 deg | 78.5 deg | extracted filter |
+| Start-up settling | 1000 us max | 114 us | 124 us | 102 us | extracted filter |
+| f0 of the whole drawn filter, `signoff run signoff/bhal_filter.toml` | 19 to 21 kHz | 19.97 kHz | 20.01 kHz | 19.91 kHz | extracted filter |
+| f0 with both cores extracted, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 20.31 kHz | 19.71 kHz | 20.31 kHz | extracted core |
 | OTA area | reported | 9490 um2 | | | layout |
-| Model f0 against transistors | 3% max | 0.013% | 0.016% | 0.017% | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.44% | model |
-| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
+| Model f0 against transistors | 3% max | 0.014% | 0.016% | 0.019% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.40% | 0.48% | 0.44% | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 68.8 dB | 69.8 dB | 65.8 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model's f0 is 19.94, 19.92 and 19.98 kHz and its Q 0.704, 0.690 and 0.722, and it reads THD at 5 kHz as 0.24, 0.35 and 0.19% against 0.24, 0.35 and 0.19% on the transistors. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.30 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's own filter, which lacks the top-level wiring, found 6, 9 and 3, and the model's f0 is 20.30, 19.66 and 20.33 kHz with Q 0.695, 0.681 and 0.714. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter.
 
-The project's own rows follow. The first group runs on the extracted core in signoff/bhal.toml, and the model rows come from the model bench.
+The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| THD, 400 mVpp at 10 kHz | 1% max | 0.45% | 0.55% | 0.48% | extracted core |
-| THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.45% | 0.55% | 0.48% | extracted core |
-| Model THD at 10 kHz against transistors | 20% max | -9.8% | -11.2% | -8.5% | model |
-| Dynamic range within the rated IN range (stretch) | 62 dB min | 61.7 dB | 63.2 dB | 60.3 dB | model |
-| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0003 dB | 0.0012 dB | 0.0048 dB | extracted core |
-| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.80 and 19.66 kHz | | | extracted core |
-| f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.31% | -1.28% | extracted core |
-| f0 held at -40 and 105 C, tt | 1.5% max | -0.69 and -1.38% | | | extracted core |
-| f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.29 to 20.47 kHz | 19.26 to 20.60 kHz | extracted core |
-| Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.02 mV | -0.09 mV | extracted core |
+| THD, 400 mVpp at 10 kHz | 1% max | 0.48% | 0.58% | 0.51% | extracted filter |
+| THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.48% | 0.58% | 0.51% | extracted filter |
+| Model THD at 10 kHz against transistors | 20% max | -10.8% | -13.7% | -8.9% | model |
+| Dynamic range within the rated IN range (stretch) | 62 dB min | 61.5 dB | 62.9 dB | 60.1 dB | model |
+| Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0006 dB | 0.0015 dB | 0.0019 dB | extracted filter |
+| f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.83 and 19.69 kHz | | | extracted filter |
+| f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.34% | -1.31% | extracted filter |
+| f0 held at -40 and 105 C, tt | 1.5% max | -0.69 and -1.38% | | | extracted filter |
+| f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.24 to 20.65 kHz | 19.25 to 20.57 kHz | extracted filter |
+| Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.02 mV | -0.09 mV | extracted filter |
+| Servo phase margin with the replica extracted, `signoff run signoff/bhal_replica.toml` | 45 deg min | 70.0 deg | 62.3 deg | 76.7 deg | extracted replica |
+| f0 with the bias extracted, `signoff run signoff/bhal_bias.toml` | 19 to 21 kHz | 20.40 kHz | 19.79 kHz | 19.65 kHz | extracted bias |
+| Area of the whole filter, replica and bias | reported | 126712, 15050 and 12134 um2 | | | layout |
 
-The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted core keeps no device names. Three of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.43 and 1.73 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) was met before the replica of design note 29 gave the mismatch run a new draw and is missed now, with no attempt yet. The total offset sigma is 2.12 mV against 6 mV. The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
+The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted netlists keep no device names. Three of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.44 and 1.74 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) was met before the replica of design note 29 gave the mismatch run a new draw and is missed now, with no attempt yet. The total offset sigma is 3.93 mV against 6 mV on the whole extracted filter, against 2.12 mV with the core alone extracted, because the flat netlist numbers its devices anew and draws each sample afresh (with seed 7 it reads 2.48 mV against 2.80 mV, doc/layout.md, section 4). The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
 
 ## 2. Pins
 
@@ -107,15 +111,15 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make crossings` | the crossings of the ranges beyond CI, recorded in doc/corners.md |
 | `make mc SEED=7` | 30 fixed-seed mismatch samples of the offset and pairs benches; without SEED, the sign-off tool's own draw |
 | `make mc-trim` | 30 fixed-seed mismatch samples at ss_rc_low and ff_rc_high, each with its own trim search, judged by benches/trim_coverage.toml (`TRIM_SEED=` picks another draw) |
-| `make layout` | the OTA core from layout/bhal_ota.tcl, then the drc, lvs and pex checks of `signoff run signoff/bhal_ota.toml` |
+| `make layout` | the leaf cells and the whole filter from layout/, with the LEF abstract build/layout/bhal.lef, then the drc, lvs and pex checks of each leaf's configuration and the drc, lvs, pex and lef checks of signoff/bhal_filter.toml |
 | `make model` | the model bench at tt, ss_cold and ff_hot, the 30 offset samples and nine transistor THD points at tt, fitted and written to bhal/coefficients.json |
-| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plot from KLayout's Python module |
-| `make check` | netlists, layout, pytest, `signoff run` on every configuration, then `make model` and `make datasheet` |
+| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plots of the core and the whole filter from KLayout's Python module |
+| `make check` | netlists, layout, pytest, `signoff run` on every configuration (three at a time), the model file fitted from the model and offset benches of that run of signoff/bhal.toml, then `make datasheet` |
 | `make plots` | the same as `make datasheet` |
 
 bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 2.80 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.75, tail 0.77, n14 2.24, n23 1.93 and p12 0.94 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 5 to 9 (sigma 0.97 codes), because mismatch in the bias, replica and loads moves Gm. Before design note 29 the same draw gave a sigma of 0.70 codes. Design note 29 discusses the replica's share of that spread, which was not split by device.
 
-The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-25 (seed 7) every code lay within 2 to 14 and every f0 within 19.04 to 20.28 kHz, and the three-sigma row missed at both crossings (18.89 and 18.99 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
+The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by about 3.5% (doc/datasheet.md, section 4), and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-25 (seed 7), with the core alone extracted and before the arrays of design note 31, every code lay within 2 to 14 and every f0 within 19.04 to 20.28 kHz, and the three-sigma row missed at both crossings (18.89 and 18.99 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
 CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 855 s. pytest reported 122 passed. The spec rows of `signoff run signoff/bhal.toml` took 360 s, most of it the 60 mismatch samples of trim_f0_3sigma with their own trim searches, and its two planted faults 19 s. The drawn core's checks, f0 and fault in signoff/bhal_ota.toml took about 25 s, and the design review rows of signoff/bhal_review.toml 59 s. `make model` and `make datasheet` took most of the rest. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote differed from the committed ones only in the run date and in the last digits of floating-point fits. CI aims at 30 minutes.
 
@@ -125,12 +129,12 @@ CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make c
 |---|---|
 | xschem/ | one hand-drawn schematic and symbol per leaf cell |
 | spice/bhal.spice | the biquad above the leaf cells |
-| layout/ | the Magic script that draws the OTA core |
+| layout/ | one Magic script per drawn cell (bhal_ota, bhal_replica, bhal_bias and the whole filter bhal) and their shared primitives |
 | benches/ | ngspice decks, with the shared fixture and trim search |
 | bhal/ | raw-file reader, measurements and the post-processing command |
-| signoff/ | the configurations (bhal, bhal_ota, bhal_review), the locked limits and the pending list |
+| signoff/ | the configurations (bhal, bhal_filter, bhal_ota, bhal_replica, bhal_bias, bhal_review), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, crossings, layout and datasheet |
-| scripts/ | netlisting, the datasheet generator and the layout plot |
+| scripts/ | netlisting of the leaves and of the whole filter, the datasheet generator and the layout plot |
 
 The reference documents are Peterson and Geiger, 1984, on OTAs with improved common-mode and differential-mode input characteristics, and the lecture notes on operational transconductance amplifiers and current mirrors (translated title).

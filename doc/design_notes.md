@@ -233,3 +233,22 @@ With attempt 10 the trim codes are 7, 11 and 4 at tt, ss_cold and ff_hot, f0 at 
 With attempt 8 of design note 29 every corner's drift from the trim point was negative. At tt f0 fell 0.74% at -40 C and 1.31% at 105 C, so it spanned 0 to -1.31% over the temperature range, and a part trimmed to 20 kHz at 27 C spent the whole range below 20 kHz. Thirty mismatch samples at ss_cold, each with its own trim search (`signoff sim signoff/bhal.toml f0 --corner tt,ss_cold,ff_hot`, 2026-12-25), read f0 after trim with a mean of 19.80 kHz and a sigma of 275 Hz, so the mean less three sigma was 18.97 kHz, under the 19 kHz limit. The sigma is the trim step's quantisation (about 0.9%) and the spread of the drift under mismatch (0.71%).
 
 Fix: the trim search aims at 20.13 kHz, 0.65% above 20 kHz, the middle of that span, so f0 at tt is centred on 20 kHz between -40 and 105 C. The drift itself is unchanged, because the f0_hold rows read f0 against the trim point at the same code. With attempt 10 the span at tt is 0 to -1.38%, and row trim_f0_3sigma reads 19.29 to 20.47 kHz at ss_cold and 19.26 to 20.60 kHz at ff_hot (`signoff run signoff/bhal.toml`, 2026-12-25).
+
+## 31. The whole filter drawn
+
+Four faults came up while the top cell was drawn and first checked.
+
+A via4 placed on a working MIM unit's top plate sat over the generator's own via3 array, which Magic refused ("can't overlap those layers"), because the kit allows no via stacked on a MIM contact. Fix: each working unit takes its via3 array over half of its top plate (the generator's ccov 50), and an m4 tab over the other half carries the via4. A first tab on the plate's right edge came within 0.06 um of the generator's m4 over the bottom-plate contact strip, which is VSS, so the tab sits inside the plate's left half.
+
+A port of the bias that rises to its channel line met one of the rails' risers in the gap left of the replica. Fix: the bias is placed right of that gap, and the top script keeps a record of every m4 column and stops when columns of two nets come within 1.7 um.
+
+The first whole-filter run moved the trim codes from 7, 11 and 4 to 9, 13 and 5, and row f0_hold_ends read -1.61% at tt and 105 C against its 1.5% limit. The extracted top-plate wiring (the m4 plates and tabs and the m5 lines over the m3 plate on VSS) adds 754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, about 3% of C1 and 4% of C2. The hot drift grows with the code, by about 0.12 points a code at tt, a dependence that was not split by device. Fix: the arrays were re-centred on the whole extracted filter. The table gives each attempt with its codes at tt, ss_cold and ff_hot (all on 2026-12-26).
+
+| Attempt | C1 | C2 | Codes | f0_hold_ends, tt 105 C | Peaking, ff_hot | Run |
+|---|---|---|---|---|---|---|
+| 1 | 28 units | 11 units and a 12 um unit | 9, 13, 5 | -1.61% | 0.0073 dB | `signoff run signoff/bhal.toml` |
+| 2 | 27 units | 11 units | 8, 11, 4 | -1.49% | 0.0127 dB | `signoff run signoff/bhal.toml` |
+| 3 | 27 units and a 12 um unit | 11 units | 8, 12, 5 | -1.49% | 0.0064 dB | `signoff sim signoff/bhal.toml f0 ac --corner tt,ss_cold,ff_hot --samples 0` |
+| 4, kept | 27 units | 10 units and a 16 um unit | 7, 11, 4 | -1.38% | 0.0019 dB | `signoff run signoff/bhal.toml` |
+
+Attempt 2 lowered C1 and C2 by the wiring's share but raised Q, and attempt 3 restored Q at code 8, where the hot drift left 0.01 points. Attempt 4 takes 0.29 pF more off C2 than off C1, which brings back the codes that the filter had with the core alone extracted and lowers Q at ff_hot to 0.717. Every row of signoff/bhal.toml holds on the whole extracted filter with it.
