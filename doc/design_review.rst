@@ -113,7 +113,7 @@ The first build, which met every binding row on the schematic netlists, was revi
 4. Planted faults
 -----------------
 
-Each planted fault is a slip that a designer could make, kept as a patch in tests/faults and applied by ``signoff run`` to a copy of the project. The table gives the slip and the row that must catch it. The design is the same with or without these entries. The figures with the faults come from ``signoff run signoff/bhal.toml --only faults`` and ``signoff sim signoff/bhal.toml f0 thd --corner tt,ss_cold,ff_hot`` on a patched copy, with both OTAs extracted, and from ``signoff run signoff/bhal_ota.toml`` for the layout fault, all on 2026-12-25.
+Each planted fault is a slip that a designer could make, kept as a patch in tests/faults and applied by ``signoff run`` to a copy of the project. The table gives the slip and the row that must catch it. The design is the same with or without these entries. The figures with the faults come from ``signoff run signoff/bhal.toml`` on the whole extracted filter and ``signoff run signoff/bhal_ota.toml``, both on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -124,19 +124,19 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
      - Caught by
      - Figure with the fault
    * - swapped_capacitors
-     - The C1 and C2 arrays are swapped between N1 and OUT in spice/bhal.spice, so Q becomes about sqrt(C1 / C2).
+     - The C1 and C2 arrays are swapped between N1 and OUT, in the drawn array of layout/bhal.tcl and in spice/bhal.spice alike, so Q becomes about sqrt(C1 / C2).
      - spec:overshoot
-     - overshoot 58.4, 48.1 and 55.9%, against 3.5, 3.2 and 4.1%
+     - overshoot 49.7 to 62.1% over the three corners, against 3.0 to 4.0%
    * - mfb_sized_as_mfa
-     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (51/4.8 in four fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. The followers then no longer set the designed replica drop, the servo sets a higher load R, and Gm falls by about half, beyond the trim's reach.
+     - The replica follower MFB in xschem/bhal_replica.sch is drawn at MFA's size (51/4.8 in four fingers, in place of 5.6/4.8), as if the follower pair had been copied without resizing. The followers then no longer set the designed replica drop, the servo sets a higher load R, and Gm falls by about half, beyond the trim's reach. This entry is in signoff/bhal_ota.toml, which simulates the replica from its schematic.
      - spec:f0
-     - f0 13.68, 12.40 and 14.98 kHz at code 15
+     - f0 13.05 to 15.77 kHz over the three corners
    * - pair_drain_on_sn
      - In layout/bhal_ota.tcl the SN strap over the input pair takes its first via on contact 1 of M2, a D2 drain, in place of contact 0, an off-by-one slip in the contact index. D2 is shorted to SN and M2's outer source is left open. This entry is in signoff/bhal_ota.toml.
      - lvs
      - LVS reports the mismatch
 
-The second fault must also move a figure of the model. The table compares the model bench's figures with and without it. The run without it is that of ``signoff run signoff/bhal.toml``, and the run with it used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` in a copy of the project with the patch applied, both on 2026-12-25 with both OTAs extracted. The trim search of the faulty copy stops at code 15 at every corner.
+The second fault must also move a figure of the model. The table compares the model bench's figures with and without it, from runs on 2026-12-25 with both OTAs extracted, when the fault was judged in signoff/bhal.toml. The run without it is that of ``signoff run signoff/bhal.toml``, and the run with it used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` in a copy of the project with the patch applied. The trim search of the faulty copy stops at code 15 at every corner. Since the whole filter is simulated from its layout, a schematic slip no longer reaches signoff/bhal.toml, so the entry moved to signoff/bhal_ota.toml; the model comparison was not repeated.
 
 .. list-table::
    :header-rows: 1
