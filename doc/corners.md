@@ -13,19 +13,19 @@ Each of these four searches its own trim code at its process and passives, 27 C 
 
 ## 1. Trim range
 
-The trim sets I_T = IREF (24 + code) / 31 with four binary-weighted bits on pins, so codes 0 to 15 span I_T from 0.77 to 1.26 times IREF. The search picks the code whose f0 lies nearest 20.13 kHz (design note 30). At tt one step moves f0 by 665 Hz (3.3%) at code 7, and the codes span 15.24 to 25.22 kHz. The table gives, for each process and passives set, the code that the search finds at 27 C and 1.8 V and f0 at that code, from `make codes` with the core extracted.
+The trim sets I_T = IREF (24 + code) / 31 with four binary-weighted bits on pins, so codes 0 to 15 span I_T from 0.77 to 1.26 times IREF. The search picks the code whose f0 lies nearest 20.13 kHz (design note 30). At tt one step moves f0 by 666 Hz (3.3%) at code 7, and the codes span 15.26 to 25.25 kHz. The table gives, for each process and passives set, the code that the search finds at 27 C and 1.8 V and f0 at that code, from `make codes` with the core extracted.
 
 | Corner | Code found | f0 at the code | f0 at code 0 | f0 at code 15 |
 |---|---|---|---|---|
-| tt | 7 | 19.89 kHz | 15.24 kHz | 25.22 kHz |
-| ss_cold | 11 | 20.13 kHz | 13.59 kHz | 22.52 kHz |
-| ff_hot | 4 | 20.18 kHz | 17.20 kHz | 28.39 kHz |
-| sf_cold | 7 | 20.18 kHz | 15.44 kHz | 25.63 kHz |
-| fs_hot | 8 | 20.20 kHz | 15.02 kHz | 24.72 kHz |
-| ss_rc_low | 3 | 19.84 kHz | 17.54 kHz | 29.10 kHz |
-| ff_rc_high | 12 | 20.26 kHz | 13.33 kHz | 21.99 kHz |
+| tt | 7 | 19.91 kHz | 15.26 kHz | 25.25 kHz |
+| ss_cold | 11 | 20.22 kHz | 13.65 kHz | 22.63 kHz |
+| ff_hot | 4 | 20.12 kHz | 17.15 kHz | 28.30 kHz |
+| sf_cold | 7 | 20.14 kHz | 15.41 kHz | 25.58 kHz |
+| fs_hot | 8 | 20.29 kHz | 15.08 kHz | 24.82 kHz |
+| ss_rc_low | 4 | 20.47 kHz | 17.42 kHz | 28.91 kHz |
+| ff_rc_high | 11 | 19.84 kHz | 13.44 kHz | 22.17 kHz |
 
-The codes found at the corners and crossings lie within 3 to 12, which leaves three codes at each end for mismatch and the reference current's tolerance.
+The codes found at the corners and crossings lie within 4 to 11, which leaves four codes at each end for mismatch and the reference current's tolerance.
 
 ## 2. Trim under mismatch
 
