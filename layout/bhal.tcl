@@ -120,7 +120,7 @@ set channelTop [expr {$yChannel + $k * 3.2 + 2}]
 set yReplica [expr {$channelTop + 2 - $repY0}]
 set xReplica [expr {$xCentre - ($repX0 + $repX1) / 2}]
 
-# cores level with the replica's foot, with an m4 riser gap on either side
+# cores level with the replica's foot, the rails' riser gap on the left
 set gapLeft  17.5
 set gapRight 6.0
 set yOta  [expr {$channelTop + 2 - $otaY0}]

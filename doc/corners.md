@@ -1,6 +1,6 @@
 # bhal crossings beyond the sign-off corners
 
-The sign-off corners are tt, ss_cold and ff_hot. The runs below cross the ranges of the specification further. They come from `make codes`, `make crossings` and `make mc-trim` on 2026-12-25, with the replica of design note 29, and are not part of CI. The filter benches (f0, ac, thd, thd10k, step, servo) ran with both OTAs from the extracted core and the bias and replica from their schematics. The headroom bench reads device operating points and ran on the schematic netlists (signoff/bhal_review.toml), which the capacitance-only extraction leaves unchanged at DC.
+The sign-off corners are tt, ss_cold and ff_hot. The runs below cross the ranges of the specification further. They come from `make codes`, `make crossings` and `make mc-trim` on 2026-12-26, with the arrays of design note 31, and are not part of CI. The filter benches (f0, ac, thd, thd10k, step, servo, codes) ran on the whole filter extracted flat from its top cell. The headroom bench reads device operating points and ran on the schematic netlists (signoff/bhal_review.toml), which the capacitance-only extraction leaves unchanged at DC for the same code, but whose own trim search finds lower codes (section 4).
 
 The first three crossings keep a sign-off corner's process, passives and trim code, and change the temperature or the supply named. The last four are the corners of benches/crossing_corners.toml, which the sign-off configuration does not hold:
 
@@ -50,28 +50,34 @@ The review's draw at ss_cold, `signoff sim -j 4 benches/trim_coverage.toml f0 --
 
 ## 3. Crossings
 
-The table gives the main figures of each crossing from `make crossings` on 2026-12-25. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V.
+The table gives the main figures of each crossing from `make crossings` on 2026-12-26, on the whole extracted filter. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V, read on the schematic netlists at the code that the schematic's own search finds (section 4).
 
 | Crossing | Code | f0 | Drift | Q | Peaking | THD 5 kHz | THD 10 kHz | Overshoot | 1 MHz | Servo PM | OTA | Sink | Servo | Bias | Replica |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C (ss hot) | 11 | 19.90 kHz | -1.44% | 0.701 | 0.0005 dB | 0.15% | 0.46% | 3.5% | 61.8 dB | 78.0 deg | 93 mV | 55 mV | 228 mV | 170 mV | 333 mV |
-| ff, 1.98 V, -40 C (ff cold) | 4 | 20.24 kHz | +0.01% | 0.707 | 0.0001 dB | 0.36% | 0.54% | 3.7% | 58.4 dB | 59.1 deg | 88 mV | 227 mV | 328 mV | 139 mV | 416 mV |
-| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.84 kHz | -1.93% | 0.723 | 0.0056 dB | 0.19% | 0.50% | 4.1% | 56.8 dB | 76.8 deg | 77 mV | 88 mV | 182 mV | 125 mV | 285 mV |
-| sf_cold | 7 | 19.88 kHz | -1.72% | 0.698 | 0.0007 dB | 0.40% | 0.62% | 3.4% | 61.5 dB | 61.4 deg | 54 mV | 226 mV | 65 mV | 136 mV | 120 mV |
-| fs_hot | 8 | 19.69 kHz | -2.75% | 0.710 | 0.0000 dB | 0.34% | 0.48% | 3.8% | 59.3 dB | 79.5 deg | 63 mV | 50 mV | 83 mV | 167 mV | 267 mV |
-| ss_rc_low | 3 | 19.45 kHz | -2.23% | 0.706 | 0.0002 dB | 0.38% | 0.60% | 3.7% | 58.2 dB | 55.3 deg | 88 mV | 231 mV | 216 mV | 147 mV | 183 mV |
-| ff_rc_high | 12 | 19.82 kHz | -2.44% | 0.700 | 0.0006 dB | 0.20% | 0.42% | 3.5% | 62.2 dB | 78.1 deg | 93 mV | 46 mV | 192 mV | 138 mV | 292 mV |
+| ss, 1.62 V, 105 C (ss hot) | 11 | 20.00 kHz | -1.41% | 0.695 | 0.0009 dB | 0.15% | 0.47% | 3.3% | 61.9 dB | 79.2 deg | 98 mV | 64 mV | 225 mV | 170 mV | 331 mV |
+| ff, 1.98 V, -40 C (ff cold) | 4 | 20.18 kHz | +0.03% | 0.703 | 0.0004 dB | 0.37% | 0.58% | 3.6% | 58.6 dB | 61.2 deg | 92 mV | 233 mV | 324 mV | 139 mV | 414 mV |
+| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.78 kHz | -1.96% | 0.718 | 0.0024 dB | 0.19% | 0.53% | 4.0% | 57.0 dB | 79.6 deg | 72 mV | 98 mV | 179 mV | 125 mV | 283 mV |
+| sf_cold | 7 | 19.84 kHz | -1.75% | 0.694 | 0.0010 dB | 0.41% | 0.67% | 3.3% | 61.6 dB | 62.4 deg | 59 mV | 230 mV | 71 mV | 136 mV | 125 mV |
+| fs_hot | 8 | 19.77 kHz | -2.81% | 0.706 | 0.0002 dB | 0.34% | 0.51% | 3.6% | 59.4 dB | 82.3 deg | 63 mV | 61 mV | 84 mV | 167 mV | 268 mV |
+| ss_rc_low | 4 | 20.07 kHz | -2.16% | 0.703 | 0.0004 dB | 0.37% | 0.63% | 3.6% | 58.3 dB | 56.9 deg | 91 mV | 233 mV | 219 mV | 147 mV | 186 mV |
+| ff_rc_high | 11 | 19.43 kHz | -2.36% | 0.695 | 0.0010 dB | 0.20% | 0.46% | 3.3% | 62.3 dB | 80.3 deg | 89 mV | 56 mV | 189 mV | 138 mV | 290 mV |
 
-Every locked row is met at every crossing, and THD at 10 kHz stays within its 1% row at 0.62% at most (sf_cold). Because signoff/bhal.toml now holds the trim_f0_3sigma row, each crossing also ran 30 mismatch samples with their own trim search (the configuration's own seed). Every sample ended within 19.05 to 20.35 kHz. `make crossings` exits 1, because these rows and margins miss:
+Every locked row is met at every crossing, and THD at 10 kHz stays within its 1% row at 0.67% at most (sf_cold). Each crossing also ran 30 mismatch samples with their own trim search (the configuration's own seed), because signoff/bhal.toml holds the trim_f0_3sigma row. `make crossings` exits 1, because these rows miss:
 
-- f0_hold, the drift from the trim point, at five crossings: -1.93% at ff hot with low supply, -1.72% at sf_cold, -2.75% at fs_hot, -2.23% at ss_rc_low and -2.44% at ff_rc_high, against 1.5%. At the sign-off corners it reads -1.31 and -1.28%. The extra drift appears at 105 C with 1.62 V and with the passives against the process. The study of design note 26 names the OTA tails, whose current falls with the supply, and the pair's 1/gm among the hot items, but no study was run at these crossings. Attempts 8 to 10 of design note 29 read -2.22, -2.23 and -2.23% at ss_rc_low and -2.35, -2.45 and -2.44% at ff_rc_high. This stands as crossing_f0_hold in signoff/pending.
-- trim_f0_3sigma at ss_rc_low, 18.76 to 20.72 kHz with the configuration's seed, while the same row at the same crossing read 19.04 to 20.43 kHz with seed 7 in `make mc-trim` (section 2). The spread of the drift under mismatch, 0.76% there, is the cause. It stands with crossing_f0_hold.
-- The sink margin at ff_rc_high, 46.3 mV, and at fs_hot, 49.8 mV, with IN at 0.38 V. High resistors raise the replica's RSINK (design note 27), so VCTL and the OTA sinks' current rise and the load gates sit lower. The margin at ff_rc_high read 49.3 mV before design note 29. This stands as crossing_sink in signoff/pending.
-- The stretch row thd_10k_low (0.5%) at ff cold, ff hot with low supply and sf_cold, which gates nothing.
+- f0_hold, the drift from the trim point, at five crossings: -1.96% at ff hot with low supply, -1.75% at sf_cold, -2.81% at fs_hot, -2.16% at ss_rc_low and -2.36% at ff_rc_high, against 1.5%. At the sign-off corners it reads -1.34 and -1.31%. The extra drift appears at 105 C with 1.62 V and with the passives against the process. The study of design note 26 names the OTA tails, whose current falls with their own Vsd, and the load match when hot.
+- trim_f0_3sigma at ss_rc_low, 18.93 to 20.54 kHz, and at ff cold, 19.37 to 21.00 kHz, where the upper end lies 3 Hz over the limit. The spread of the drift under mismatch (0.82% sigma at ss_rc_low, 0.84% at ff cold) is the cause. Both stand with crossing_f0_hold.
+- The stretch rows f3db (18.93 kHz at ff_rc_high) and thd_10k_low (0.5%, at ff cold, ff hot with low supply and three of the four processes), which gate nothing.
+
+The sink margin, which read 46.3 mV at ff_rc_high and 49.8 mV at fs_hot with the core alone extracted (2026-12-25), reads 56.1 and 60.9 mV now, but at the schematic's codes, which lie one and two steps below the whole filter's at those crossings (section 4). It stays in signoff/pending as crossing_sink until it is judged at the drawn filter's codes.
 
 The other tight points are these:
 
-- The OTA margin at sf_cold, 54 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
-- The servo phase margin at ss_rc_low, 55.3 degrees.
+- The OTA margin at sf_cold, 59 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
+- The servo phase margin at ss_rc_low, 56.9 degrees.
 
 The first run of the four new corners, before design note 13, missed at fs_hot: THD 1.44%, the OTA margin -1.3 mV and the servo margin 10.8 mV. A second run, with the OTA mirrors changed, still missed the servo margin at fs_hot (10.6 mV) and the sink margin at ff_rc_high (48.2 mV). Design note 13 gives the cause and the fix of both. The trim law went from IREF (38 + code) / 45 to (31 + code) / 38 (design note 15) and then to (24 + code) / 31 (design note 26).
+
+## 4. Codes of the design review's rows
+
+The headroom bench and the other rows of signoff/bhal_review.toml read device operating points by instance name, so they run on the schematic netlists, whose top has none of the capacitor array's wiring. The schematic's own trim search therefore finds codes one or two steps below those of the whole extracted filter (6, 9 and 2 against 7, 11 and 4 at the sign-off corners, and 5, 6, 2 and 10 against 7, 8, 4 and 11 at sf_cold, fs_hot, ss_rc_low and ff_rc_high), and its margins are read at a lower I_T than the drawn filter runs at. The sink margin at ff_rc_high rose from 46.3 mV at code 12 (core extracted, 2026-12-25) to 56.1 mV at the schematic's code 10, which suggests that the lower codes read it high. The rows have not yet been judged at the drawn filter's codes, which stands in signoff/pending as review_codes.
+
