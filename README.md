@@ -123,7 +123,7 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 
 bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 2.80 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.75, tail 0.77, n14 2.24, n23 1.93 and p12 0.94 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 5 to 9 (sigma 0.97 codes), because mismatch in the bias, replica and loads moves Gm. Before design note 29 the same draw gave a sigma of 0.70 codes. Design note 29 discusses the replica's share of that spread, which was not split by device.
 
-The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt on the whole extracted filter, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-25 (seed 7), with the core alone extracted and before the arrays of design note 31, every code lay within 2 to 14 and every f0 within 19.04 to 20.28 kHz, and the three-sigma row missed at both crossings (18.89 and 18.99 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
+The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt on the whole extracted filter, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-26 (seed 7), on the whole extracted filter, every code lay within 2 to 14 and every f0 within 19.15 to 20.22 kHz, and the three-sigma row was met at ff_rc_high (19.13 kHz) and missed at ss_rc_low (18.77 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
 CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make check`. Its run on a clean clone with an empty HOME, on an 8-core machine on 2026-12-25, took 855 s. pytest reported 122 passed. The spec rows of `signoff run signoff/bhal.toml` took 360 s, most of it the 60 mismatch samples of trim_f0_3sigma with their own trim searches, and its two planted faults 19 s. The drawn core's checks, f0 and fault in signoff/bhal_ota.toml took about 25 s, and the design review rows of signoff/bhal_review.toml 59 s. `make model` and `make datasheet` took most of the rest. The runs of bhal and bhal_ota ended SIGNOFF PASS, and that of bhal_review SIGNOFF OPEN, with the open rows those of signoff/pending. The coefficients file, the datasheet and its curves that CI wrote differed from the committed ones only in the run date and in the last digits of floating-point fits. CI aims at 30 minutes.
 

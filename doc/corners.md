@@ -29,24 +29,24 @@ The codes found at the corners and crossings lie within 4 to 11, which leaves fo
 
 ## 2. Trim under mismatch
 
-`make mc-trim` runs the f0 bench on 30 fixed-seed mismatch samples at ss_rc_low and at ff_rc_high (seed 7, samples 70001 to 70030). Each sample searches its own code at 27 C and 1.8 V and is then measured at its corner with that code held. The rows of benches/trim_coverage.toml hold a code within 1 to 14 and f0 within 19 to 21 kHz in every sample, and the mean less and plus three sigma of f0 within 19 to 21 kHz. The table gives the spread from the run of 2026-12-25.
+`make mc-trim` runs the f0 bench on 30 fixed-seed mismatch samples at ss_rc_low and at ff_rc_high (seed 7, samples 70001 to 70030). Each sample searches its own code at 27 C and 1.8 V and is then measured at its corner with that code held. The rows of benches/trim_coverage.toml hold a code within 1 to 14 and f0 within 19 to 21 kHz in every sample, and the mean less and plus three sigma of f0 within 19 to 21 kHz. The table gives the spread from the run of 2026-12-26 on the whole extracted filter.
 
 | Corner | Codes found | Code sigma | f0 after trim | f0 mean | f0 sigma | Mean and three sigma | Drift, mean and sigma |
 |---|---|---|---|---|---|---|---|
-| ss_rc_low | 2 to 5 | 0.97 | 19.23 to 20.13 kHz | 19.74 kHz | 232 Hz | 19.04 to 20.43 kHz | -2.19%, 0.76% |
-| ff_rc_high | 10 to 14 | 1.00 | 19.35 to 20.06 kHz | 19.69 kHz | 177 Hz | 19.16 to 20.22 kHz | -2.41%, 0.48% |
+| ss_rc_low | 2 to 5 | 0.81 | 19.15 to 20.22 kHz | 19.68 kHz | 304 Hz | 18.77 to 20.59 kHz | -2.26%, 0.74% |
+| ff_rc_high | 10 to 14 | 0.97 | 19.39 to 20.05 kHz | 19.67 kHz | 179 Hz | 19.13 to 20.21 kHz | -2.35%, 0.48% |
 
-Every code lies within 1 to 14 and every f0 within 19 to 21 kHz, and the three-sigma row trim_f0_3sigma_rc is met at both crossings. Before design note 29 eight samples at ss_rc_low ended at 18.47 to 18.99 kHz. The lowest samples are these.
+Every code lies within 1 to 14 and every f0 within 19 to 21 kHz. The three-sigma row trim_f0_3sigma_rc is met at ff_rc_high and missed at ss_rc_low (18.77 kHz), where it read 19.04 kHz with the core alone extracted (2026-12-25). Before design note 29 eight samples at ss_rc_low ended at 18.47 to 18.99 kHz. The lowest samples are these.
 
 | Corner | Sample | Code | f0 | Drift |
 |---|---|---|---|---|
-| ss_rc_low | 70006 | 5 | 19.23 kHz | -3.72% |
-| ss_rc_low | 70008 | 5 | 19.32 kHz | -3.92% |
-| ff_rc_high | 70014 | 10 | 19.35 kHz | -3.25% |
+| ss_rc_low | 70024 | 5 | 19.15 kHz | -3.54% |
+| ss_rc_low | 70028 | 5 | 19.19 kHz | -3.51% |
+| ff_rc_high | 70004 | 10 | 19.39 kHz | -2.73% |
 
-The target still exits non-zero, because the configuration includes the f0_hold rows of signoff/bhal.toml, and the nominal part drifts -2.23% at ss_rc_low and -2.44% at ff_rc_high from its trim point (section 3, crossing_f0_hold in signoff/pending).
+The target exits non-zero through that row and because the configuration includes the f0_hold rows of signoff/bhal.toml, and the nominal part drifts -2.16% at ss_rc_low and -2.36% at ff_rc_high from its trim point (section 3, crossing_f0_hold in signoff/pending).
 
-The review's draw at ss_cold, `signoff sim -j 4 benches/trim_coverage.toml f0 --corner ss_cold --samples 30 --seed 4242` (2026-12-25), found codes 9 to 12 with a sigma of 0.66, and every sample ended within 19.54 to 20.51 kHz, with the mean less and plus three sigma at 19.21 to 20.55 kHz. Before design note 29 the third review (doc/design_review.rst, section 6) read 18.88 to 19.82 kHz from the same command, with four samples under 19 kHz.
+The review's draw at ss_cold, `signoff sim -j 4 benches/trim_coverage.toml f0 --corner ss_cold --samples 30 --seed 4242` (2026-12-25, core extracted, not repeated on the whole filter), found codes 9 to 12 with a sigma of 0.66, and every sample ended within 19.54 to 20.51 kHz, with the mean less and plus three sigma at 19.21 to 20.55 kHz. Before design note 29 the third review (doc/design_review.rst, section 6) read 18.88 to 19.82 kHz from the same command, with four samples under 19 kHz.
 
 ## 3. Crossings
 
