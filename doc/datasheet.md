@@ -126,7 +126,7 @@ The project's own rows come from the design review and from the configurations o
 The open rows carry these reasons in signoff/pending:
 
 1. `offset_input` (bhal_review): sigma 1.13 mV against its 1.1 mV budget share at tt (1.06 mV in the run before design note 29); the input pair is unchanged, but the 30-sample draw changed when the replica and bias gained devices; no attempt yet, since a larger pair means redrawing the core.
-2. `offset_n14` (bhal_review): sigma 1.43 mV against its 1.2 mV budget share (2.14 mV before design note 29 moved the draw), after three recorded attempts (design note 25); 800 um2 mirror devices met it at 1.10 mV but moved the D1 and D2 poles to 110 kHz and the 10 kHz THD to 1.08% at ff_hot; the total offset sigma is within its 6 mV row.
+2. `offset_n14` (bhal_review): sigma 1.44 mV against its 1.2 mV budget share (2.14 mV before design note 29 moved the draw), after three recorded attempts (design note 25); 800 um2 mirror devices met it at 1.10 mV but moved the D1 and D2 poles to 110 kHz and the 10 kHz THD to 1.08% at ff_hot; the total offset sigma is within its 6 mV row.
 3. `offset_n23` (bhal_review): sigma 1.74 mV against its 1.2 mV budget share (2.15 mV before), after the same three attempts as offset_n14 (0.94 mV at 800 um2).
 
 ### 3.3 Noise at every corner
@@ -274,5 +274,5 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | Load gates referenced to their own terminals through diodes | keeps R independent of the input common mode, as the depletion pair's gate-source tie did |
 | Replica of three load cells with a follower pair and a servo, its current set by a trimmed NMOS sink | sets Gm = I_T / dV over temperature and supply, so one trim at 27 C holds (design note 29) |
 | 200 kOhm and 6.5 pF ahead of OTA1, a pole near 120 kHz | carries the 1 MHz attenuation and keeps ripple from overdriving OTA1, with no capacitor on the loads' common node, which would modulate Gm with the input common level |
-| C1 and C2 at about 23 pF and 10.2 pF node totals | the OTAs' excess phase raises f0 and Q, so the arrays are sized by the f0 bench's fit with the trim range centred and Q near 0.72 at ff_hot |
+| C1 and C2 at about 23 pF and 10.2 pF node totals, drawn as one common-centroid array | the OTAs' excess phase and the array's own wiring raise f0 and Q, so the arrays are sized on the whole extracted filter with the trim range centred and Q near 0.72 at ff_hot (design note 31) |
 | Trim code on pins, no logic | the host's register or fuses hold the code |

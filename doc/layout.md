@@ -73,7 +73,7 @@ The table gives the drawn checks of each configuration from its own run on 2026-
 | signoff/bhal_replica.toml | pass, no violation | pass, 96 devices and 8 ports match | pass, 1770 fF and 0 resistors of wiring in build/signoff/bhal_replica/netlists/bhal_replica.spice | not listed | SIGNOFF PASS |
 | signoff/bhal_bias.toml | pass, no violation | pass, 249 devices and 12 ports match | pass, 1058 fF and 0 resistors of wiring in build/signoff/bhal_bias/netlists/bhal_bias.spice | not listed | SIGNOFF PASS |
 
-Antenna and density rules were not run. The planted fault pair_drain_on_sn of signoff/bhal_ota.toml is caught by lvs, and swapped_capacitors of signoff/bhal.toml, which swaps C1 and C2 in the drawn array and in the schematic alike, is caught by the overshoot row.
+Antenna and density rules were not run. The planted fault pair_drain_on_sn of signoff/bhal_ota.toml is caught by lvs, cin_row_on_n1 of signoff/bhal_filter.toml, which gives the array's CIN row to N1 in layout/bhal.tcl, is caught by lvs, and swapped_capacitors of signoff/bhal.toml, which swaps C1 and C2 in the drawn array and in the schematic alike, is caught by the overshoot row.
 
 ## 4. Extraction against the schematic
 
