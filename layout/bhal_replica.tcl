@@ -129,52 +129,8 @@ proc load {side name yDA1 xGA xGB sTo xTo} {
     set d [expr {$xA + $side * 12.1}]
     set m [expr {$xA + $side * 18.3}]
     set near [expr {$d + $side * 10.145}]
-    set far [expr {$d - $side * 10.145}]
 
-    # S side: DA1 over DA2, MA under DA2
-    mos ${name}_DA1 pfet_01v8_lvt $d $yDA1 0.42 20 1
-    mos ${name}_DA2 pfet_01v8_lvt $d $yDA2 0.42 20 1
-    mos ${name}_MA  pfet_01v8_lvt $m $yMA 1 5 1 botc 0
-
-    # X side: the same, flipped about the gap between the wells
-    mos ${name}_MB  pfet_01v8_lvt $m $yMB 1 5 1 topc 0
-    mos ${name}_DB2 pfet_01v8_lvt $d $yDB2 0.42 20 1
-    mos ${name}_DB1 pfet_01v8_lvt $d $yDB1 0.42 20 1
-
-    # GA: diode gates, DA1 drain, MA gate
-    rect m1 [expr {$d - 5}] [gate ${name}_DA2 1] [expr {$d + 5}] [gate ${name}_DA1 -1]
-    rect m1 [expr {$m - 2.4}] [gate ${name}_MA 1] [expr {$m + 2.4}] [gate ${name}_DA2 -1]
-    rect m1 [expr {$near + $side * 0.115}] [expr {$yDA1 + 0.21}] \
-            [expr {$near - $side * 0.3}] [expr {[gate ${name}_DA1 -1] - 0.115}]
-
-    # DA, far end
-    rect m1 [expr {$far - $side * 0.055}] [expr {$yDA2 - 0.21}] \
-            [expr {$far - $side * 0.355}] [expr {$yDA1 + 0.21}]
-
-    # S: DA2 source to MA, near end
-    rect m1 [expr {$near + $side * 0.055}] [expr {$yDA2 + 0.21}] \
-            [expr {$near + $side * 0.355}] [expr {$yMA - 0.2}]
-    rect m1 [expr {$near + $side * 0.355}] [expr {$yMA - 0.2}] \
-            [expr {$m + $side * 2.53}] [expr {$yMA + 0.2}]
-
-    # GB: diode gates, DB1 drain, MB gate
-    rect m1 [expr {$d - 5}] [gate ${name}_DB1 1] [expr {$d + 5}] [gate ${name}_DB2 -1]
-    rect m1 [expr {$m - 2.4}] [gate ${name}_MB -1] [expr {$m + 2.4}] [gate ${name}_DB2 1]
-    rect m1 [expr {$far - $side * 0.115}] [expr {$yDB1 - 0.21}] \
-            [expr {$far + $side * 0.3}] [expr {[gate ${name}_DB1 1] + 0.115}]
-
-    # DB, near end
-    rect m1 [expr {$near + $side * 0.055}] [expr {$yDB1 - 0.21}] \
-            [expr {$near + $side * 0.355}] [expr {$yDB2 + 0.21}]
-
-    # X: DB2 source up to MB, far end
-    rect m1 [expr {$far - $side * 0.055}] [expr {$yDB2 - 0.21}] \
-            [expr {$far - $side * 0.355}] [expr {$yMB + 0.2}]
-
-    # MA to MB: S at the near contacts, X at the far ones
-    foreach x [list [expr {$m + $side * 2.645}] [expr {$m - $side * 2.645}]] {
-        vwire m1 $x [expr {$yMA - 0.5}] [expr {$yMB + 0.5}] 0.23
-    }
+    loadCell $side $name $xA $yDA1 $yMB
 
     # GA and GB down to their sinks
     stack $xGA [gate ${name}_DA1 1]

@@ -108,3 +108,61 @@ proc tie {name side} {
     rect m1 [expr {[sd $name 0] - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.4)}] \
             [expr {[sd $name $nf] + 0.115}] [expr {[gate $name $side] + $side * 0.115}]
 }
+
+# one triode load cell as the OTA core draws it: the S-side diodes DA1 over
+# DA2 over MA, the X side flipped below, side -1 or 1 about the axis at x0
+proc loadCell {side name x0 yDA1 yMB} {
+    set yDA2 [expr {$yDA1 - 1.8}]
+    set yMA  [expr {$yDA2 - 1.95}]
+    set yDB2 [expr {$yMB - 1.95}]
+    set yDB1 [expr {$yDB2 - 1.8}]
+    set d [expr {$x0 + $side * 12.1}]
+    set m [expr {$x0 + $side * 18.3}]
+    set near [expr {$d + $side * 10.145}]
+    set far [expr {$d - $side * 10.145}]
+
+    # S side: DA1 over DA2, MA under DA2
+    mos ${name}_DA1 pfet_01v8_lvt $d $yDA1 0.42 20 1
+    mos ${name}_DA2 pfet_01v8_lvt $d $yDA2 0.42 20 1
+    mos ${name}_MA  pfet_01v8_lvt $m $yMA 1 5 1 botc 0
+
+    # X side: the same, flipped about the gap between the wells
+    mos ${name}_MB  pfet_01v8_lvt $m $yMB 1 5 1 topc 0
+    mos ${name}_DB2 pfet_01v8_lvt $d $yDB2 0.42 20 1
+    mos ${name}_DB1 pfet_01v8_lvt $d $yDB1 0.42 20 1
+
+    # GA: diode gates, DA1 drain, MA gate
+    rect m1 [expr {$d - 5}] [gate ${name}_DA2 1] [expr {$d + 5}] [gate ${name}_DA1 -1]
+    rect m1 [expr {$m - 2.4}] [gate ${name}_MA 1] [expr {$m + 2.4}] [gate ${name}_DA2 -1]
+    rect m1 [expr {$near + $side * 0.115}] [expr {$yDA1 + 0.21}] \
+            [expr {$near - $side * 0.3}] [expr {[gate ${name}_DA1 -1] - 0.115}]
+
+    # DA, far end
+    rect m1 [expr {$far - $side * 0.055}] [expr {$yDA2 - 0.21}] \
+            [expr {$far - $side * 0.355}] [expr {$yDA1 + 0.21}]
+
+    # S: DA2 source to MA, near end
+    rect m1 [expr {$near + $side * 0.055}] [expr {$yDA2 + 0.21}] \
+            [expr {$near + $side * 0.355}] [expr {$yMA - 0.2}]
+    rect m1 [expr {$near + $side * 0.355}] [expr {$yMA - 0.2}] \
+            [expr {$m + $side * 2.53}] [expr {$yMA + 0.2}]
+
+    # GB: diode gates, DB1 drain, MB gate
+    rect m1 [expr {$d - 5}] [gate ${name}_DB1 1] [expr {$d + 5}] [gate ${name}_DB2 -1]
+    rect m1 [expr {$m - 2.4}] [gate ${name}_MB -1] [expr {$m + 2.4}] [gate ${name}_DB2 1]
+    rect m1 [expr {$far - $side * 0.115}] [expr {$yDB1 - 0.21}] \
+            [expr {$far + $side * 0.3}] [expr {[gate ${name}_DB1 1] + 0.115}]
+
+    # DB, near end
+    rect m1 [expr {$near + $side * 0.055}] [expr {$yDB1 - 0.21}] \
+            [expr {$near + $side * 0.355}] [expr {$yDB2 + 0.21}]
+
+    # X: DB2 source up to MB, far end
+    rect m1 [expr {$far - $side * 0.055}] [expr {$yDB2 - 0.21}] \
+            [expr {$far - $side * 0.355}] [expr {$yMB + 0.2}]
+
+    # MA to MB: S at the near contacts, X at the far ones
+    foreach x [list [expr {$m + $side * 2.645}] [expr {$m - $side * 2.645}]] {
+        vwire m1 $x [expr {$yMA - 0.5}] [expr {$yMB + 0.5}] 0.23
+    }
+}

@@ -52,7 +52,7 @@ Each NMOS mirror device is two units, one in an upper and one in a lower row, pl
 
 ### 2.2 Replica
 
-The nine load cells (XLR0 to XLR2 and the six dummy cells XLD) stand in a column of mirrored pairs, each pair row drawn with the core's own generator calls, sizes and orientation, so that the replica's R is the R that the cores' loads carry. Each working cell has a mirror twin beside it and load cells above and below. The X well of a pair is split at its axis, because a replica cell's X is the next cell's S. The sinks NA and NB of all nine cells sit in one deep n-well, split by an n-well stripe into two p-wells tied to LSINK and LSINK2, because their bodies are on those nets in the schematic. The followers, MFA and the two compensation capacitors form a column on the right. TR and the three TA units are one row of the bias diode's 7.5/14 unit between short dummies, and the bleeders BR and BA one row of 2/16 units, so that TR's current and TA's track. The servo's input pair is M1 split in halves either side of M2 (ABBA) between dummies, in the tail's well.
+The nine load cells (XLR0 to XLR2 and the six dummy cells XLD) stand in a column of mirrored pairs, each cell drawn by the same procedure as the core's loads (loadCell in layout/draw.tcl), with the same generator calls, sizes and orientation, so that the replica's R is the R that the cores' loads carry. Each working cell has a mirror twin beside it and load cells above and below. The X well of a pair is split at its axis, because a replica cell's X is the next cell's S. The sinks NA and NB of all nine cells sit in one deep n-well, split by an n-well stripe into two p-wells tied to LSINK and LSINK2, because their bodies are on those nets in the schematic. The followers, MFA and the two compensation capacitors form a column on the right. TR and the three TA units are one row of the bias diode's 7.5/14 unit between short dummies, and the bleeders BR and BA one row of 2/16 units, so that TR's current and TA's track. The servo's input pair is M1 split in halves either side of M2 (ABBA) between dummies, in the tail's well.
 
 ### 2.3 Bias
 
