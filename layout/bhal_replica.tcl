@@ -121,16 +121,12 @@ proc strapsd {name k y} {
 # the deep n-well under the column, each on its own track.
 proc load {side name yDA1 xGA xGB sTo xTo} {
     global xA
-    set yDA2 [expr {$yDA1 - 1.8}]
-    set yMA  [expr {$yDA2 - 1.95}]
     set yMB  [expr {$yDA1 - 8.31}]
-    set yDB2 [expr {$yMB - 1.95}]
-    set yDB1 [expr {$yDB2 - 1.8}]
     set d [expr {$xA + $side * 12.1}]
     set m [expr {$xA + $side * 18.3}]
     set near [expr {$d + $side * 10.145}]
 
-    loadCell $side $name $xA $yDA1 $yMB
+    lassign [loadCell $side $name $xA $yDA1 $yMB] yMA yDB1
 
     # GA and GB down to their sinks
     stack $xGA [gate ${name}_DA1 1]

@@ -110,7 +110,8 @@ proc tie {name side} {
 }
 
 # one triode load cell as the OTA core draws it: the S-side diodes DA1 over
-# DA2 over MA, the X side flipped below, side -1 or 1 about the axis at x0
+# DA2 over MA, the X side flipped below, side -1 or 1 about the axis at x0;
+# it returns the heights of MA and DB1
 proc loadCell {side name x0 yDA1 yMB} {
     set yDA2 [expr {$yDA1 - 1.8}]
     set yMA  [expr {$yDA2 - 1.95}]
@@ -165,4 +166,6 @@ proc loadCell {side name x0 yDA1 yMB} {
     foreach x [list [expr {$m + $side * 2.645}] [expr {$m - $side * 2.645}]] {
         vwire m1 $x [expr {$yMA - 0.5}] [expr {$yMB + 0.5}] 0.23
     }
+
+    return [list $yMA $yDB1]
 }

@@ -68,7 +68,7 @@ Every locked row is met at every crossing, and THD at 10 kHz stays within its 1%
 - trim_f0_3sigma at ss_rc_low, 18.93 to 20.54 kHz, and at ff cold, 19.37 to 21.00 kHz, where the upper end lies 3 Hz over the limit. The spread of the drift under mismatch (0.82% sigma at ss_rc_low, 0.84% at ff cold) is the cause. Both stand with crossing_f0_hold.
 - The stretch rows f3db (18.93 kHz at ff_rc_high) and thd_10k_low (0.5%, at ff cold, ff hot with low supply and three of the four processes), which gate nothing.
 
-The sink margin, which read 46.3 mV at ff_rc_high and 49.8 mV at fs_hot with the core alone extracted (2026-12-25), reads 56.1 and 60.9 mV now, but at the schematic's codes, which lie one and two steps below the whole filter's at those crossings (section 4). It stays in signoff/pending as crossing_sink until it is judged at the drawn filter's codes.
+The sink margin, which read 46.3 mV at ff_rc_high and 49.8 mV at fs_hot with the core alone extracted (2026-12-25), reads 56.1 and 60.9 mV now, but at the schematic's codes, which lie one and two steps below the whole filter's at those crossings (section 4). Whether it holds at the drawn filter's codes is not yet known, and it stands in signoff/pending under review_codes.
 
 The other tight points are these:
 
