@@ -24,4 +24,4 @@ VT0   trim0 0 {vdd*(code-2*floor(code/2))}
 * slow ADC input
 CL    out   0 0.5p
 
-XDUT  vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 bhal
+XDUT  vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vctl bhal

@@ -115,7 +115,7 @@ def _parameters(tokens):
 
 # Capacitors of subcircuit bhal by node, and its prefilter resistor
 def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixture.inc"):
-    caps, resistors, inside = {}, [], False
+    caps, wires, resistors, inside = {}, {}, [], False
     for line in Path(spice).read_text().splitlines():
         tokens = line.split()
         if not tokens or tokens[0].startswith("*"):
@@ -134,6 +134,10 @@ def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixtur
             elif "sky130_fd_pr__res_high_po_0p35" in tokens:
                 size = _parameters(tokens[5:])
                 resistors.append((tokens[1].upper(), tokens[2].upper(), size["l"]))
+        elif inside and tokens[0][0] in "Cc" and len(tokens) >= 4:
+            # estimated wire loads; the N1 to OUT coupling is left out of the model
+            if tokens[2].upper() == "VSS":
+                wires[tokens[1].upper()] = wires.get(tokens[1].upper(), 0.0) + _value(tokens[3])
 
     load = None
     for line in Path(fixture).read_text().splitlines():
@@ -147,12 +151,12 @@ def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixtur
         raise ModelError(f"{fixture}: no load CL at OUT")
     if len(resistors) != 1:
         raise ModelError(f"{spice}: {len(resistors)} prefilter resistors, 1 expected")
-    return caps, resistors[0], load
+    return caps, resistors[0], load, wires
 
 
 # Each distinct capacitor and the resistor once, at the corner
 def measure_passives(folder, corner):
-    caps, (_, node_after, length), load = read_passives()
+    caps, (_, node_after, length), load, wires = read_passives()
     sizes = sorted({size for units in caps.values() for size in units})
     lines = deck_head("passives", corner)
     for k, (width, height) in enumerate(sizes):
@@ -171,7 +175,8 @@ def measure_passives(folder, corner):
 
     unit = {size: need(figures, f"model_cap{k}", folder / "passives.log")
             for k, size in enumerate(sizes)}
-    total = {node: sum(unit[size] for size in units) for node, units in caps.items()}
+    total = {node: sum(unit[size] for size in units) + wires.get(node, 0.0)
+             for node, units in caps.items()}
     return {"c1_pf": total["N1"] * 1e12,
             "c2_pf": total["OUT"] * 1e12,
             "cl_pf": load * 1e12,

@@ -304,3 +304,64 @@ def settling_time(t, v, target, band, t_start=0.0):
     edge = math.copysign(band, error[last])
     fraction = (edge - error[last]) / (error[last + 1] - error[last])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
+# =============================================================================
+# Lock
+# =============================================================================
+
+def window_rms(t, v, t_from, t_to=None):
+    """Time-weighted rms of v about its own mean over the window."""
+    t, v = _time_axis(t, v)
+    mean = window_mean(t, v, t_from, t_to)
+    return float(math.sqrt(max(window_mean(t, (v - mean) ** 2, t_from, t_to), 0.0)))
+
+
+def window_peak_to_peak_percent(t, v, t_from, t_to=None):
+    t, v = _time_axis(t, v)
+    mean = window_mean(t, v, t_from, t_to)
+    if mean == 0.0:
+        raise MeasureError("peak to peak in percent of a zero mean")
+    t_to = t[-1] if t_to is None else t_to
+    inside = (t >= t_from) & (t <= t_to)
+    values = np.concatenate([v[inside], np.interp([t_from, t_to], t, v)])
+    return float((values.max() - values.min()) / abs(mean) * 100.0)
+
+
+def first_rise(t, v, level, t_from=None):
+    """Time at which v first rises through level, after t_from."""
+    t, v = _time_axis(t, v)
+    start = t[0] if t_from is None else t_from
+    later = np.flatnonzero((t >= start) & (v >= level))
+    if later.size == 0:
+        raise MeasureError(f"signal never rises through {level:g} after {start:g} s")
+    k = later[0]
+    if k == 0 or t[k - 1] < start or v[k - 1] >= level:
+        return float(t[k])
+    fraction = (level - v[k - 1]) / (v[k] - v[k - 1])
+    return float(t[k - 1] + fraction * (t[k] - t[k - 1]))
+
+
+def code_from_bits(bits, threshold):
+    """Unsigned code from logic levels, most significant bit first."""
+    levels = np.asarray(bits, dtype=float)
+    if levels.ndim != 2 or levels.shape[0] == 0:
+        raise MeasureError("code needs a list of bit records")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("bit records have non-finite values")
+    weights = 2 ** np.arange(levels.shape[0] - 1, -1, -1)
+    return (levels > threshold).astype(int).T @ weights
+
+
+def held_code(t, code, t_from, t_to=None):
+    """The code held longest over the window, the lower one on a tie."""
+    t, code = _time_axis(t, code)
+    t_to = t[-1] if t_to is None else t_to
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s is not inside the record")
+    # each sample's code holds until the next sample
+    spans = np.clip(np.minimum(t[1:], t_to) - np.maximum(t[:-1], t_from), 0.0, None)
+    times = {}
+    for value, span in zip(code[:-1], spans):
+        times[int(value)] = times.get(int(value), 0.0) + float(span)
+    return min(times, key=lambda value: (-times[value], value))

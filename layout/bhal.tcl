@@ -363,10 +363,11 @@ foreach net {VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN ISR} {
     lappend reach($net) $x
 }
 
-# lines; supplies, references and trim run on to the block's left edge
+# lines; supplies, references, trim and the bias lines for the master run
+# on to the block's left edge
 foreach net $channel {
     set xs $reach($net)
-    if {$net in {VDD VSS VCM VREF IREF TRIM3 TRIM2 TRIM1 TRIM0}} {
+    if {$net in {VDD VSS VCM VREF IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VCTL}} {
         lappend xs 0.0
         pin $net m5 0.8 $lineY($net)
     }

@@ -2,7 +2,11 @@
 # -----------------------------------------------------------------------------
 # netlist_top.py  schematic netlist of the whole filter for LVS
 # -----------------------------------------------------------------------------
-"""Join spice/bhal.spice with the leaf netlists, one copy of each subcircuit."""
+"""Join spice/bhal.spice with the leaf netlists, one copy of each subcircuit.
+
+The top's estimated wire loads (instances CW_*) stand for wiring that the
+drawn top carries itself, so they are left out of the LVS netlist.
+"""
 
 import argparse
 import sys
@@ -24,6 +28,11 @@ def subcircuits(text):
         raise ValueError(f"subcircuit {name} has no .ends")
 
 
+def is_wire_load(line):
+    tokens = line.split()
+    return bool(tokens) and tokens[0].upper().startswith("CW_")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("top", help="hand-written netlist of the top cell")
@@ -35,7 +44,7 @@ def main():
     for path in [args.top] + args.leaves:
         with open(path) as handle:
             for name, lines in subcircuits(handle.read()):
-                seen.setdefault(name, lines)
+                seen.setdefault(name, [line for line in lines if not is_wire_load(line)])
     if "bhal" not in seen:
         sys.exit(f"netlist_top: no subcircuit bhal in {args.top}")
 

@@ -2,7 +2,10 @@
 * bhal.spice  20 kHz gm-C biquad above the leaf cells
 * -----------------------------------------------------------------------------
 
-.subckt bhal VDD VSS IN OUT VCM VREF IREF TRIM3 TRIM2 TRIM1 TRIM0
+.subckt bhal VDD VSS IN OUT VCM VREF IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VCTL
+
+* VBP, VBPC, VBNC and VCTL are brought out for the lock's master, which
+* takes the OTAs' own bias lines
 
 * bias and replica servo
 XBIAS VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBNC VBN ISR bhal_bias
@@ -72,5 +75,13 @@ XC2_07 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_08 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_09 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XC2_10 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+
+* estimated wire loads of the array's top-plate wiring
+* Taken from the whole extraction (design note 31). The drawn top carries
+* this wiring itself, so scripts/netlist_top.py leaves these out of its LVS
+* netlist, and a run on the extracted filter never sees them.
+CW_N1   N1  VSS 0.75p
+CW_OUT  OUT VSS 0.41p
+CW_N1O  N1  OUT 0.11p
 
 .ends

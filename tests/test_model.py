@@ -217,11 +217,12 @@ def test_garbled_sweep_file_fails(name):
 
 
 def test_passives_of_the_biquad():
-    caps, resistor, load = read_passives()
+    caps, resistor, load, wires = read_passives()
     assert len(caps["N1"]) == 27 and len(caps["OUT"]) == 11
     assert sorted(set(caps["OUT"])) == [(16.0, 16.0), (20.0, 20.0)]
     assert resistor == ("IN", "INF", 200.0)
     assert load == pytest.approx(0.5e-12)
+    assert wires == {"N1": pytest.approx(0.75e-12), "OUT": pytest.approx(0.41e-12)}
 
 
 def test_biquad_without_c1_fails():

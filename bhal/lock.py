@@ -1,0 +1,303 @@
+# -----------------------------------------------------------------------------
+# lock.py  lock and balance benches of the locked filter
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bhal import measure
+from bhal.raw import RawFileError, last_plot
+
+ROOT      = Path(__file__).resolve().parent.parent
+STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RTL       = ("rtl/bhal_lock_cosim.sv", "rtl/bhal_lock.sv")
+IMAGE     = "bhal_lock_cosim"
+
+F_CLK      = 1e6
+M_PERIODS  = 4
+T_RELEASE  = 10e-6
+T_END      = 1.2e-3
+WANDER_MIN = 0.5e-3
+LOGIC_UW   = 1.9
+F0_FIT_MAX_HZ = 15e3
+CODES      = 16
+
+_FIGURE = re.compile(r"^\s*(lock_\w+)\s*=\s*(\S+)\s*$")
+_ERROR  = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class LockError(Exception):
+    pass
+
+
+# =============================================================================
+# ngspice
+# =============================================================================
+
+def corner_from_environment():
+    names = ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise LockError(f"not run by signoff: {', '.join(missing)} unset")
+    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    corner["folder"] = Path(corner.pop("dir"))
+    corner["vdd"] = float(corner["vdd"])
+    return corner
+
+
+def deck_head(title, corner):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return [f"* bhal {title}",
+            f".include {corner['header']}",
+            f".include {corner['netlist']}",
+            f".include {Path(pdk) / STDCELLS}",
+            f".include {ROOT / 'spice' / 'bhal_locked.spice'}"]
+
+
+def run_deck(folder, name, lines):
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if _ERROR.search(line)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
+        raise LockError(f"{deck}: ngspice failed ({detail.strip()}), see {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def compile_controller(folder):
+    image = Path(folder) / IMAGE
+    command = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise LockError(f"iverilog failed: {result.stderr.strip() or result.returncode}")
+
+
+# =============================================================================
+# Fixture
+# =============================================================================
+
+# references, IN's source and the ADC's load, as in the filter's own benches
+REFERENCES = ["VDD   vdd   0     {vdd}",
+              "VCM   vcms  0     0.6",
+              "RCM   vcms  vcm   1k",
+              "VREF  vrefs 0     0.75",
+              "RREF  vrefs vref  1k",
+              "IREF  vdd   iref  270n",
+              "RIN   vins  in    10k",
+              "CL    out   0     0.5p"]
+
+
+# the logic pins through 1 kOhm with 2 ns edges
+def fixture(trim, clock_stop=None, lock_low_at=None):
+    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+    clock = "pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)"
+    if clock_stop is not None:
+        cycles = int(round((clock_stop - 0.5e-6) * F_CLK))
+        clock = f"pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u {cycles})"
+    lock = "dc {vdd}"
+    if lock_low_at is not None:
+        lock = f"pwl(0 {{vdd}} {lock_low_at:g} {{vdd}} {lock_low_at + 2e-9:g} 0)"
+    lines = REFERENCES + ["VIN   vins  0     0.6",
+             f"VCLK  clks  0     {clock}",
+             "RCLK  clks  clk   1k",
+             f"VRST  rsts  0     pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 2e-9:g} {{vdd}})",
+             "RRST  rsts  rstn  1k",
+             f"VLOCK locks 0     {lock}",
+             "RLOCK locks lock  1k"]
+    for k, bit in zip((3, 2, 1, 0), bits):
+        lines += [f"VT{k}   trims{k} 0 {{vdd*{bit}}}", f"RT{k}   trims{k} trim{k} 1k"]
+    lines.append("XDUT vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 clk rstn lock locked"
+                 " bhal_locked")
+    return lines
+
+
+# A copy of one OTA tail on the filter's VBP line reads the tail current,
+# its drain held where the tail's own drain sits at the 0.6 V common mode
+TAIL_PROBE = [
+    "VTAIL vtail 0 {vdd-0.75}",
+    "XTAILA vtail xdut.xcore.vbp vdd vdd sky130_fd_pr__pfet_01v8 L=19.6 W=10.85 nf=1"
+    " ad=3.15 as=3.15 pd=22.28 ps=22.28",
+    "XTAILB vtail xdut.xcore.vbp vdd vdd sky130_fd_pr__pfet_01v8 L=19.6 W=10.85 nf=1"
+    " ad=3.15 as=3.15 pd=22.28 ps=22.28",
+]
+
+CODE_NODES = [f"xdut.code{k}" for k in range(7, -1, -1)]
+
+
+# =============================================================================
+# f0 at a held code
+# =============================================================================
+
+# The analog part alone with the code on pins and the master idle
+def f0_at_code(folder, corner, code, name):
+    bits = [(code >> k) & 1 for k in range(7, -1, -1)]
+    lines = deck_head(f"f0 at code {code}", corner)
+    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 1",
+              "VHOLD hold  0     {vdd}",
+              "VFLIP flip  0     0",
+              "VSTRB strobe 0    0"]
+    for k, bit in zip(range(7, -1, -1), bits):
+        lines.append(f"VC{k} code{k} 0 {{vdd*{bit}}}")
+    lines += ["XCORE vdd 0 in out vcm vref iref " + " ".join(f"code{k}" for k in range(7, -1, -1))
+              + " hold flip strobe comp bhal_locked_core",
+              ".control",
+              "ac dec 40 200 200k",
+              f"write {name}.raw v(in) v(out)",
+              ".endc"]
+    run_deck(folder, name, lines)
+    plot = last_plot(Path(folder) / f"{name}.raw", "AC")
+    h = plot.vector("out") / plot.vector("in")
+    return measure.natural_frequency(plot.scale, h, f_max=F0_FIT_MAX_HZ)
+
+
+# =============================================================================
+# Lock bench
+# =============================================================================
+
+def lock_run(corner, trim):
+    folder = corner["folder"]
+    compile_controller(folder)
+    lines = deck_head("lock run", corner) + fixture(trim) + TAIL_PROBE
+    saves = " ".join([f"v({node})" for node in CODE_NODES]
+                     + ["v(locked)", "v(out)", "v(rstn)", "i(vtail)", "i(vdd)"])
+    lines += [".control",
+              f"save {saves}",
+              f"tran 50n {T_END:g}",
+              "write lock.raw",
+              ".endc"]
+    run_deck(folder, "lock", lines)
+    plot = last_plot(folder / "lock.raw", "Transient")
+    t = plot.scale
+    vdd = corner["vdd"]
+
+    release = measure.first_rise(t, plot.vector("v(rstn)"), 0.5 * vdd)
+    locked_at = measure.first_rise(t, plot.vector("v(locked)"), 0.5 * vdd, release)
+    if t[-1] - locked_at < WANDER_MIN:
+        raise LockError(f"LOCKED at {locked_at * 1e6:.1f} us leaves under "
+                        f"{WANDER_MIN * 1e3:g} ms of the run for the wander")
+    late = plot.vector("v(locked)")[t > locked_at + 1e-6]
+    if np.any(late < 0.5 * vdd):
+        raise LockError("LOCKED falls again after it rose")
+
+    code = measure.code_from_bits([plot.vector(f"v({node})") for node in CODE_NODES], 0.5 * vdd)
+    held = measure.held_code(t, code, locked_at)
+    window = t >= locked_at
+    tail = -plot.vector("i(vtail)")
+    power = -measure.window_mean(t, plot.vector("i(vdd)"), locked_at) * vdd * 1e6
+    return {"lock_us": (locked_at - release) * 1e6,
+            "wander_pct": measure.window_peak_to_peak_percent(t, tail, locked_at),
+            "spur_uv": measure.window_rms(t, plot.vector("v(out)"), locked_at) * 1e6,
+            "code": held,
+            "code_min": int(code[window].min()),
+            "code_max": int(code[window].max()),
+            "tail_na": measure.window_mean(t, tail, locked_at) * 1e9,
+            "power_analog_uw": power,
+            "power_uw": power + LOGIC_UW}
+
+
+# With LOCK low the trim code on the pins reaches the filter, and IREF
+# passes the fine step at F = 0
+def lock_off(corner, trim):
+    folder = corner["folder"]
+    lines = deck_head("lock off", corner)
+    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 1",
+              "VCLK  clk   0     0",
+              "VRST  rstn  0     {vdd}",
+              "VLOCK lock  0     0"]
+    for k, bit in zip((3, 2, 1, 0), bits):
+        lines.append(f"VT{k} trim{k} 0 {{vdd*{bit}}}")
+    lines += ["XDUT vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 clk rstn lock locked"
+              " bhal_locked",
+              ".control",
+              "ac dec 40 200 200k",
+              "write off.raw v(in) v(out)",
+              ".endc"]
+    compile_controller(folder)
+    run_deck(folder, "off", lines)
+    plot = last_plot(folder / "off.raw", "AC")
+    h = plot.vector("out") / plot.vector("in")
+    return measure.natural_frequency(plot.scale, h, f_max=F0_FIT_MAX_HZ)
+
+
+# The first release's filter alone, IREF straight into its pin, as its f0
+# bench places it
+def f0_filter_alone(corner, trim):
+    folder = corner["folder"]
+    bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
+    lines = deck_head("filter alone", corner)
+    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 1"]
+    for k, bit in zip((3, 2, 1, 0), bits):
+        lines.append(f"VT{k} trim{k} 0 {{vdd*{bit}}}")
+    lines += ["XDUT vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 vbp vbpc vbnc vctl bhal",
+              ".control",
+              "ac dec 40 200 200k",
+              "write alone.raw v(in) v(out)",
+              ".endc"]
+    run_deck(folder, "alone", lines)
+    plot = last_plot(folder / "alone.raw", "AC")
+    h = plot.vector("out") / plot.vector("in")
+    return measure.natural_frequency(plot.scale, h, f_max=F0_FIT_MAX_HZ)
+
+
+def bench_lock(args):
+    corner = corner_from_environment()
+    run = lock_run(corner, args.trim)
+    f0 = f0_at_code(corner["folder"], corner, run["code"], "held")
+    f0_off = lock_off(corner, args.trim)
+    f0_pins = f0_filter_alone(corner, args.trim)
+    return [("f0_hz", f0), ("lock_us", run["lock_us"]), ("wander_pct", run["wander_pct"]),
+            ("spur_uv", run["spur_uv"]), ("code", run["code"]),
+            ("coarse", run["code"] >> 4), ("fine", run["code"] & 15),
+            ("code_spread", run["code_max"] - run["code_min"]),
+            ("tail_na", run["tail_na"]),
+            ("power_analog_uw", run["power_analog_uw"]), ("power_uw", run["power_uw"]),
+            ("f0_off_hz", f0_off), ("off_error_pct", measure.drift_percent(f0_off, f0_pins))]
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m bhal.lock")
+    kinds = top.add_subparsers(dest="kind", required=True)
+    sub = kinds.add_parser("lock")
+    sub.add_argument("--trim", type=int, default=7)
+    sub.set_defaults(handler=bench_lock)
+    args = top.parse_args(argv)
+
+    try:
+        figures = args.handler(args)
+    except (LockError, RawFileError, measure.MeasureError) as error:
+        print(f"bhal.lock {args.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"bhal.lock {args.kind}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
