@@ -15,7 +15,7 @@ COEFFICIENTS ?= bhal/coefficients.json
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all netlists layout sim check test signoff corners crossings codes mc trim model datasheet plots clean
+.PHONY: all netlists layout sim check test logic signoff corners crossings codes mc trim model datasheet plots clean
 .PHONY: mc-trim model-from-signoff
 
 all: netlists
@@ -151,6 +151,10 @@ plots: datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the controller's bench and reset test in Icarus
+logic:
+	sh rtl/logic.sh
 
 # Every configuration runs, three at a time beside the long whole-filter
 # run; each log is printed whole when its run ends, and any failure fails
