@@ -99,7 +99,7 @@ foreach code_now 0 15
   let margin = v(xdut.xbias.o0) - @m.xdut.xbias.xmo1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let least = (margin lt least) ? margin : least
   if $code_now > 0
-    let margin = v(xdut.vbp) - v(xdut.xbias.o0) - @m.xdut.xbias.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin = v(vbp) - v(xdut.xbias.o0) - @m.xdut.xbias.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let least = (margin lt least) ? margin : least
   end
 

@@ -29,7 +29,7 @@ LOGIC_UW   = 1.9
 F0_FIT_MAX_HZ = 15e3
 CODES      = 16
 
-_FIGURE = re.compile(r"^\s*(lock_\w+)\s*=\s*(\S+)\s*$")
+_FIGURE = re.compile(r"^\s*((?:lock|balance)_\w+)\s*=\s*(\S+)\s*$")
 _ERROR  = re.compile(r"\berror\b", re.IGNORECASE)
 
 
@@ -274,6 +274,133 @@ def bench_lock(args):
 
 
 # =============================================================================
+# Balance bench
+# =============================================================================
+
+# Master nets reached from the top: the OTA's output, which C_M integrates
+# on, the master's own copy of VCM, and the divider tap at VCM + V_A
+MASTER_OUT = "xcore.xmast.outm"
+MASTER_CM  = "xcore.xmast.cmm"
+MASTER_TAP = "xcore.xmast.tapm"
+F_PROBE    = 10e3
+
+
+def _set_code(variable, vdd):
+    lines = [f"let bit = floor({variable} / {2 ** k}) - 2 * floor({variable} / {2 ** (k + 1)})"
+             f"\nalter vc{k} dc = bit * {vdd:g}" for k in range(7, -1, -1)]
+    return "\n".join(lines).split("\n")
+
+
+# Large-signal Gm of the master at the code in $code: the forced output's
+# current at -V_A (FLIP low) and +V_A (FLIP high), averaged over both
+# polarities, over the master's own V_A
+def _weigh(vdd):
+    return (["let code_now = $code"] + _set_code("code_now", vdd) +
+            ["alter vflip dc = 0",
+             "op",
+             f"let low = i(vforce)",
+             "set current_low = \"$&low\"",
+             f"alter vflip dc = {vdd:g}",
+             "op",
+             f"let va = v({MASTER_TAP}) - v({MASTER_CM})",
+             "let gm = abs(i(vforce) - $current_low) / (2 * va)",
+             "let ratio = gm / $target",
+             "set ratio = \"$&ratio\"",
+             "echo balance_step code $code ratio $ratio"])
+
+
+# Binary search of the coarse code with F at 0, then of F, as the
+# controller runs it; a ratio under one reads as COMP low and keeps the bit
+def _search(vdd):
+    lines = []
+    for field, base, scale in (("coarse", "0", 16), ("fine", "$coarse_code", 1)):
+        lines += [f"let found = {base}",
+                  "set found = \"$&found\"",
+                  "let trial = 8",
+                  "set trial = \"$&trial\"",
+                  "while $trial ge 1",
+                  f"  let next = $found + $trial * {scale}",
+                  "  set code = \"$&next\""]
+        lines += ["  " + line for line in _weigh(vdd)]
+        lines += ["  let keep = $ratio lt 1",
+                  "  if keep",
+                  "    set found = \"$code\"",
+                  "  end",
+                  "  let trial = $trial / 2",
+                  "  set trial = \"$&trial\"",
+                  "end",
+                  f"set {field}_code = \"$found\""]
+    return lines
+
+
+def balance_deck(corner):
+    vdd = corner["vdd"]
+    lines = deck_head("balance", corner)
+    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 0",
+                           "VHOLD hold  0     0",
+                           "VFLIP flip  0     0",
+                           "VSTRB strobe 0    0"]
+    lines += [f"VC{k} code{k} 0 0" for k in range(7, -1, -1)]
+    lines += ["XCORE vdd 0 in out vcm vref iref " + " ".join(f"code{k}" for k in range(7, -1, -1))
+              + " hold flip strobe comp bhal_locked_core",
+              f"VFORCE {MASTER_OUT} {MASTER_CM} dc 0 ac 0",
+              ".control",
+              f"set code = 0"]
+    lines += _set_code("0", vdd)
+    lines += [f"alter @vforce[acmag] = 1",
+              f"ac lin 1 {F_PROBE:g} {F_PROBE:g}",
+              f"let cm = imag(i(vforce)) / (2 * pi * {F_PROBE:g})",
+              "let target = abs(cm) * " + f"{F_CLK / M_PERIODS:g}",
+              "set target = \"$&target\"",
+              "let cm_pf = abs(cm) * 1e12",
+              "echo balance_cm_pf = $&cm_pf",
+              "alter @vforce[acmag] = 0"]
+    lines += _search(vdd)
+
+    # tracking dithers about balance, so the code either side of the
+    # search's end that lies nearer balance is the one held
+    lines += ["set code = \"$fine_code\""] + _weigh(vdd)
+    lines += ["set ratio_low = \"$ratio\"",
+              "let upper = $fine_code + 1",
+              "set code = \"$&upper\""] + _weigh(vdd)
+    lines += ["let pick_upper = abs($ratio - 1) lt abs($ratio_low - 1)",
+              "if pick_upper",
+              "  set held = \"$code\"",
+              "  set ratio_held = \"$ratio\"",
+              "else",
+              "  set held = \"$fine_code\"",
+              "  set ratio_held = \"$ratio_low\"",
+              "end",
+              "echo balance_code = $held",
+              "echo balance_ratio = $ratio_held",
+              "set code = \"$held\"",
+              "let code_now = $code"]
+    lines += _set_code("code_now", vdd)
+    lines += ["alter vflip dc = 0",
+              "alter @vin[acmag] = 1",
+              "ac dec 40 200 200k",
+              "write balance.raw v(in) v(out)",
+              ".endc"]
+    return lines
+
+
+def bench_balance(args):
+    corner = corner_from_environment()
+    folder = corner["folder"]
+    figures = run_deck(folder, "balance", balance_deck(corner))
+    for name in ("balance_code", "balance_ratio", "balance_cm_pf"):
+        if name not in figures:
+            raise LockError(f"the balance deck printed no {name}, see {folder / 'balance.log'}")
+    plot = last_plot(folder / "balance.raw", "AC")
+    h = plot.vector("out") / plot.vector("in")
+    code = int(figures["balance_code"])
+    return [("f0_hz", measure.natural_frequency(plot.scale, h, f_max=F0_FIT_MAX_HZ)),
+            ("code", code), ("coarse", code >> 4), ("fine", code & 15),
+            ("gm_error_pct", (figures["balance_ratio"] - 1.0) * 100.0),
+            ("cm_pf", figures["balance_cm_pf"])]
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -283,6 +410,8 @@ def main(argv=None):
     sub = kinds.add_parser("lock")
     sub.add_argument("--trim", type=int, default=7)
     sub.set_defaults(handler=bench_lock)
+    sub = kinds.add_parser("balance")
+    sub.set_defaults(handler=bench_balance)
     args = top.parse_args(argv)
 
     try:

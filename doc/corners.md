@@ -50,17 +50,17 @@ The review's draw at ss_cold, `signoff sim -j 4 benches/trim_coverage.toml f0 --
 
 ## 3. Crossings
 
-The table gives the main figures of each crossing from `make crossings` on 2026-12-26, on the whole extracted filter. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V, read on the schematic netlists at the code that the schematic's own search finds (section 4).
+The table gives the main figures of each crossing from `make crossings` on 2026-12-26, on the whole extracted filter. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V, read on the schematic netlists with their estimated wire loads at the code that the schematic's own search finds, which is the drawn filter's code at every crossing but ss_rc_low (section 4). The margins come from the headroom runs of section 4 and from the same bench at the three crossings of the sign-off processes (`signoff sim signoff/bhal_review.toml headroom --corner ss_cold --at temp=105`, and likewise, 2026-12-26).
 
 | Crossing | Code | f0 | Drift | Q | Peaking | THD 5 kHz | THD 10 kHz | Overshoot | 1 MHz | Servo PM | OTA | Sink | Servo | Bias | Replica |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C (ss hot) | 11 | 20.00 kHz | -1.41% | 0.695 | 0.0009 dB | 0.15% | 0.47% | 3.3% | 61.9 dB | 79.2 deg | 98 mV | 64 mV | 225 mV | 170 mV | 331 mV |
-| ff, 1.98 V, -40 C (ff cold) | 4 | 20.18 kHz | +0.03% | 0.703 | 0.0004 dB | 0.37% | 0.58% | 3.6% | 58.6 dB | 61.2 deg | 92 mV | 233 mV | 324 mV | 139 mV | 414 mV |
-| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.78 kHz | -1.96% | 0.718 | 0.0024 dB | 0.19% | 0.53% | 4.0% | 57.0 dB | 79.6 deg | 72 mV | 98 mV | 179 mV | 125 mV | 283 mV |
-| sf_cold | 7 | 19.84 kHz | -1.75% | 0.694 | 0.0010 dB | 0.41% | 0.67% | 3.3% | 61.6 dB | 62.4 deg | 59 mV | 230 mV | 71 mV | 136 mV | 125 mV |
-| fs_hot | 8 | 19.77 kHz | -2.81% | 0.706 | 0.0002 dB | 0.34% | 0.51% | 3.6% | 59.4 dB | 82.3 deg | 63 mV | 61 mV | 84 mV | 167 mV | 268 mV |
-| ss_rc_low | 4 | 20.07 kHz | -2.16% | 0.703 | 0.0004 dB | 0.37% | 0.63% | 3.6% | 58.3 dB | 56.9 deg | 91 mV | 233 mV | 219 mV | 147 mV | 186 mV |
-| ff_rc_high | 11 | 19.43 kHz | -2.36% | 0.695 | 0.0010 dB | 0.20% | 0.46% | 3.3% | 62.3 dB | 80.3 deg | 89 mV | 56 mV | 189 mV | 138 mV | 290 mV |
+| ss, 1.62 V, 105 C (ss hot) | 11 | 20.00 kHz | -1.41% | 0.695 | 0.0009 dB | 0.15% | 0.47% | 3.3% | 61.9 dB | 79.2 deg | 93 mV | 55 mV | 228 mV | 170 mV | 333 mV |
+| ff, 1.98 V, -40 C (ff cold) | 4 | 20.18 kHz | +0.03% | 0.703 | 0.0004 dB | 0.37% | 0.58% | 3.6% | 58.6 dB | 61.2 deg | 88 mV | 227 mV | 328 mV | 139 mV | 416 mV |
+| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.78 kHz | -1.96% | 0.718 | 0.0024 dB | 0.19% | 0.53% | 4.0% | 57.0 dB | 79.6 deg | 77 mV | 88 mV | 182 mV | 125 mV | 285 mV |
+| sf_cold | 7 | 19.84 kHz | -1.75% | 0.694 | 0.0010 dB | 0.41% | 0.67% | 3.3% | 61.6 dB | 62.4 deg | 54 mV | 226 mV | 65 mV | 136 mV | 120 mV |
+| fs_hot | 8 | 19.77 kHz | -2.81% | 0.706 | 0.0002 dB | 0.34% | 0.51% | 3.6% | 59.4 dB | 82.3 deg | 63 mV | 49.8 mV | 83 mV | 167 mV | 267 mV |
+| ss_rc_low | 4 | 20.07 kHz | -2.16% | 0.703 | 0.0004 dB | 0.37% | 0.63% | 3.6% | 58.3 dB | 56.9 deg | 88 mV | 231 mV | 216 mV | 147 mV | 183 mV |
+| ff_rc_high | 11 | 19.43 kHz | -2.36% | 0.695 | 0.0010 dB | 0.20% | 0.46% | 3.3% | 62.3 dB | 80.3 deg | 91 mV | 51 mV | 190 mV | 138 mV | 291 mV |
 
 Every locked row is met at every crossing, and THD at 10 kHz stays within its 1% row at 0.67% at most (sf_cold). Each crossing also ran 30 mismatch samples with their own trim search (the configuration's own seed), because signoff/bhal.toml holds the trim_f0_3sigma row. `make crossings` exits 1, because these rows miss:
 
@@ -68,16 +68,15 @@ Every locked row is met at every crossing, and THD at 10 kHz stays within its 1%
 - trim_f0_3sigma at ss_rc_low, 18.93 to 20.54 kHz, and at ff cold, 19.37 to 21.00 kHz, where the upper end lies 3 Hz over the limit. The spread of the drift under mismatch (0.82% sigma at ss_rc_low, 0.84% at ff cold) is the cause. Both stand with crossing_f0_hold.
 - The stretch rows f3db (18.93 kHz at ff_rc_high) and thd_10k_low (0.5%, at ff cold, ff hot with low supply and three of the four processes), which gate nothing.
 
-The sink margin, which read 46.3 mV at ff_rc_high and 49.8 mV at fs_hot with the core alone extracted (2026-12-25), reads 56.1 and 60.9 mV now, but at the schematic's codes, which lie one and two steps below the whole filter's at those crossings (section 4). Whether it holds at the drawn filter's codes is not yet known, and it stands in signoff/pending under review_codes.
+The sink margin at the drawn filter's codes reads 49.8 mV at fs_hot against the 50 mV rule of the design review, and 51.2 mV at ff_rc_high (section 4). It read 46.3 and 49.8 mV with the core alone extracted (2026-12-25). The miss of 0.2 mV stands in signoff/pending as crossing_sink_margin.
 
 The other tight points are these:
 
-- The OTA margin at sf_cold, 59 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
+- The OTA margin at sf_cold, 54 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
 - The servo phase margin at ss_rc_low, 56.9 degrees.
 
 The first run of the four new corners, before design note 13, missed at fs_hot: THD 1.44%, the OTA margin -1.3 mV and the servo margin 10.8 mV. A second run, with the OTA mirrors changed, still missed the servo margin at fs_hot (10.6 mV) and the sink margin at ff_rc_high (48.2 mV). Design note 13 gives the cause and the fix of both. The trim law went from IREF (38 + code) / 45 to (31 + code) / 38 (design note 15) and then to (24 + code) / 31 (design note 26).
 
 ## 4. Codes of the design review's rows
 
-The headroom bench and the other rows of signoff/bhal_review.toml read device operating points by instance name, so they run on the schematic netlists, whose top has none of the capacitor array's wiring. The schematic's own trim search therefore finds codes one or two steps below those of the whole extracted filter (6, 9 and 2 against 7, 11 and 4 at the sign-off corners, and 5, 6, 2 and 10 against 7, 8, 4 and 11 at sf_cold, fs_hot, ss_rc_low and ff_rc_high), and its margins are read at a lower I_T than the drawn filter runs at. The sink margin at ff_rc_high rose from 46.3 mV at code 12 (core extracted, 2026-12-25) to 56.1 mV at the schematic's code 10, which suggests that the lower codes read it high. The rows have not yet been judged at the drawn filter's codes, which stands in signoff/pending as review_codes.
-
+The headroom bench and the other rows of signoff/bhal_review.toml read device operating points by instance name, so they run on the schematic netlists. The schematic's top carries the capacitor array's wiring as estimated wire loads (754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, the extracted figures of the whole filter), which the netlist for LVS leaves out. With them the schematic's own trim search finds the drawn filter's codes, 7, 11 and 4 at the sign-off corners and 7, 8 and 11 at sf_cold, fs_hot and ff_rc_high. At ss_rc_low it finds 3 against the drawn filter's 4 (`signoff sim signoff/bhal_review.toml headroom rload gm --corner tt,ss_cold,ff_hot`, `signoff sim benches/crossings_review.toml headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high`, 2026-12-26). Before the loads were added it found codes one or two steps lower (6, 9 and 2 at the sign-off corners, and 5, 6, 2 and 10 at the crossings), and those lower codes read the sink margin high (56.1 mV at ff_rc_high at code 10 against 51.2 mV at code 11 now).

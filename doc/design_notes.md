@@ -194,7 +194,7 @@ TR's current copy carries most of the cold drift. Its Vsd falls from 0.55 to 0.2
 
 The load-resistance row read the OTA load's zero-bias R 4.7 to 5.8% above the replica cell's. About 1.3 points came from the 43 mV drop across each replica cell. The rest came from the cells' gate-bias sinks NA and NB. The replica cells sit up to 0.15 V above the OTA loads, so their sinks saw 0.55 V of Vds against 0.40 V, drew 5.94 nA against 5.73 nA, and drove the replica's load gates 3.5 mV harder. Four replica cells at 31 mV each were tried first. rload fell only to 4.1%, and with half the chain current f0 fell from 19.96 to 16.80 kHz at code 7 and moved +4.7% and -5.6% at -40 and 105 C with the code held.
 
-Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C. The resistor costs the OTA's load gate-bias sinks some room. With high resistors RSINK is larger, so VCTL and the OTA sinks' current rise and the load gates sit lower, and at the ff_rc_high crossing with IN at 0.38 V the sink margin reads 49.3 mV against the 50 mV rule (`make crossings`, 2026-12-25). No fix is in yet. On the whole extracted filter the review's schematic runs find lower codes, where the margin reads 56.1 mV, so the case now stands under review_codes in signoff/pending (design note 31).
+Fix: a res_high_po resistor of 165 kOhm (RSINK) under the sources of the replica cells' sinks lowers their Vgs by about 4 mV, and MFA is 21.6/4.8 to keep Gm dV / I_T at 1.00 at tt. A 147 kOhm res_xhigh_po resistor met the row first, but that device loses its temperature coefficient in ngspice, so it was replaced. rload reads -0.62, 1.61 and -1.16% at tt, ss_cold and ff_hot (`signoff sim signoff/bhal_review.toml rload gm --corner tt,ss_cold,ff_hot`, 2026-12-25), and gm 1.004 at tt. At the passives crossings the resistor's own spread moves the match by several percent, which the trim absorbs at 27 C. The resistor costs the OTA's load gate-bias sinks some room. With high resistors RSINK is larger, so VCTL and the OTA sinks' current rise and the load gates sit lower, and at the ff_rc_high crossing with IN at 0.38 V the sink margin reads 49.3 mV against the 50 mV rule (`make crossings`, 2026-12-25). No fix is in yet. At the drawn filter's codes the margin reads 51.2 mV at ff_rc_high and 49.8 mV at fs_hot, which stands in signoff/pending as crossing_sink_margin (design note 32).
 
 Since design note 29 the replica has three cells with six sinks over RSINK, now 95 kOhm, and MFA is 51/4.8 in four fingers.
 
@@ -251,4 +251,11 @@ The first whole-filter run moved the trim codes from 7, 11 and 4 to 9, 13 and 5,
 | 3 | 27 units and a 12 um unit | 11 units | 8, 12, 5 | -1.49% | 0.0064 dB | `signoff sim signoff/bhal.toml f0 ac --corner tt,ss_cold,ff_hot --samples 0` |
 | 4, kept | 27 units | 10 units and a 16 um unit | 7, 11, 4 | -1.38% | 0.0019 dB | `signoff run signoff/bhal.toml` |
 
-Attempt 2 lowered C1 and C2 by the wiring's share but raised Q, and attempt 3 restored Q at code 8, where the hot drift left 0.01 points. Attempt 4 takes 0.29 pF more off C2 than off C1, which brings back the codes that the filter had with the core alone extracted and lowers Q at ff_hot to 0.717. Every row of signoff/bhal.toml holds on the whole extracted filter with it. The design review's rows still run on the schematic, whose top has none of the array's wiring, so its own trim search finds codes one or two steps lower, and those rows are not yet judged at the drawn filter's codes (doc/corners.md, section 4).
+Attempt 2 lowered C1 and C2 by the wiring's share but raised Q, and attempt 3 restored Q at code 8, where the hot drift left 0.01 points. Attempt 4 takes 0.29 pF more off C2 than off C1, which brings back the codes that the filter had with the core alone extracted and lowers Q at ff_hot to 0.717. Every row of signoff/bhal.toml holds on the whole extracted filter with it. The design review's rows, which run on the schematic, then found codes one or two steps lower, because the schematic's top had none of the array's wiring (design note 32).
+
+## 32. Wire loads on the schematic top
+
+The design review's rows read device operating points by name, so they run on the schematic netlists. The schematic's top had none of the capacitor array's wiring, and its own trim search found codes one or two steps below the drawn filter's (6, 9 and 2 against 7, 11 and 4 at the sign-off corners). The rows were judged at a lower I_T than the drawn filter runs at, and the lower codes read the load sinks' margin high.
+
+Fix: spice/bhal.spice carries the extracted wiring as estimated wire loads (CW_N1 0.75 pF and CW_OUT 0.41 pF to VSS, CW_N1O 0.11 pF from N1 to OUT), and the netlist for LVS drops them (scripts/netlist_top.py). The schematic's search now finds 7, 11 and 4 at the sign-off corners and 7, 8, 3 and 11 at sf_cold, fs_hot, ss_rc_low and ff_rc_high, the drawn filter's codes but for ss_rc_low, where it finds one step lower (`signoff sim signoff/bhal_review.toml headroom rload gm --corner tt,ss_cold,ff_hot` and `signoff sim benches/crossings_review.toml headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high`, 2026-12-26). Every row of the review holds at the sign-off corners. The sink margin reads 51.2 mV at ff_rc_high and 49.8 mV at fs_hot against the review's 50 mV rule, so fs_hot misses by 0.2 mV. That crossing lies outside sign-off and stands in signoff/pending as crossing_sink_margin. A VBP probe of the headroom bench named the bias line inside bhal and failed once VBP became a pin, and now names the top-level net.
+
