@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 CORNER  ?= tt
-CELLS   := bhal_bias bhal_ota bhal_replica
+CELLS   := bhal_bias bhal_ota bhal_replica bhal_tune
 NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
