@@ -23,7 +23,7 @@ IMAGE     = "bhal_lock_cosim"
 F_CLK      = 1e6
 M_PERIODS  = 4
 T_RELEASE  = 10e-6
-T_END      = 1.2e-3
+T_END      = 1.1e-3
 WANDER_MIN = 0.5e-3
 LOGIC_UW   = 1.9
 F0_FIT_MAX_HZ = 15e3
@@ -274,6 +274,43 @@ def bench_lock(args):
 
 
 # =============================================================================
+# Clock stopped mid-search
+# =============================================================================
+
+T_STOP      = 60e-6
+T_LOCK_LOW  = 80e-6
+T_STOP_END  = 100e-6
+
+
+# CLK stops during the coarse search and LOCK falls 20 us later with no
+# edge to follow, so only the controller's asynchronous path can return
+# CODE to the trim on the pins
+def bench_stop(args):
+    corner = corner_from_environment()
+    folder = corner["folder"]
+    compile_controller(folder)
+    lines = deck_head("clock stopped", corner) + fixture(args.trim, T_STOP, T_LOCK_LOW)
+    saves = " ".join([f"v({node})" for node in CODE_NODES] + ["v(clk)"])
+    lines += [".control",
+              f"save {saves}",
+              f"tran 50n {T_STOP_END:g}",
+              "write stop.raw",
+              "rusage time",
+              ".endc"]
+    run_deck(folder, "stop", lines)
+    plot = last_plot(folder / "stop.raw", "Transient")
+    t = plot.scale
+    vdd = corner["vdd"]
+    code = measure.code_from_bits([plot.vector(f"v({node})") for node in CODE_NODES], 0.5 * vdd)
+    frozen = measure.held_code(t, code, T_STOP + 5e-6, T_LOCK_LOW)
+    released = measure.held_code(t, code, T_LOCK_LOW + 5e-6)
+    edges = np.count_nonzero(np.diff((plot.vector("v(clk)") > 0.5 * vdd).astype(int)) > 0)
+    return [("frozen_code", frozen), ("released_code", released),
+            ("code_error", int(released != args.trim << 4)),
+            ("clock_edges", edges), ("timepoints", t.size)]
+
+
+# =============================================================================
 # Balance bench
 # =============================================================================
 
@@ -410,6 +447,9 @@ def main(argv=None):
     sub = kinds.add_parser("lock")
     sub.add_argument("--trim", type=int, default=7)
     sub.set_defaults(handler=bench_lock)
+    sub = kinds.add_parser("stop")
+    sub.add_argument("--trim", type=int, default=7)
+    sub.set_defaults(handler=bench_stop)
     sub = kinds.add_parser("balance")
     sub.set_defaults(handler=bench_balance)
     args = top.parse_args(argv)

@@ -65,7 +65,7 @@ The project's own rows follow. They run on the whole extracted filter in signoff
 | f0 with the bias extracted, `signoff run signoff/bhal_bias.toml` | 19 to 21 kHz | 20.40 kHz | 19.79 kHz | 19.65 kHz | extracted bias |
 | Area of the whole filter, replica and bias | reported | 126712, 15050 and 12134 um2 | | | layout |
 
-The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted netlists keep no device names. Three of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (1.44 and 1.74 mV against 1.2 mV each in this draw) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV) was met before the replica of design note 29 gave the mismatch run a new draw and is missed now, with no attempt yet. The total offset sigma is 3.93 mV against 6 mV on the whole extracted filter, against 2.12 mV with the core alone extracted, because the flat netlist numbers its devices anew and draws each sample afresh (with seed 7 it reads 2.48 mV against 2.80 mV, doc/layout.md, section 4). The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
+The design review's rows that read device operating points are judged on the schematic netlists in signoff/bhal_review.toml, because the extracted netlists keep no device names. Three of them stand in signoff/pending. The N1 to N4 and N2 to N3 shares of the offset (sigma of 30 samples 1.44 and 1.74 mV against 1.2 mV each in this draw, 2.06 and 1.99 mV with 100 samples) are missed after three recorded attempts (design note 25). The input pair's share (1.13 against 1.1 mV with 30 samples, 1.04 mV with 100) was met before the replica of design note 29 gave the mismatch run a new draw and is missed now, with no attempt yet. The total offset sigma of 30 samples is 3.93 mV against 6 mV on the whole extracted filter, against 2.12 mV with the core alone extracted, because the flat netlist numbers its devices anew and draws each sample afresh (with seed 7 it reads 2.48 mV against 2.80 mV). With 100 samples both netlists read about 3.4 mV (design note 33). The model's dynamic range is given two ways. dr_db follows the specification, from the largest 1 kHz input at 1% THD, which lies beyond the rated input range. dr_in_range_db holds the input within the rated 0.38 to 0.82 V and misses 62 dB at tt and ff_hot.
 
 The whole filter is drawn as one block of 249 by 509 um (126712 um2), the OTA core twice, the replica, the bias, a common-centroid MIM array for C1, C2 and the prefilter, and RIN, and its LEF abstract is written by `make layout`. Its drawn checks and abstract pass in `signoff run signoff/bhal_filter.toml` (2026-12-26, SIGNOFF PASS), and doc/layout.md gives the floorplan, the matching of each block and every row on the schematic, the extracted core and the whole extracted filter.
 

@@ -259,3 +259,21 @@ The design review's rows read device operating points by name, so they run on th
 
 Fix: spice/bhal.spice carries the extracted wiring as estimated wire loads (CW_N1 0.75 pF and CW_OUT 0.41 pF to VSS, CW_N1O 0.11 pF from N1 to OUT), and the netlist for LVS drops them (scripts/netlist_top.py). The schematic's search now finds 7, 11 and 4 at the sign-off corners and 7, 8, 3 and 11 at sf_cold, fs_hot, ss_rc_low and ff_rc_high, the drawn filter's codes but for ss_rc_low, where it finds one step lower (`signoff sim signoff/bhal_review.toml headroom rload gm --corner tt,ss_cold,ff_hot` and `signoff sim benches/crossings_review.toml headroom --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high`, 2026-12-26). Every row of the review holds at the sign-off corners. The sink margin reads 51.2 mV at ff_rc_high and 49.8 mV at fs_hot against the review's 50 mV rule, so fs_hot misses by 0.2 mV. That crossing lies outside sign-off and stands in signoff/pending as crossing_sink_margin. A VBP probe of the headroom bench named the bias line inside bhal and failed once VBP became a pin, and now names the top-level net.
 
+## 33. Offset sigma on 100 samples
+
+The offset row's sigma of 30 samples moved from 2.12 mV with the core alone extracted to 3.93 mV on the whole extracted filter (design note 31), and the same bench read 2.80 and 2.48 mV with seed 7. The flat netlist numbers its devices anew, so each sample draws afresh, and the question was how much of the move was the draw.
+
+The design review ran both netlists with 100 samples at tt and seed 101 on 2026-12-26. The whole extracted filter read 3.40 mV (`signoff sim -j 3 signoff/bhal.toml offset --corner tt --samples 100 --seed 101`) and the core-extracted filter 3.34 mV (the same bench through signoff/bhal_ota.toml). Those two runs are the review's and were not repeated here. The offset sigma is therefore about 3.4 mV on either netlist, against the 6 mV row, and the 30-sample figures (2.12, 2.48, 2.80 and 3.93 mV) scatter by about 13% of sigma about it, as a sigma of 30 samples does.
+
+The pairs bench splits the offset by device pair, and its shares in signoff/pending are 30-sample figures too. It ran once on 100 samples outside CI (`signoff sim -j 2 signoff/bhal_review.toml pairs --corner tt --samples 100 --seed 101`, 2026-12-26).
+
+| Share | Budget | 30 samples, CI's draw | 100 samples, seed 101 |
+|---|---|---|---|
+| Input pair | 1.1 mV | 1.13 mV | 1.04 mV |
+| Tails | 1.2 mV | 0.92 mV | 0.92 mV |
+| N1 to N4 | 1.2 mV | 1.44 mV | 2.06 mV |
+| N2 to N3 | 1.2 mV | 1.74 mV | 1.99 mV |
+| P1 to P2 | 1.2 mV | 1.18 mV | 0.93 mV |
+
+The mirror shares N1 to N4 and N2 to N3 read higher on 100 samples, about 2 mV each, so the misses in signoff/pending are wider than CI's draw shows. The input pair's share meets its budget on 100 samples. Its row stays in signoff/pending, because CI judges the 30-sample draw.
+

@@ -112,7 +112,7 @@ The table sets each row of the filter on three netlists. The schematic column is
 | OUT shift under 1 MHz ripple | ss_cold | 0.01 mV | -0.03 mV | -0.02 mV | -0.03 mV | -0.03 mV |
 | OUT shift under 1 MHz ripple | ff_hot | 0.00 mV | -0.09 mV | -0.09 mV | -0.09 mV | -0.08 mV |
 
-The top-plate wiring of the capacitor array adds 754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, about 3% of C1 and 4% of C2 (design note 31). That lowers f0 by about one trim step against the core alone, which the trim restores, and the arrays are sized on the whole filter so that the codes at the three corners are those of the design with the core alone extracted. The extra capacitance on OUT raises the attenuation at 1 MHz by up to 1.6 dB. The trim codes that rise by one or two steps raise the supply current, by 0.2 uW at tt, and the replica's extracted wiring raises the servo's phase margin by 1.5 to 3.1 degrees. The offset row's mismatch samples were not repeated on the schematic. On the whole filter the offset sigma reads 3.93 mV with the configuration's seed against 2.12 mV with the core extracted (2026-12-25), and 2.48 mV with seed 7 against 2.80 mV (`signoff sim signoff/bhal.toml offset --corner tt --samples 30 --seed 7`, 2026-12-26), because the flat netlist numbers its devices anew and so draws each sample afresh.
+The top-plate wiring of the capacitor array adds 754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, about 3% of C1 and 4% of C2 (design note 31). That lowers f0 by about one trim step against the core alone, which the trim restores, and the arrays are sized on the whole filter so that the codes at the three corners are those of the design with the core alone extracted. The extra capacitance on OUT raises the attenuation at 1 MHz by up to 1.6 dB. The trim codes that rise by one or two steps raise the supply current, by 0.2 uW at tt, and the replica's extracted wiring raises the servo's phase margin by 1.5 to 3.1 degrees. The offset row's mismatch samples were not repeated on the schematic. On the whole filter the offset sigma of 30 samples reads 3.93 mV with the configuration's seed against 2.12 mV with the core extracted (2026-12-25), and 2.48 mV with seed 7 against 2.80 mV (`signoff sim signoff/bhal.toml offset --corner tt --samples 30 --seed 7`, 2026-12-26), because the flat netlist numbers its devices anew and so draws each sample afresh. With 100 samples (seed 101) both netlists read about 3.4 mV, 3.40 mV on the whole extracted filter and 3.34 mV with the core alone extracted, so the 30-sample figures scatter by about 13% of sigma about the same spread (design note 33).
 
 ## 5. Views simulated
 
