@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 CORNER  ?= tt
-CELLS   := bhal_bias bhal_ota bhal_replica
+CELLS   := bhal_bias bhal_ota bhal_replica bhal_master
 NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
@@ -28,6 +28,8 @@ netlists: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/bhal.spice
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wildcard xschem/*.sym) scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
+
+$(NETLIST)/bhal_master.spice: xschem/bhal_master_ota.sch
 
 # the whole filter, for LVS of the top cell
 $(NETLIST)/bhal.spice: spice/bhal.spice $(CELLS:%=$(NETLIST)/%.spice) scripts/netlist_top.py
