@@ -64,6 +64,11 @@ XM    vddm 0 vcm vref vbp vbpc vbnc vctl hold flip strobe comp bhal_master
 * master's own dV; balance is ratio near 1. comp_k is COMP 50 ns before
 * STROBE falls. The first measurement follows 32 held periods, the later
 * ones follow the five periods after a strobe.
+
+* The second measurement also checks the switches: the tap against half of
+* the master's dV, V_C just after the release, V_C on both sides of the
+* exchange (one must be the other's negative), the OTA's input difference
+* in each half against -V_A and +V_A, and the span of OUT (CMO).
 .control
 let scales = vector(3)
 let scales[0] = 0.98
@@ -75,7 +80,7 @@ while run < 3
   let iref_run = 270e-9*scale
   alterparam iref = $&iref_run
   reset
-  save v(xm.cmo) v(xm.vcmr) v(xm.vrefs) v(xm.vcms) v(comp) i(vddm)
+  save v(xm.cmo) v(xm.vcmr) v(xm.vrefs) v(xm.vcms) v(xm.vtap) v(xm.inp) v(xm.inn) v(comp) i(vddm)
   tran 10n 72u
   let vc  = v(xm.cmo) - v(xm.vcmr)
   let dvl = v(xm.vrefs) - v(xm.vcms)
@@ -88,6 +93,16 @@ while run < 3
   meas tran comp_2 find v(comp) at=53.95u
   meas tran comp_3 find v(comp) at=66.95u
   meas tran ivdd avg i(vddm) from=45u to=58u
+  let tap = (v(xm.vtap) - v(xm.vcms))/(v(xm.vrefs) - v(xm.vcms))
+  let vin = v(xm.inp) - v(xm.inn)
+  meas tran tap_2 find tap at=44.9u
+  meas tran release_2 find vc at=45.01u
+  meas tran before_2 find vc at=48.995u
+  meas tran after_2 find vc at=49.02u
+  meas tran vin_half1 find vin at=47u
+  meas tran vin_half2 find vin at=51u
+  meas tran out_low min v(xm.cmo) from=45u to=49u
+  meas tran out_high max v(xm.cmo) from=49.1u to=53u
   let ratio_1 = vc_1/dv_1
   let ratio_2 = vc_2/dv_1
   let ratio_3 = vc_3/dv_1
@@ -95,8 +110,14 @@ while run < 3
   let decision_2 = comp_2 gt 0.9
   let decision_3 = comp_3 gt 0.9
   let power_uw = -ivdd*vdd_run*1e6
+  let tap_error_pct = (2*tap_2 - 1)*100
+  let release_mv = release_2*1e3
+  let exchange_mv = (before_2 + after_2)*1e3
+  let vin_half1_mv = vin_half1*1e3
+  let vin_half2_mv = vin_half2*1e3
   echo iref scale $&scale
   print ratio_1 ratio_2 ratio_3 decision_1 decision_2 decision_3 cmo_3 dv_1 power_uw
+  print tap_error_pct release_mv exchange_mv vin_half1_mv vin_half2_mv out_low out_high
   let run = run + 1
 end
 
