@@ -3,7 +3,8 @@
 # -----------------------------------------------------------------------------
 
 CORNER  ?= tt
-CELLS   := bhal_bias bhal_ota bhal_replica bhal_tune
+CELLS   := bhal_bias bhal_ota bhal_replica
+LOCK_CELLS := bhal_tune bhal_master
 NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
@@ -24,10 +25,12 @@ all: netlists
 # Netlists from the schematics
 # =============================================================================
 
-netlists: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/bhal.spice
+netlists: $(CELLS:%=$(NETLIST)/%.spice) $(LOCK_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/bhal.spice
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wildcard xschem/*.sym) scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
+
+$(NETLIST)/bhal_master.spice: xschem/bhal_master_ota.sch
 
 # the whole filter, for LVS of the top cell
 $(NETLIST)/bhal.spice: spice/bhal.spice $(CELLS:%=$(NETLIST)/%.spice) scripts/netlist_top.py
