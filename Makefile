@@ -17,7 +17,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 .PHONY: all netlists layout sim check test logic signoff corners crossings codes mc trim model datasheet plots clean
-.PHONY: mc-trim model-from-signoff
+.PHONY: mc-trim model-from-signoff lock
 
 all: netlists
 
@@ -29,8 +29,6 @@ netlists: $(CELLS:%=$(NETLIST)/%.spice) $(LOCK_CELLS:%=$(NETLIST)/%.spice) $(NET
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/bhal_load.sch xschem/bhal_servo.sch $(wildcard xschem/*.sym) scripts/netlist.sh
 	sh scripts/netlist.sh $* $(NETLIST)
-
-$(NETLIST)/bhal_master.spice: xschem/bhal_master_ota.sch
 
 # the whole filter, for LVS of the top cell
 $(NETLIST)/bhal.spice: spice/bhal.spice $(CELLS:%=$(NETLIST)/%.spice) scripts/netlist_top.py
@@ -154,6 +152,11 @@ plots: datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the clocked lock run and the stopped clock at one corner, the fine step and
+# the balance search's mismatch samples
+lock: netlists $(LAYOUT) $(TOP)
+	$(SIGNOFF) sim signoff/bhal.toml lock stop tune balance --corner $(CORNER)
 
 # the controller's bench and reset test in Icarus
 logic:

@@ -15,7 +15,6 @@
 .include ../build/netlist/bhal_bias.spice
 .include ../build/netlist/bhal_replica.spice
 .include ../build/netlist/bhal_ota.spice
-.include ../build/netlist/bhal_master_ota.spice
 
 .option num_threads=1 reltol=1e-6
 .param vdd=1.8 va=0.075
@@ -49,7 +48,7 @@ BINN  inn   0    V = 0.6 + {va}/2 - v(vdiff)/2
 VOUTM outm  0    0.6
 VOUTS outs  0    0.6
 
-XMAST vdd 0 inp inn outm vbp vbpc vbnc vctl bhal_master_ota
+XMAST vdd 0 inp inn outm vbp vbpc vbnc vctl bhal_ota
 XSLV  vdd 0 inp inn outs vbp vbpc vbnc vctl bhal_ota
 
 * =============================================================================

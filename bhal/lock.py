@@ -52,13 +52,18 @@ def corner_from_environment():
     return corner
 
 
-def deck_head(title, corner):
+# The clocked runs take reltol 1e-3, which cut their CPU time threefold on
+# the stopped-clock run at tt and left its codes unchanged.
+def deck_head(title, corner, clocked=False):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return [f"* bhal {title}",
-            f".include {corner['header']}",
-            f".include {corner['netlist']}",
-            f".include {Path(pdk) / STDCELLS}",
-            f".include {ROOT / 'spice' / 'bhal_locked.spice'}"]
+    lines = [f"* bhal {title}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}",
+             f".include {Path(pdk) / STDCELLS}",
+             f".include {ROOT / 'spice' / 'bhal_locked.spice'}"]
+    if clocked:
+        lines.append(".options reltol=1e-3")
+    return lines
 
 
 def run_deck(folder, name, lines):
@@ -95,6 +100,8 @@ def compile_controller(folder):
 # =============================================================================
 
 # references, IN's source and the ADC's load, as in the filter's own benches
+IREF_A = 270e-9
+
 REFERENCES = ["VDD   vdd   0     {vdd}",
               "VCM   vcms  0     0.6",
               "RCM   vcms  vcm   1k",
@@ -106,7 +113,7 @@ REFERENCES = ["VDD   vdd   0     {vdd}",
 
 
 # the logic pins through 1 kOhm with 2 ns edges
-def fixture(trim, clock_stop=None, lock_low_at=None):
+def fixture(trim, clock_stop=None, lock_low_at=None, iref=IREF_A):
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
     clock = "pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)"
     if clock_stop is not None:
@@ -115,7 +122,8 @@ def fixture(trim, clock_stop=None, lock_low_at=None):
     lock = "dc {vdd}"
     if lock_low_at is not None:
         lock = f"pwl(0 {{vdd}} {lock_low_at:g} {{vdd}} {lock_low_at + 2e-9:g} 0)"
-    lines = REFERENCES + ["VIN   vins  0     0.6",
+    references = [line.replace("270n", f"{iref * 1e9:g}n") for line in REFERENCES]
+    lines = references + ["VIN   vins  0     0.6",
              f"VCLK  clks  0     {clock}",
              "RCLK  clks  clk   1k",
              f"VRST  rsts  0     pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 2e-9:g} {{vdd}})",
@@ -147,10 +155,10 @@ CODE_NODES = [f"xdut.code{k}" for k in range(7, -1, -1)]
 # =============================================================================
 
 # The analog part alone with the code on pins and the master idle
-def f0_at_code(folder, corner, code, name):
+def f0_at_code(folder, corner, code, name, iref=IREF_A):
     bits = [(code >> k) & 1 for k in range(7, -1, -1)]
     lines = deck_head(f"f0 at code {code}", corner)
-    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 1",
+    lines += [line.replace("270n", f"{iref * 1e9:g}n") for line in REFERENCES] + ["VIN   vins  0     dc 0.6 ac 1",
               "VHOLD hold  0     {vdd}",
               "VFLIP flip  0     0",
               "VSTRB strobe 0    0"]
@@ -172,10 +180,10 @@ def f0_at_code(folder, corner, code, name):
 # Lock bench
 # =============================================================================
 
-def lock_run(corner, trim):
+def lock_run(corner, trim, iref=IREF_A):
     folder = corner["folder"]
     compile_controller(folder)
-    lines = deck_head("lock run", corner) + fixture(trim) + TAIL_PROBE
+    lines = deck_head("lock run", corner, clocked=True) + fixture(trim, iref=iref) + TAIL_PROBE
     saves = " ".join([f"v({node})" for node in CODE_NODES]
                      + ["v(locked)", "v(out)", "v(rstn)", "i(vtail)", "i(vdd)"])
     lines += [".control",
@@ -189,53 +197,64 @@ def lock_run(corner, trim):
     vdd = corner["vdd"]
 
     release = measure.first_rise(t, plot.vector("v(rstn)"), 0.5 * vdd)
-    locked_at = measure.first_rise(t, plot.vector("v(locked)"), 0.5 * vdd, release)
-    if t[-1] - locked_at < WANDER_MIN:
-        raise LockError(f"LOCKED at {locked_at * 1e6:.1f} us leaves under "
-                        f"{WANDER_MIN * 1e3:g} ms of the run for the wander")
-    late = plot.vector("v(locked)")[t > locked_at + 1e-6]
-    if np.any(late < 0.5 * vdd):
-        raise LockError("LOCKED falls again after it rose")
-
+    window = t[-1] - WANDER_MIN
+    locked = plot.vector("v(locked)")
     code = measure.code_from_bits([plot.vector(f"v({node})") for node in CODE_NODES], 0.5 * vdd)
-    held = measure.held_code(t, code, locked_at)
-    window = t >= locked_at
     tail = -plot.vector("i(vtail)")
-    power = -measure.window_mean(t, plot.vector("i(vdd)"), locked_at) * vdd * 1e6
-    return {"lock_us": (locked_at - release) * 1e6,
-            "wander_pct": measure.window_peak_to_peak_percent(t, tail, locked_at),
-            "spur_uv": measure.window_rms(t, plot.vector("v(out)"), locked_at) * 1e6,
-            "code": held,
-            "code_min": int(code[window].min()),
-            "code_max": int(code[window].max()),
-            "tail_na": measure.window_mean(t, tail, locked_at) * 1e9,
-            "power_analog_uw": power,
-            "power_uw": power + LOGIC_UW}
+    power = -measure.window_mean(t, plot.vector("i(vdd)"), window) * vdd * 1e6
+    late = t >= window
+    run = {"code": measure.held_code(t, code, window),
+           "code_min": int(code[late].min()),
+           "code_max": int(code[late].max()),
+           "spur_uv": measure.window_rms(t, plot.vector("v(out)"), window) * 1e6,
+           "tail_na": measure.window_mean(t, tail, window) * 1e9,
+           "power_analog_uw": power,
+           "power_uw": power + LOGIC_UW}
+
+    # Lock time and wander stand only where LOCKED rose in time to leave
+    # the last 0.5 ms of the run after it and stayed up
+    if np.any(locked[t > release] > 0.5 * vdd):
+        locked_at = measure.first_rise(t, locked, 0.5 * vdd, release)
+        run["lock_us"] = (locked_at - release) * 1e6
+        if locked_at <= window and np.all(locked[t > locked_at + 1e-6] > 0.5 * vdd):
+            run["wander_pct"] = measure.period_peak_to_peak_percent(t, tail, window, 1.0 / F_CLK)
+    return run
 
 
 # With LOCK low the trim code on the pins reaches the filter, and IREF
-# passes the fine step at F = 0
+# passes the fine step at F = 0. An operating point leaves d_cosim's outputs
+# at their initial zeros, so the code is read from a short transient and f0
+# is then taken at that code on pins.
+T_OFF = 20e-6
+
+
 def lock_off(corner, trim):
     folder = corner["folder"]
-    lines = deck_head("lock off", corner)
+    lines = deck_head("lock off", corner, clocked=True)
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
-    lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 1",
-              "VCLK  clk   0     0",
+    lines += REFERENCES + ["VIN   vins  0     0.6",
+              "VCLK  clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)",
+              "RCLK  clks  clk   1k",
               "VRST  rstn  0     {vdd}",
               "VLOCK lock  0     0"]
     for k, bit in zip((3, 2, 1, 0), bits):
         lines.append(f"VT{k} trim{k} 0 {{vdd*{bit}}}")
+    saves = " ".join(f"v({node})" for node in CODE_NODES)
     lines += ["XDUT vdd 0 in out vcm vref iref trim3 trim2 trim1 trim0 clk rstn lock locked"
               " bhal_locked",
               ".control",
-              "ac dec 40 200 200k",
-              "write off.raw v(in) v(out)",
+              f"save {saves}",
+              f"tran 50n {T_OFF:g}",
+              "write off.raw",
               ".endc"]
     compile_controller(folder)
     run_deck(folder, "off", lines)
-    plot = last_plot(folder / "off.raw", "AC")
-    h = plot.vector("out") / plot.vector("in")
-    return measure.natural_frequency(plot.scale, h, f_max=F0_FIT_MAX_HZ)
+    plot = last_plot(folder / "off.raw", "Transient")
+    t = plot.scale
+    code = measure.code_from_bits([plot.vector(f"v({node})") for node in CODE_NODES],
+                                  0.5 * corner["vdd"])
+    held = measure.held_code(t, code, 0.5 * T_OFF)
+    return held, f0_at_code(folder, corner, held, "off_code")
 
 
 # The first release's filter alone, IREF straight into its pin, as its f0
@@ -260,17 +279,20 @@ def f0_filter_alone(corner, trim):
 
 def bench_lock(args):
     corner = corner_from_environment()
-    run = lock_run(corner, args.trim)
-    f0 = f0_at_code(corner["folder"], corner, run["code"], "held")
-    f0_off = lock_off(corner, args.trim)
+    run = lock_run(corner, args.trim, args.iref)
+    f0 = f0_at_code(corner["folder"], corner, run["code"], "held", args.iref)
+    off_code, f0_off = lock_off(corner, args.trim)
     f0_pins = f0_filter_alone(corner, args.trim)
-    return [("f0_hz", f0), ("lock_us", run["lock_us"]), ("wander_pct", run["wander_pct"]),
-            ("spur_uv", run["spur_uv"]), ("code", run["code"]),
-            ("coarse", run["code"] >> 4), ("fine", run["code"] & 15),
-            ("code_spread", run["code_max"] - run["code_min"]),
-            ("tail_na", run["tail_na"]),
-            ("power_analog_uw", run["power_analog_uw"]), ("power_uw", run["power_uw"]),
-            ("f0_off_hz", f0_off), ("off_error_pct", measure.drift_percent(f0_off, f0_pins))]
+    figures = [("f0_hz", f0)]
+    figures += [(name, run[name]) for name in ("lock_us", "wander_pct") if name in run]
+    figures += [("spur_uv", run["spur_uv"]), ("code", run["code"]),
+                ("coarse", run["code"] >> 4), ("fine", run["code"] & 15),
+                ("code_spread", run["code_max"] - run["code_min"]),
+                ("tail_na", run["tail_na"]),
+                ("power_analog_uw", run["power_analog_uw"]), ("power_uw", run["power_uw"]),
+                ("off_code", off_code), ("f0_off_hz", f0_off),
+                ("off_error_pct", measure.drift_percent(f0_off, f0_pins))]
+    return figures
 
 
 # =============================================================================
@@ -289,7 +311,7 @@ def bench_stop(args):
     corner = corner_from_environment()
     folder = corner["folder"]
     compile_controller(folder)
-    lines = deck_head("clock stopped", corner) + fixture(args.trim, T_STOP, T_LOCK_LOW)
+    lines = deck_head("clock stopped", corner, clocked=True) + fixture(args.trim, T_STOP, T_LOCK_LOW)
     saves = " ".join([f"v({node})" for node in CODE_NODES] + ["v(clk)"])
     lines += [".control",
               f"save {saves}",
@@ -314,12 +336,13 @@ def bench_stop(args):
 # Balance bench
 # =============================================================================
 
-# Master nets reached from the top: the OTA's output, which C_M integrates
-# on, the master's own copy of VCM, and the divider tap at VCM + V_A
-MASTER_OUT = "xcore.xmast.outm"
-MASTER_CM  = "xcore.xmast.cmm"
-MASTER_TAP = "xcore.xmast.tapm"
-F_PROBE    = 10e3
+# Master nets reached from the top: the OTA's output, held where the hold
+# switch keeps it, the master's copy of VCM and the divider tap at VCM + V_A
+MASTER_OUT  = "xcore.xmast.otao"
+MASTER_HOLD = "xcore.xmast.vcmr"
+MASTER_CM   = "xcore.xmast.vcms"
+MASTER_TAP  = "xcore.xmast.vtap"
+MASTER_CAP  = re.compile(r"^(XCM\w*)\s+PA\s+PB\s+sky130_fd_pr__cap_mim_m3_1\b", re.IGNORECASE | re.MULTILINE)
 
 
 def _set_code(variable, vdd):
@@ -372,6 +395,9 @@ def _search(vdd):
 
 def balance_deck(corner):
     vdd = corner["vdd"]
+    units = MASTER_CAP.findall(Path(corner["netlist"]).read_text())
+    if not units:
+        raise LockError(f"no C_M unit between PA and PB in {corner['netlist']}")
     lines = deck_head("balance", corner)
     lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 0",
                            "VHOLD hold  0     0",
@@ -380,18 +406,17 @@ def balance_deck(corner):
     lines += [f"VC{k} code{k} 0 0" for k in range(7, -1, -1)]
     lines += ["XCORE vdd 0 in out vcm vref iref " + " ".join(f"code{k}" for k in range(7, -1, -1))
               + " hold flip strobe comp bhal_locked_core",
-              f"VFORCE {MASTER_OUT} {MASTER_CM} dc 0 ac 0",
+              f"VFORCE {MASTER_OUT} {MASTER_HOLD} dc 0",
               ".control",
-              f"set code = 0"]
-    lines += _set_code("0", vdd)
-    lines += [f"alter @vforce[acmag] = 1",
-              f"ac lin 1 {F_PROBE:g} {F_PROBE:g}",
-              f"let cm = imag(i(vforce)) / (2 * pi * {F_PROBE:g})",
-              "let target = abs(cm) * " + f"{F_CLK / M_PERIODS:g}",
+              "op"]
+
+    # C_M from its units' own values, which carry their mismatch
+    total = " + ".join(f"@c.xcore.xmast.{unit.lower()}.c1[capacitance]" for unit in units)
+    lines += [f"let cm = {total}",
+              f"let target = cm * {F_CLK / M_PERIODS:g}",
               "set target = \"$&target\"",
-              "let cm_pf = abs(cm) * 1e12",
-              "echo balance_cm_pf = $&cm_pf",
-              "alter @vforce[acmag] = 0"]
+              "let cm_pf = cm * 1e12",
+              "echo balance_cm_pf = $&cm_pf"]
     lines += _search(vdd)
 
     # tracking dithers about balance, so the code either side of the
@@ -446,6 +471,7 @@ def main(argv=None):
     kinds = top.add_subparsers(dest="kind", required=True)
     sub = kinds.add_parser("lock")
     sub.add_argument("--trim", type=int, default=7)
+    sub.add_argument("--iref", type=float, default=IREF_A)
     sub.set_defaults(handler=bench_lock)
     sub = kinds.add_parser("stop")
     sub.add_argument("--trim", type=int, default=7)

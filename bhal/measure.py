@@ -328,6 +328,26 @@ def window_peak_to_peak_percent(t, v, t_from, t_to=None):
     return float((values.max() - values.min()) / abs(mean) * 100.0)
 
 
+# The mean over each whole period of the window, which takes out the
+# charging spikes at the clock's edges
+def period_means(t, v, t_from, period, t_to=None):
+    t, v = _time_axis(t, v)
+    t_to = t[-1] if t_to is None else t_to
+    count = int(math.floor((t_to - t_from) / period * (1.0 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s holds no whole period of {period:g} s")
+    starts = t_from + period * np.arange(count)
+    return np.array([window_mean(t, v, start, min(start + period, t_to)) for start in starts])
+
+
+def period_peak_to_peak_percent(t, v, t_from, period, t_to=None):
+    means = period_means(t, v, t_from, period, t_to)
+    mean = float(np.mean(means))
+    if mean == 0.0:
+        raise MeasureError("peak to peak in percent of a zero mean")
+    return float((means.max() - means.min()) / abs(mean) * 100.0)
+
+
 def first_rise(t, v, level, t_from=None):
     """Time at which v first rises through level, after t_from."""
     t, v = _time_axis(t, v)

@@ -234,3 +234,38 @@ A third review ran the filter on the extracted core with its own decks. It agree
      - The -3 dB frequency sits under f0 wherever Q is under 0.707. At ss_cold it read 18.50 kHz against f0 of 19.10 kHz, and no row or README figure gave it.
      - The f0 bench's f3db_hz is a stretch row, f3db, within 19 to 21 kHz, and the README gives it beside f0.
      - Stretch row f3db: 19.69, 19.30 and 20.18 kHz, met.
+
+
+7. Findings on the lock's plan
+------------------------------
+
+The plan of the lock to the bench clock was reviewed by reading before any of it was designed, and its findings DR9 to DR13 were fixed in the plan. The table keeps each finding with its fix and the run that covers it. The lock's blocks are a first cut, and where a run is not yet made or a row is not yet met, the entry says so and signoff/pending holds it. Runs are of 2026-12-26 at tt unless the entry names a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Tag
+     - Failing case
+     - Fix
+     - Test and result
+   * - DR9
+     - Up and down halves measured apart and a split pair counted as balanced leave a dead band as wide as the master's offset, and f0 after lock at mean less three sigma near 18.8 kHz.
+     - C_M's plates exchange while the master's inputs swap, so the offset cancels inside each measurement, and the comparator auto-zeroes during the hold. The controller never combines decisions.
+     - A lock run with 10 mV built into the master's input held codes 7.2 and 7.3 against 7.0 to 7.3 without it (design note 35), within one fine step; f0 was not read at its code, which stands in signoff/pending as dr9_offset_run. Row f0_lock_3sigma misses (13.85 kHz), because the balance bench weighs the master's DC current and C_M is sized on its clocked measurement (design note 34).
+   * - DR10
+     - The master against the slaves carried the mirrors' gains, and the large-signal Gm at V_A = 150 mV lay 1.6 to 2.6% under the small-signal Gm.
+     - V_A = dV / 2 from a divider tap, and the master's mirrors and tails at four times the area with the same W/L.
+     - ``cd benches && ngspice -b master_gm.sp``: the large-signal Gm at +-V_A lies +0.12, -0.19 and -0.37% from the small-signal Gm at -40, 27 and 105 C. The four-times master settled too slowly at the plate exchange (0.28 of Gm T_I / C_M), so the master is the filter's own OTA cell, and its mismatch share is the slaves' (design note 34). f0_lock at ss_cold and ff_hot runs in CI and stands in signoff/pending with its figures.
+   * - DR11
+     - F held at 8 during the coarse search cannot cover the coarse step, and a plain carry drops the current across a coarse boundary.
+     - F is 0 during the coarse search, and tracking past an end of F moves the coarse code by one and reloads F from a table.
+     - The logic bench sweeps a target across every coarse boundary (F ends within 1 to 14, no step over one fine step) and tracks across each boundary both ways; row logic_failures is met, and the planted fault fine_carry, a plain carry, fails it. A lock run with IREF at 262 nA held 8.1 to 8.3 and raised LOCKED at 700 us, but ended before 0.5 ms of wander, so dr11_iref_run stands in signoff/pending.
+   * - DR12
+     - A clocked run at 60 to 100 timepoints a period takes 12 to 20 minutes, and 37 such runs exceed CI's 30 minutes.
+     - One clocked run a corner, the 30 mismatch samples on the quasi-static balance bench, and the run timed on one measurement.
+     - One measurement costs about 15 s of CPU at 75 timepoints a period and 15.6 ms a timepoint at reltol 1e-4, so the clocked decks take reltol 1e-3 (design note 35). The README gives CI's wall time and each configuration's spec time.
+   * - DR13
+     - With CLK stopped during the search, LOCK low could not restore the trim without a clock edge.
+     - LOCK low, like RSTN low, forces CODE to {TRIM, 0000} without a clock and releases synchronously.
+     - The reset test stops the clock mid-search and drops LOCK (unknowns 0, failures 0). Row lock_stop: the stopped-clock bench freezes CODE at 0xC0 at 60 us and reads 0x70, code 7 on TRIM, after LOCK falls at 80 us with no further edge.

@@ -52,6 +52,9 @@ CHECKS = (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction"), ("lef", "LEF ab
 # what each source of a figure means, and how a sentence names it
 FILTER = "extracted filter"
 CORE   = "extracted core"
+LOCKED = "extracted filter, schematic lock"
+LOGIC  = "logic"
+LOCK_CELLS = {"bhal_tune", "bhal_master"}
 SOURCE_TEXTS = {
     FILTER:      "Extracted filter means the whole filter as drawn, extracted flat from its top cell bhal "
                  "(capacitance only), so both OTAs, the bias, the replica, the MIM arrays, the prefilter "
@@ -62,6 +65,10 @@ SOURCE_TEXTS = {
     "extracted": "Extracted followed by cell names means those cells from their own extracted netlists "
                  "(capacitance only), with the other blocks from their schematics and the capacitors and "
                  "the prefilter from the top netlist.",
+    LOCKED:      "Extracted filter, schematic lock means the whole filter extracted flat as above, with "
+                 "the master and bhal_tune from their schematics and, in the clocked runs, the controller "
+                 "in Icarus through d_cosim.",
+    LOGIC:       "Logic means the controller's own testbenches in Icarus.",
     "schematic": "Schematic means every block from its xschem netlist, with the kit's junction areas and "
                  "estimated wire loads.",
     "layout":    "Layout means a figure of the drawn cell itself, such as its bounding box.",
@@ -69,6 +76,8 @@ SOURCE_TEXTS = {
 SOURCE_PHRASES = {
     FILTER:      "the whole filter extracted flat from its top cell bhal",
     CORE:        "the filter with both OTAs extracted from the drawn core",
+    LOCKED:      "the whole extracted filter with the lock's blocks from their schematics",
+    LOGIC:       "the controller's testbenches in Icarus",
     "schematic": "the schematic netlists",
 }
 
@@ -289,9 +298,13 @@ def cells_source(path):
         if match:
             (extracted if match.group(2) else schematic).append(match.group(1))
     if not extracted and not schematic:
+        if any(path.parent.glob("*.compile.log")):
+            return LOGIC
         fail(f"{show(path)} names no cell, so the simulated netlists are unknown")
     if not extracted:
         return "schematic"
+    if extracted == ["bhal"] and set(schematic) == LOCK_CELLS:
+        return LOCKED
     if extracted == ["bhal"]:
         return FILTER
     if extracted == ["bhal_ota"]:
@@ -809,6 +822,8 @@ def source_text(sources, model):
     texts += [SOURCE_TEXTS[CORE]] if CORE in sources else []
     if any(source.startswith("extracted ") and source not in (FILTER, CORE) for source in sources):
         texts.append(SOURCE_TEXTS["extracted"])
+    texts += [SOURCE_TEXTS[LOCKED]] if LOCKED in sources else []
+    texts += [SOURCE_TEXTS[LOGIC]] if LOGIC in sources else []
     texts += [SOURCE_TEXTS["schematic"]] if "schematic" in sources else []
     texts += [f"Model means the fitted Python model in {model.cite()}."] if "model" in sources else []
     texts += [SOURCE_TEXTS["layout"]] if "layout" in sources else []

@@ -58,7 +58,10 @@ AOUT  [DCODE7 DCODE6 DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0 DHOLD DFLIP DSTRO
 +     [LCODE7 LCODE6 LCODE5 LCODE4 LCODE3 LCODE2 LCODE1 LCODE0 LHOLD LFLIP LSTROBE LLOCKED]
 +     bhal_dac
 
-.model bhal_adc  adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
+* Both thresholds sit at half VDD, because an input between two thresholds
+* reads unknown and a clock edge through unknown is two rising edges to
+* Verilog, 0 to x and x to 1.
+.model bhal_adc  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model bhal_dac  dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model bhal_lock_model d_cosim(simulation="ivlng" sim_args=["bhal_lock_cosim"])
 

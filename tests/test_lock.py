@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from bhal.measure import (MeasureError, code_from_bits, first_rise, held_code,
-                          window_peak_to_peak_percent, window_rms)
+                          period_peak_to_peak_percent, window_peak_to_peak_percent,
+                          window_rms)
 
 T = np.linspace(0.0, 1e-3, 20001)
 
@@ -35,6 +36,24 @@ def test_peak_to_peak_in_both_orders(low, high):
 def test_peak_to_peak_ignores_the_time_before_the_window():
     current = np.where(T < 0.3e-3, 200e-9, 100e-9)
     assert window_peak_to_peak_percent(T, current, 0.4e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_period_means_ignore_edge_spikes():
+    phase = np.round((T % 1e-6) / 50e-9).astype(int) % 20
+    spikes = np.where(phase == 5, 5e-6, 0.0) - np.where(phase == 6, 5e-6, 0.0)
+    current = 100e-9 + spikes
+    assert window_peak_to_peak_percent(T, current, 0.5e-3) > 100.0
+    assert period_peak_to_peak_percent(T, current, 0.5e-3, 1e-6) == pytest.approx(0.0, abs=0.5)
+
+
+def test_period_means_follow_a_code_step():
+    current = np.where(T < 0.75e-3, 100e-9, 100.4e-9)
+    assert period_peak_to_peak_percent(T, current, 0.5e-3, 1e-6) == pytest.approx(0.4, rel=2e-2)
+
+
+def test_period_means_need_a_whole_period():
+    with pytest.raises(MeasureError):
+        period_peak_to_peak_percent(T, np.ones(T.size), 0.9999e-3, 1e-6)
 
 
 def test_peak_to_peak_of_zero_mean_fails():

@@ -277,3 +277,33 @@ The pairs bench splits the offset by device pair, and its shares in signoff/pend
 
 The mirror shares N1 to N4 and N2 to N3 read higher on 100 samples, about 2 mV each, so the misses in signoff/pending are wider than CI's draw shows. The input pair's share meets its budget on 100 samples. Its row stays in signoff/pending, because CI judges the 30-sample draw.
 
+## 34. The master's measurement and the OTA's own delay
+
+The architecture, section 8.2, holds that the master's inputs never step during an integration, so that the OTA's delay does not enter T_I. The inputs do step at the plate exchange, where they swap, and the OTA's output current must then reverse through its mirrors. The charge lost while it reverses is about 2 I tau, where tau is the OTA's settling time constant, and tau moves with the corner.
+
+Attempt 1 drew the master OTA as the architecture asks (DR10), with the mirrors and tails at four times the area and the same W/L, and C_M sized for balance at code 7 at tt. The mirrors' poles fell near 110 kHz, the clocked measurement reached only 0.28, 0.32 and 0.23 of Gm T_I / C_M at tt, ss_cold and ff_hot, and C_M for balance at code 7 came out at 2.0 pF. That spread moves f0 after lock by about -12% at ss_cold and +22% at ff_hot against tt. The first measurement after the 32 held periods also read 16 to 25% above back-to-back ones, so the search and the tracking would settle on different codes. The tails of 39.2 um length lie outside the continuous models that sign-off loads (their longest bin ends at 20.2 um), so that cell could not run there at all. These figures come from plain ngspice runs of benches/master.sp with the kit's own corner libraries (2026-12-26).
+
+Attempt 2, kept for the first cut, takes the filter's own OTA cell as the master, so the master is the slaves' circuit and netlist, with poles near 440 kHz. The measurement then reaches 0.75, 0.83 and 0.72 of Gm T_I / C_M at tt, ss_cold and ff_hot, with no dependence on the hold before it (0.16%), and C_M is six 20 um units and one of 13.5 um (5.3 pF), sized for balance at code 7 at tt on the clocked bench (plain ngspice, 2026-12-26). The master's share of f0's mismatch is then the slaves' share and not half of it, against DR10. The large-signal Gm at +-V_A lies +0.12%, -0.19% and -0.37% from the small-signal Gm at -40, 27 and 105 C (`cd benches && ngspice -b master_gm.sp`, tt, 2026-12-26), so the divider tap meets DR10's large-signal part. The corner spread of the dynamic error, +10% at ss_cold and -4% at ff_hot, is still outside the +-4.5% budget, and the balance bench, which weighs the master's DC current, places every sample near code 0 (section 8.5 of the architecture leaves the switching errors to the lock bench).
+
+The next attempt must keep the OTA's current settled during both halves. One way is a park phase: after the first half C_M is opened from the OTA and keeps its charge, the inputs swap and the OTA settles into the hold switch for several periods, and the plates are exchanged before the second half connects. That needs a park output from the controller and a series switch at C_M, and it lengthens each measurement. It is not built, and the lock's rows at the corners and f0_lock_3sigma stand in signoff/pending until it is.
+
+## 35. The clocked lock run
+
+The lock bench runs the whole extracted filter with bhal_tune and the master from their schematics, and the controller in Icarus through d_cosim (`python3 -m bhal.lock lock`, through `signoff sim signoff/bhal.toml lock --corner tt`). Its first cuts were run at tt on 2026-12-26 from the sign-off header and netlist of that bench, in folders of their own.
+
+The plan's timing figure was taken first (DR12). The stopped-clock bench, which runs the same deck for 100 us with one whole measurement in it, took 118 s of CPU for 7552 timepoints at the configuration's reltol of 1e-4, about 15.6 ms a timepoint and 75 timepoints a clock period, against the plan's 10 ms and 30. One measurement of 13 periods therefore costs about 15 s, and a 1.1 ms lock run about 22 minutes of one core, past the bench's 30-minute limit once three corners share the machine with the other benches. The first full lock run at reltol 1e-4 was stopped by that limit. At reltol 1e-3 the same 100 us took 39 s for 4728 timepoints, with the same codes, so the clocked decks take reltol 1e-3. Note that 1e-3 of the master's 0.6 V output is 0.6 mV, about one fine step of its 150 mV comparison, so the decisions near balance carry that much numerical noise.
+
+| Run | Change | Result |
+|---|---|---|
+| 1 | as planned, R = 4 | the search ended two coarse codes high, tracking walked down to 7.2 by 630 us and dithered over 7.0 to 7.3, and LOCKED never rose in 1.1 ms |
+| 2 | R = 16 | the search ended at 10.x and tracking reached 7.12 only at 1030 us |
+| 3 | R = 36, every hold as long as the search's | the search ended at 7.2 at 473 us, but from about 1 ms the code climbed to 7.11 |
+| 4 | 10 mV offset built into the master's input (DR9) | LOCKED at 836 us with codes 7.2 and 7.3, then the code climbed after 990 us |
+| 5 | IREF 262 nA (DR11) | LOCKED at 700 us with codes 8.1 to 8.3, which makes up the 3% less IREF, and the run ended before 0.5 ms of wander |
+| 6 | largest timestep 100 ns | decisions every 13 periods to the end, LOCKED at 570 us after RSTN (the logic bench's figure), but it fell at 1.2 ms when tracking touched 7.0 |
+| 7 | largest timestep 25 ns | from 1 ms on, 10 or 11 periods between decisions and the code ran away |
+
+In runs 1 to 5 and 7 the controller counted fewer periods between decisions than the 13 (or 45) that fall, from about 1 ms on, while a stand-in deck with the same controller and no analog part kept exact intervals to 1.5 ms. The clock reaches d_cosim through an adc_bridge whose inputs between 0.35 and 0.65 VDD read as unknown, and a clock edge that passes through unknown is two rising edges to Verilog (0 to x and x to 1), so an edge counts twice wherever a timepoint falls inside that band. Fix: the bridges' two thresholds are both 0.5 VDD, so that no input reads unknown.
+
+The held code of 7.2 at tt lies where the f0 bench trims the filter (code 7 at 20.13 kHz), because C_M was sized for balance there (design note 34). The tracking's dither over four fine codes in runs 1 and 6 is wider than the window of three codes that LOCKED needs, which the decision noise above would explain.
+
