@@ -1,6 +1,27 @@
 # bhal
 
-bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency trimmed to 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC, runs from 1.62 to 1.98 V over -40 to 105 C and draws 7.0 uW at 1.8 V. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
+bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequency at 20 kHz. It cleans switching ripple from a current-sense or telemetry signal ahead of a slow ADC and runs from 1.62 to 1.98 V over -40 to 105 C. It carries the source-degenerated OTA biquad of Peterson and Geiger (1984) to a 1.8 V process: each OTA's input pair has an inverted-parallel pair of triode MOS loads in its source leads, which cancels the even-order terms, lowers Gm and widens the differential range.
+
+The IP is delivered as bhal_locked (spice/bhal_locked.spice), which locks f0 to a 1 MHz bench clock. A master transconductor on the filter's own bias lines integrates a known voltage onto a capacitor C_M for eight clock periods, with its plates exchanged and its inputs swapped halfway so that its offset cancels, and an auto-zeroed comparator tells whether Gm lies above or below C_M f_CLK / M. A controller in SystemVerilog (rtl/bhal_lock.sv) searches an 8-bit bias code and then tracks it. The coarse four bits drive the filter's trim pins and the fine four bits drive bhal_tune, which feeds the filter's IREF pin with IREF (1 + F / 256). With LOCK low the part is the trimmed filter of the first release, with its code on TRIM3 to TRIM0. The filter bhal is drawn whole. The lock's blocks are schematics, and the lock is a first cut: it holds f0 at tt, but its master's measurement carries a dynamic error that moves with the corner (section 1.1).
+
+```
+ CLK  RSTN  LOCK  TRIM[3:0]                                  LOCKED
+  |     |     |      |                                          ^
+ +v-----v-----v------v------------------------------------------+---+
+ | bhal_lock (SystemVerilog, d_cosim in the benches)                 |
+ +--+------------------+-----------------------------+--------^-----+
+    | CODE[7:4]        | CODE[3:0] (F)               | phases | COMP
+    v                  v                             v        |
+ +--+----------+    +--+--------+            +-------+--------+----+
+ | bhal        |<---| bhal_tune |<--- IREF   | bhal_master          |
+ | TRIM3..0    |IREF| x(1+F/256)|    (pin)   | bhal_ota, C_M 5.3 pF |
+ | (drawn)     |    +-----------+            | hold, exchange and   |
+ |             |---- VBP VBPC VBNC VCTL ---->| swap switches,       |
+ +-------------+                             | clocked comparator   |
+                                             +----------------------+
+```
+
+Inside bhal the bias block sets the OTAs' tail current from IREF and the trim code, and the replica servo holds Gm = I_T / dV.
 
 ```
             VREF  VCM                     IREF  TRIM[3:0]
@@ -15,13 +36,31 @@ bhal is a microwatt second-order gm-C lowpass on SKY130 with its natural frequen
      |                     |                    |
 IN --R--+-->[+ bhal_ota 1 ]---+-- N1 --+-->[+ bhal_ota 2 ]---+-- OUT
      200k|  +-->[-        ]   |        +-->[-            ]   |
-       6.5p |                C1 23p                         C2 10.2p
+       6.5p |                C1                            C2
             +-------------------------------------------------+ (OUT to both - inputs)
 ```
 
+C1 is 27 MIM units of 20 by 20 um and C2 is 10 such units and one of 16 by 16 um, about 23 pF and 10.2 pF at their nodes with the array's wiring.
+
 ## 1. Results
 
-The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top, which lacks the top-level wiring (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
+### 1.1 Locked filter
+
+The lock's rows come from `signoff run signoff/bhal.toml` on {DATE}, which ended {VERDICT}. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.1 ms after RSTN rises with a 1 MHz clock fed through 1 kOhm with 2 ns edges. f0 is then read by an AC run at the code held longest over the last 0.5 ms, where spur and power are read too. Lock time and wander are read only where LOCKED rises with 0.5 ms of the run left after it, and wander is the peak to peak of one OTA tail's current averaged over each clock period. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
+
+The table gives each row with its limit and the figure at each corner. A dash marks a figure that the run did not produce, and the last column says whether the row is met.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+{LOCK_ROWS}
+
+The lock is a first cut. C_M was sized for balance at code 7 on the master's clocked measurement at tt, so f0 after lock at tt lies where the trim puts it, by that sizing. The master's output current reverses slowly at the plate exchange, and the share of Gm T_I / C_M that the measurement reaches (0.75 at tt) moves with the corner, so f0 after lock moves too (design note 34). The balance bench, which weighs the master's DC current as the architecture asks, leaves that dynamic error out and finds every sample near code 0. Tracking dithers over up to four fine codes, wider than the three that LOCKED needs (design note 35). Every row not met stands in signoff/pending with its reason, and the next attempt, a park phase that lets the master's current settle before each half, is described in design note 34.
+
+When the search drives the code to 0x00 or 0xFF, the code holds at that limit and LOCKED stays low, which the logic bench shows at both ends. With LOCK low, CODE is {TRIM, 0000} at once, without a clock edge, so a stopped clock never leaves the filter at a half-searched code.
+
+### 1.2 Filter
+
+The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from the first release's `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The run of section 1.1 repeats these rows on the same netlists, and doc/datasheet.md gives its figures. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top, which lacks the top-level wiring (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
@@ -73,7 +112,7 @@ The whole filter is drawn as one block of 249 by 509 um (126712 um2), the OTA co
 
 ## 2. Pins
 
-The table lists the pins of the subcircuit bhal in spice/bhal.spice.
+The table lists the pins of the subcircuit bhal_locked in spice/bhal_locked.spice.
 
 | Pin | Use |
 |---|---|
@@ -82,10 +121,14 @@ The table lists the pins of the subcircuit bhal in spice/bhal.spice.
 | OUT | filter output, for a load of 0.5 pF |
 | VCM | common-mode reference, 0.60 V |
 | VREF | degeneration reference, 0.75 V (dV = VREF - VCM = 0.15 V) |
-| IREF | reference current, 270 nA into the pin |
-| TRIM3 to TRIM0 | trim code, held at 0 or VDD by the host |
+| IREF | reference current, 270 nA into the pin, which sits at up to 1.04 V (ss_cold), so the source needs 0.58 V of room below VDD at 1.62 V |
+| TRIM3 to TRIM0 | trim code with LOCK low, held at 0 or VDD by the host |
+| CLK | bench clock, 1 MHz |
+| RSTN | reset, active low; the search starts when RSTN and LOCK are both high |
+| LOCK | high to lock f0 to CLK, low for the trimmed filter |
+| LOCKED | high while the code has stayed within one fine step either side for 16 measurements |
 
-bhal holds no logic. The host keeps the trim code on TRIM3 to TRIM0, so the project has no logic bench, reset test or digital flow.
+The drawn filter bhal has the pins above from VDD to TRIM0, and VBP, VBPC, VBNC and VCTL, its bias lines, which the master takes. The master and bhal_tune draw about 0.3 uA from VREF to VCM through their own references, which moves the filter's dV by about 0.4% even with LOCK low.
 
 ## 3. Changes from the published design
 
@@ -100,7 +143,7 @@ The table lists what differs from the published OTA and biquad, with the reason.
 | Replica of three load cells with a follower pair and a servo, its current set by a trimmed NMOS sink | sets Gm = I_T / dV over temperature and supply, so one trim at 27 C holds (design note 29) |
 | 200 kOhm and 6.5 pF ahead of OTA1, a pole near 120 kHz | carries the 1 MHz attenuation and keeps ripple from overdriving OTA1, with no capacitor on the loads' common node, which would modulate Gm with the input common level |
 | C1 and C2 at about 23 pF and 10.2 pF node totals, drawn as one common-centroid array | the OTAs' excess phase and the array's own wiring raise f0 and Q, so the arrays are sized on the whole extracted filter with the trim range centred and Q near 0.72 at ff_hot (design note 31) |
-| Trim code on pins, no logic | the host's register or fuses hold the code |
+| Trim code on pins with LOCK low, and f0 locked to a bench clock with LOCK high | the host's register or fuses hold the code, and the lock removes the dependence on IREF, process and temperature that the trim leaves (design notes 34 and 35 give the first cut's state) |
 
 ## 4. Use
 
@@ -120,6 +163,8 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plots of the core and the whole filter from KLayout's Python module |
 | `make check` | netlists, layout, pytest, `signoff run` on every configuration (three at a time), the model file fitted from the model and offset benches of that run of signoff/bhal.toml, then `make datasheet` |
 | `make plots` | the same as `make datasheet` |
+| `make lock CORNER=tt` | the clocked lock run, the stopped-clock run, the fine step and the balance search at one corner |
+| `make logic` | the controller's testbench and reset test in Icarus |
 
 bhal/coefficients.json and doc/datasheet.md are generated files and say so at their head. `make datasheet` fails while bhal/coefficients.json is missing, and the head of doc/datasheet.md names the model file that it was made from. `make mc SEED=7` (tt, 2026-12-25) drew an offset sigma of 2.80 mV against 6 mV with the core extracted. Its pair shares, read on the schematic, were input 0.75, tail 0.77, n14 2.24, n23 1.93 and p12 0.94 mV against 1.1, 1.2, 1.2, 1.2 and 1.2 mV, so n14 and n23 miss in this draw too, and the target exits non-zero. Over the same samples the trim code found ranged from 5 to 9 (sigma 0.97 codes), because mismatch in the bias, replica and loads moves Gm. Before design note 29 the same draw gave a sigma of 0.70 codes. Design note 29 discusses the replica's share of that spread, which was not split by device.
 
@@ -131,11 +176,13 @@ CI runs `.ci/run`, which installs numpy, matplotlib and pytest and calls `make c
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one hand-drawn schematic and symbol per leaf cell |
+| xschem/ | one schematic and symbol per leaf cell, the lock's master and fine step included |
 | spice/bhal.spice | the biquad above the leaf cells |
+| spice/bhal_locked.spice | the locked filter above bhal, bhal_tune and bhal_master, with the controller through d_cosim |
+| rtl/ | the lock's controller in SystemVerilog, its testbench, reset test and the script that runs them |
 | layout/ | one Magic script per drawn cell (bhal_ota, bhal_replica, bhal_bias and the whole filter bhal) and their shared primitives |
 | benches/ | ngspice decks, with the shared fixture and trim search |
-| bhal/ | raw-file reader, measurements and the post-processing command |
+| bhal/ | raw-file reader, measurements, the post-processing command and the lock's benches |
 | signoff/ | the configurations (bhal, bhal_filter, bhal_ota, bhal_replica, bhal_bias, bhal_review), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, crossings, layout and datasheet |
