@@ -256,7 +256,7 @@ The plan of the lock to the bench clock was reviewed by reading before any of it
    * - DR10
      - The master against the slaves carried the mirrors' gains, and the large-signal Gm at V_A = 150 mV lay 1.6 to 2.6% under the small-signal Gm.
      - V_A = dV / 2 from a divider tap, and the master's mirrors and tails at four times the area with the same W/L.
-     - ``cd benches && ngspice -b master_gm.sp``: the large-signal Gm at +-V_A lies +0.12, -0.19 and -0.37% from the small-signal Gm at -40, 27 and 105 C. The four-times master settled too slowly at the plate exchange (0.28 of Gm T_I / C_M), so the master is the filter's own OTA cell, and its mismatch share is the slaves' (design note 34). f0_lock at ss_cold and ff_hot runs in CI and stands in signoff/pending with its figures.
+     - ``cd benches && ngspice -b master_gm.sp``: the large-signal Gm at +-V_A lies +0.12, -0.19 and -0.37% from the small-signal Gm at -40, 27 and 105 C. The four-times master settled too slowly at the plate exchange (0.28 of Gm T_I / C_M), so the master is the filter's own OTA cell, and its mismatch share is the slaves' (design note 34). f0_lock reads 20.12, 19.24 and 22.69 kHz at tt, ss_cold and ff_hot in CI's run, so ff_hot misses and the row stands in signoff/pending.
    * - DR11
      - F held at 8 during the coarse search cannot cover the coarse step, and a plain carry drops the current across a coarse boundary.
      - F is 0 during the coarse search, and tracking past an end of F moves the coarse code by one and reloads F from a table.
@@ -264,7 +264,7 @@ The plan of the lock to the bench clock was reviewed by reading before any of it
    * - DR12
      - A clocked run at 60 to 100 timepoints a period takes 12 to 20 minutes, and 37 such runs exceed CI's 30 minutes.
      - One clocked run a corner, the 30 mismatch samples on the quasi-static balance bench, and the run timed on one measurement.
-     - One measurement costs about 15 s of CPU at 75 timepoints a period and 15.6 ms a timepoint at reltol 1e-4, so the clocked decks take reltol 1e-3 (design note 35). The README gives CI's wall time and each configuration's spec time.
+     - One measurement costs about 15 s of CPU at 75 timepoints a period and 15.6 ms a timepoint at reltol 1e-4, so the clocked decks take reltol 1e-3 (design note 35). Even so a 1.1 ms lock run takes about 25 minutes of one core beside the other benches, and CI runs past 30 minutes. The README gives CI's wall time and each configuration's spec time.
    * - DR13
      - With CLK stopped during the search, LOCK low could not restore the trim without a clock edge.
      - LOCK low, like RSTN low, forces CODE to {TRIM, 0000} without a clock and releases synchronously.

@@ -46,15 +46,28 @@ C1 is 27 MIM units of 20 by 20 um and C2 is 10 such units and one of 16 by 16 um
 
 ### 1.1 Locked filter
 
-The lock's rows come from `signoff run signoff/bhal.toml` on {DATE}, which ended {VERDICT}. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.1 ms after RSTN rises with a 1 MHz clock fed through 1 kOhm with 2 ns edges. f0 is then read by an AC run at the code held longest over the last 0.5 ms, where spur and power are read too. Lock time and wander are read only where LOCKED rises with 0.5 ms of the run left after it, and wander is the peak to peak of one OTA tail's current averaged over each clock period. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
+The lock's rows come from `signoff run signoff/bhal.toml` on 2026-12-26, the run of CI's clean clone (section 4), which ended SIGNOFF OPEN. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.1 ms after RSTN rises with a 1 MHz clock fed through 1 kOhm with 2 ns edges. f0 is then read by an AC run at the code held longest over the last 0.5 ms, where spur and power are read too. Lock time and wander are read only where LOCKED rises with 0.5 ms of the run left after it, and wander is the peak to peak of one OTA tail's current averaged over each clock period. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
 
 The table gives each row with its limit and the figure at each corner. A dash marks a figure that the run did not produce, and the last column says whether the row is met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-{LOCK_ROWS}
+| f0 after lock | 19 to 21 kHz | 20.12 kHz | 19.24 kHz | 22.69 kHz | extracted filter, schematic lock | open, in signoff/pending |
+| Lock time from RSTN rising | 2000 us max | 622 us | 570 us | 596 us | extracted filter, schematic lock | met |
+| Wander of an OTA tail after LOCKED, peak to peak of its period means | 1% max | - | 0.74% | - | extracted filter, schematic lock | open, in signoff/pending |
+| f0 at the master's DC balance, 30 samples, mean less and plus three sigma | 19 to 21 kHz, tt | 13.85 kHz at mean less three sigma |  |  | extracted filter, schematic lock | open, in signoff/pending |
+| Spurs at OUT with IN at VCM, rms (project row) | 50 uV max | 40.7 uV | 35.7 uV | 128.7 uV | extracted filter, schematic lock | open, in signoff/pending |
+| Supply power in lock, 1.9 uW of it the logic's estimate (project row) | 18 uW max, tt | 11.62 uW |  |  | extracted filter, schematic lock | met |
+| f0 with LOCK low against the filter alone at code 7 (project row) | -1 to 1%, tt | +0.35% |  |  | extracted filter, schematic lock | met |
+| CODE other than {TRIM, 0000} after LOCK falls with CLK stopped (project row) | 0, tt | 0 |  |  | extracted filter, schematic lock | met |
+| bhal_tune gain error at F = 0 (project row) | -1 to 1% | -0.05% | -0.06% | -0.21% | bhal_tune schematic | met |
+| bhal_tune span, F = 15 over F = 0 (project row) | 4.2% min | 5.88% | 5.68% | 6.19% | bhal_tune schematic | met |
+| bhal_tune largest fine step (project row) | 0.5% max | 0.393% | 0.380% | 0.414% | bhal_tune schematic | met |
+| Room for the IREF source below VDD (project row) | 300 mV min | 927 mV | 585 mV | 1281 mV | bhal_tune schematic | met |
+| Controller testbench and reset test, failures | 0 | 0 |  |  | logic | met |
+| Reset test, unknown outputs | 0 | 0 |  |  | logic | met |
 
-The lock is a first cut. C_M was sized for balance at code 7 on the master's clocked measurement at tt, so f0 after lock at tt lies where the trim puts it, by that sizing. The master's output current reverses slowly at the plate exchange, and the share of Gm T_I / C_M that the measurement reaches (0.75 at tt) moves with the corner, so f0 after lock moves too (design note 34). The balance bench, which weighs the master's DC current as the architecture asks, leaves that dynamic error out and finds every sample near code 0. Tracking dithers over up to four fine codes, wider than the three that LOCKED needs (design note 35). Every row not met stands in signoff/pending with its reason, and the next attempt, a park phase that lets the master's current settle before each half, is described in design note 34.
+The lock is a first cut. C_M was sized for balance at code 7 on the master's clocked measurement at tt, so f0 after lock at tt lies where the trim puts it, by that sizing, and the other corners read -4.4% (ss_cold) and +12.8% (ff_hot) from it. The master's output current reverses slowly at the plate exchange, and the share of Gm T_I / C_M that the measurement reaches (0.75 at tt) moves with the corner, so f0 after lock moves too (design note 34). The balance bench, which weighs the master's DC current as the architecture asks, leaves that dynamic error out and finds every sample near code 0. Tracking dithers over up to four fine codes, wider than the three that LOCKED needs (design note 35). Every row not met stands in signoff/pending with its reason, and the next attempt, a park phase that lets the master's current settle before each half, is described in design note 34.
 
 When the search drives the code to 0x00 or 0xFF, the code holds at that limit and LOCKED stays low, which the logic bench shows at both ends. With LOCK low, CODE is {TRIM, 0000} at once, without a clock edge, so a stopped clock never leaves the filter at a half-searched code.
 

@@ -285,6 +285,8 @@ Attempt 1 drew the master OTA as the architecture asks (DR10), with the mirrors 
 
 Attempt 2, kept for the first cut, takes the filter's own OTA cell as the master, so the master is the slaves' circuit and netlist, with poles near 440 kHz. The measurement then reaches 0.75, 0.83 and 0.72 of Gm T_I / C_M at tt, ss_cold and ff_hot, with no dependence on the hold before it (0.16%), and C_M is six 20 um units and one of 13.5 um (5.3 pF), sized for balance at code 7 at tt on the clocked bench (plain ngspice, 2026-12-26). The master's share of f0's mismatch is then the slaves' share and not half of it, against DR10. The large-signal Gm at +-V_A lies +0.12%, -0.19% and -0.37% from the small-signal Gm at -40, 27 and 105 C (`cd benches && ngspice -b master_gm.sp`, tt, 2026-12-26), so the divider tap meets DR10's large-signal part. The corner spread of the dynamic error, +10% at ss_cold and -4% at ff_hot, is still outside the +-4.5% budget, and the balance bench, which weighs the master's DC current, places every sample near code 0 (section 8.5 of the architecture leaves the switching errors to the lock bench).
 
+In the clocked lock runs of CI (`signoff run signoff/bhal.toml`, 2026-12-26) f0 after lock reads 20.12, 19.24 and 22.69 kHz at tt, ss_cold and ff_hot, -4.4% and +12.8% from tt, so the spread over the corners is larger in the whole locked filter than the master's own clocked bench suggested.
+
 The next attempt must keep the OTA's current settled during both halves. One way is a park phase: after the first half C_M is opened from the OTA and keeps its charge, the inputs swap and the OTA settles into the hold switch for several periods, and the plates are exchanged before the second half connects. That needs a park output from the controller and a series switch at C_M, and it lengthens each measurement. It is not built, and the lock's rows at the corners and f0_lock_3sigma stand in signoff/pending until it is.
 
 ## 35. The clocked lock run
@@ -303,7 +305,7 @@ The plan's timing figure was taken first (DR12). The stopped-clock bench, which 
 | 6 | largest timestep 100 ns | decisions every 13 periods to the end, LOCKED at 570 us after RSTN (the logic bench's figure), but it fell at 1.2 ms when tracking touched 7.0 |
 | 7 | largest timestep 25 ns | from 1 ms on, 10 or 11 periods between decisions and the code ran away |
 
-In runs 1 to 5 and 7 the controller counted fewer periods between decisions than the 13 (or 45) that fall, from about 1 ms on, while a stand-in deck with the same controller and no analog part kept exact intervals to 1.5 ms. The clock reaches d_cosim through an adc_bridge whose inputs between 0.35 and 0.65 VDD read as unknown, and a clock edge that passes through unknown is two rising edges to Verilog (0 to x and x to 1), so an edge counts twice wherever a timepoint falls inside that band. Fix: the bridges' two thresholds are both 0.5 VDD, so that no input reads unknown.
+In runs 1 to 5 and 7 the controller counted fewer periods between decisions than the 13 (or 45) that fall, from about 1 ms on, while a stand-in deck with the same controller and no analog part kept exact intervals to 1.5 ms. The clock reaches d_cosim through an adc_bridge whose inputs between 0.35 and 0.65 VDD read as unknown, and a clock edge that passes through unknown is two rising edges to Verilog (0 to x and x to 1), so an edge counts twice wherever a timepoint falls inside that band. Fix: the bridges' two thresholds are both 0.5 VDD, so that no input reads unknown. With it, LOCKED rose 622, 570 and 596 us after RSTN at tt, ss_cold and ff_hot in CI's run (`signoff run signoff/bhal.toml`, 2026-12-26), against 570 periods in the logic bench, and row lock_time is met at every corner.
 
-The held code of 7.2 at tt lies where the f0 bench trims the filter (code 7 at 20.13 kHz), because C_M was sized for balance there (design note 34). The tracking's dither over four fine codes in runs 1 and 6 is wider than the window of three codes that LOCKED needs, which the decision noise above would explain.
+The held code of 7.2 at tt lies where the f0 bench trims the filter (code 7 at 20.13 kHz), because C_M was sized for balance there (design note 34). The tracking's dither over four fine codes in runs 1 and 6 is wider than the window of three codes that LOCKED needs, which the decision noise above would explain. In CI's run LOCKED fell again at tt and ff_hot, so lock_wander has a figure only at ss_cold (0.74%), and it stands in signoff/pending. The spur row reads 40.7, 35.7 and 128.7 uV at tt, ss_cold and ff_hot over the last 0.5 ms, so ff_hot misses its 50 uV; its sources (the master's switching on the shared bias lines and the code's dither) have not been split.
 
