@@ -23,7 +23,7 @@ IMAGE     = "bhal_lock_cosim"
 F_CLK      = 1e6
 M_PERIODS  = 4
 T_RELEASE  = 10e-6
-T_END      = 1.1e-3
+T_END      = 1.2e-3
 WANDER_MIN = 0.5e-3
 LOGIC_UW   = 1.9
 F0_FIT_MAX_HZ = 15e3
@@ -53,7 +53,8 @@ def corner_from_environment():
 
 
 # The clocked runs take reltol 1e-3, which cut their CPU time threefold on
-# the stopped-clock run at tt and left its codes unchanged.
+# the stopped-clock run at tt and left its codes unchanged, and the KLU
+# solver, which cut a quarter more.
 def deck_head(title, corner, clocked=False):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f"* bhal {title}",
@@ -62,7 +63,7 @@ def deck_head(title, corner, clocked=False):
              f".include {Path(pdk) / STDCELLS}",
              f".include {ROOT / 'spice' / 'bhal_locked.spice'}"]
     if clocked:
-        lines.append(".options reltol=1e-3")
+        lines.append(".options reltol=1e-3 klu")
     return lines
 
 
@@ -112,19 +113,27 @@ REFERENCES = ["VDD   vdd   0     {vdd}",
               "CL    out   0     0.5p"]
 
 
-# the logic pins through 1 kOhm with 2 ns edges
+# The logic pins are driven through 1 kOhm. The running clock is a tanh of
+# a sine with edges of 2.3 ns from 10 to 90%, low at time zero and rising at
+# 0.25 us. A pulse puts four breakpoints in every period, and ngspice
+# restarts its timestep from a tenth of the edge at each, which doubled the
+# run's timepoints. The stopped clock of the short run keeps the pulse.
+CLOCK_SHARPNESS = 175.0
+
+
 def fixture(trim, clock_stop=None, lock_low_at=None, iref=IREF_A):
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
-    clock = "pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)"
+    clock = (f"BCLK  clks  0     V = {{vdd}} * 0.5 * (1 + tanh("
+             f"{CLOCK_SHARPNESS:g} * sin(2 * pi * {F_CLK:g} * (time - 0.25e-6))))")
     if clock_stop is not None:
         cycles = int(round((clock_stop - 0.5e-6) * F_CLK))
-        clock = f"pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u {cycles})"
+        clock = f"VCLK  clks  0     pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u {cycles})"
     lock = "dc {vdd}"
     if lock_low_at is not None:
         lock = f"pwl(0 {{vdd}} {lock_low_at:g} {{vdd}} {lock_low_at + 2e-9:g} 0)"
     references = [line.replace("270n", f"{iref * 1e9:g}n") for line in REFERENCES]
     lines = references + ["VIN   vins  0     0.6",
-             f"VCLK  clks  0     {clock}",
+             clock,
              "RCLK  clks  clk   1k",
              f"VRST  rsts  0     pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 2e-9:g} {{vdd}})",
              "RRST  rsts  rstn  1k",
@@ -188,7 +197,7 @@ def lock_run(corner, trim, iref=IREF_A):
                      + ["v(locked)", "v(out)", "v(rstn)", "i(vtail)", "i(vdd)"])
     lines += [".control",
               f"save {saves}",
-              f"tran 50n {T_END:g}",
+              f"tran 50n {T_END:g} 0 200n",
               "write lock.raw",
               ".endc"]
     run_deck(folder, "lock", lines)
@@ -197,27 +206,33 @@ def lock_run(corner, trim, iref=IREF_A):
     vdd = corner["vdd"]
 
     release = measure.first_rise(t, plot.vector("v(rstn)"), 0.5 * vdd)
-    window = t[-1] - WANDER_MIN
     locked = plot.vector("v(locked)")
     code = measure.code_from_bits([plot.vector(f"v({node})") for node in CODE_NODES], 0.5 * vdd)
     tail = -plot.vector("i(vtail)")
-    power = -measure.window_mean(t, plot.vector("i(vdd)"), window) * vdd * 1e6
-    late = t >= window
-    run = {"code": measure.held_code(t, code, window),
-           "code_min": int(code[late].min()),
-           "code_max": int(code[late].max()),
-           "spur_uv": measure.window_rms(t, plot.vector("v(out)"), window) * 1e6,
-           "tail_na": measure.window_mean(t, tail, window) * 1e9,
-           "power_analog_uw": power,
-           "power_uw": power + LOGIC_UW}
 
-    # Lock time and wander stand only where LOCKED rose in time to leave
-    # the last 0.5 ms of the run after it and stayed up
+    # Lock time stands where LOCKED rose. Wander stands where it then stayed
+    # up over at least 0.5 ms, and is read from its rise to the end of the
+    # run, as are the held code, the spur and the power; a run without such
+    # a stretch reads those over its last 0.5 ms.
+    run = {}
+    window = t[-1] - WANDER_MIN
     if np.any(locked[t > release] > 0.5 * vdd):
         locked_at = measure.first_rise(t, locked, 0.5 * vdd, release)
         run["lock_us"] = (locked_at - release) * 1e6
-        if locked_at <= window and np.all(locked[t > locked_at + 1e-6] > 0.5 * vdd):
+        start = locked_at + 1.0 / F_CLK
+        if t[-1] - start >= WANDER_MIN and np.all(locked[t > start] > 0.5 * vdd):
+            window = start
             run["wander_pct"] = measure.period_peak_to_peak_percent(t, tail, window, 1.0 / F_CLK)
+    power = -measure.window_mean(t, plot.vector("i(vdd)"), window) * vdd * 1e6
+    late = t >= window
+    run.update({"code": measure.held_code(t, code, window),
+                "code_min": int(code[late].min()),
+                "code_max": int(code[late].max()),
+                "spur_uv": measure.window_rms(t, plot.vector("v(out)"), window) * 1e6,
+                "tail_na": measure.window_mean(t, tail, window) * 1e9,
+                "power_analog_uw": power,
+                "power_uw": power + LOGIC_UW,
+                "window_us": (t[-1] - window) * 1e6})
     return run
 
 
@@ -288,6 +303,7 @@ def bench_lock(args):
     figures += [("spur_uv", run["spur_uv"]), ("code", run["code"]),
                 ("coarse", run["code"] >> 4), ("fine", run["code"] & 15),
                 ("code_spread", run["code_max"] - run["code_min"]),
+                ("window_us", run["window_us"]),
                 ("tail_na", run["tail_na"]),
                 ("power_analog_uw", run["power_analog_uw"]), ("power_uw", run["power_uw"]),
                 ("off_code", off_code), ("f0_off_hz", f0_off),
