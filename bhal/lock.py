@@ -369,12 +369,13 @@ def _set_code(variable, vdd):
 
 # Large-signal Gm of the master at the code in $code: the forced output's
 # current at -V_A (FLIP low) and +V_A (FLIP high), averaged over both
-# polarities, over the master's own V_A
+# polarities, over the master's own V_A. A code weighed last is not
+# weighed again.
 def _weigh(vdd):
-    return (["let code_now = $code"] + _set_code("code_now", vdd) +
+    body = (["let code_now = $code"] + _set_code("code_now", vdd) +
             ["alter vflip dc = 0",
              "op",
-             f"let low = i(vforce)",
+             "let low = i(vforce)",
              "set current_low = \"$&low\"",
              f"alter vflip dc = {vdd:g}",
              "op",
@@ -382,30 +383,61 @@ def _weigh(vdd):
              "let gm = abs(i(vforce) - $current_low) / (2 * va)",
              "let ratio = gm / $target",
              "set ratio = \"$&ratio\"",
+             "set weighed = \"$code\"",
              "echo balance_step code $code ratio $ratio"])
+    return (["let again = $code eq $weighed", "if again", "  echo balance_step code $code again",
+             "else"] + ["  " + line for line in body] + ["end"])
 
 
-# Binary search of the coarse code with F at 0, then of F, as the
-# controller runs it; a ratio under one reads as COMP low and keeps the bit
+# The code whose tail current lies nearest the level in $level, with I_T
+# taken as (24 + c)(256 + F) in units of the coarse code's own step. Every
+# operating point opens a new plot, so figures pass between steps as
+# variables.
+def _code_at():
+    return ["let coarse_at = floor($level / 256) - 24",
+            "if coarse_at lt 0",
+            "  let coarse_at = 0",
+            "end",
+            "if coarse_at gt 15",
+            "  let coarse_at = 15",
+            "end",
+            "let fine_at = floor($level / (24 + coarse_at) - 256 + 0.5)",
+            "if fine_at lt 0",
+            "  let fine_at = 0",
+            "end",
+            "if fine_at gt 15",
+            "  let fine_at = 15",
+            "end",
+            "let code_at = 16 * coarse_at + fine_at",
+            "set code = \"$&code_at\"",
+            "let level_at = (24 + coarse_at) * (256 + fine_at)",
+            "set level_at = \"$&level_at\""]
+
+
+# Secant search on the tail current: a weigh at code 80h, a step to the
+# level where Gm would balance if it followed I_T, then one secant step on
+# the two weighs' log-log slope. The controller's binary search took ten
+# weighs of two operating points each, each with gmin stepping, and this
+# one takes three before the neighbour's.
 def _search(vdd):
-    lines = []
-    for field, base, scale in (("coarse", "0", 16), ("fine", "$coarse_code", 1)):
-        lines += [f"let found = {base}",
-                  "set found = \"$&found\"",
-                  "let trial = 8",
-                  "set trial = \"$&trial\"",
-                  "while $trial ge 1",
-                  f"  let next = $found + $trial * {scale}",
-                  "  set code = \"$&next\""]
-        lines += ["  " + line for line in _weigh(vdd)]
-        lines += ["  let keep = $ratio lt 1",
-                  "  if keep",
-                  "    set found = \"$code\"",
-                  "  end",
-                  "  let trial = $trial / 2",
-                  "  set trial = \"$&trial\"",
-                  "end",
-                  f"set {field}_code = \"$found\""]
+    lines = ["set code = \"128\""] + _weigh(vdd)
+    lines += ["set ratio_first = \"$ratio\"",
+              "let level = 32 * 256 / $ratio",
+              "set level = \"$&level\""]
+    lines += _code_at() + _weigh(vdd)
+    lines += ["set ratio_second = \"$ratio\"",
+              "set level_second = \"$level_at\"",
+              "let slope = 1",
+              "if abs($level_second - 8192) gt 0.5",
+              "  let slope = ln($ratio_second / $ratio_first) / ln($level_second / 8192)",
+              "end",
+              "if slope lt 0.2",
+              "  let slope = 0.2",
+              "end",
+              "let level = $level_second * exp(-ln($ratio_second) / slope)",
+              "set level = \"$&level\""]
+    lines += _code_at() + _weigh(vdd)
+    lines += ["set fine_code = \"$code\""]
     return lines
 
 
@@ -414,7 +446,7 @@ def balance_deck(corner):
     units = MASTER_CAP.findall(Path(corner["netlist"]).read_text())
     if not units:
         raise LockError(f"no C_M unit between PA and PB in {corner['netlist']}")
-    lines = deck_head("balance", corner)
+    lines = deck_head("balance", corner) + [".options klu"]
     lines += REFERENCES + ["VIN   vins  0     dc 0.6 ac 0",
                            "VHOLD hold  0     0",
                            "VFLIP flip  0     0",
@@ -433,21 +465,32 @@ def balance_deck(corner):
               "set target = \"$&target\"",
               "let cm_pf = cm * 1e12",
               "echo balance_cm_pf = $&cm_pf"]
-    lines += _search(vdd)
+    lines += ["set weighed = \"-1\""] + _search(vdd)
 
-    # tracking dithers about balance, so the code either side of the
-    # search's end that lies nearer balance is the one held
-    lines += ["set code = \"$fine_code\""] + _weigh(vdd)
-    lines += ["set ratio_low = \"$ratio\"",
-              "let upper = $fine_code + 1",
-              "set code = \"$&upper\""] + _weigh(vdd)
-    lines += ["let pick_upper = abs($ratio - 1) lt abs($ratio_low - 1)",
-              "if pick_upper",
+    # tracking dithers about balance, so of the search's end and its fine
+    # neighbour towards balance, on the same coarse code, the one nearer
+    # balance is held
+    lines += ["set ratio_end = \"$ratio\"",
+              "let step = 1",
+              "if $ratio_end gt 1",
+              "  let step = -1",
+              "end",
+              "let other = $fine_code + step",
+              "let other_fine = other - 16 * floor($fine_code / 16)",
+              "if other_fine lt 0",
+              "  let other = $fine_code",
+              "end",
+              "if other_fine gt 15",
+              "  let other = $fine_code",
+              "end",
+              "set code = \"$&other\""] + _weigh(vdd)
+    lines += ["let pick_other = abs($ratio - 1) lt abs($ratio_end - 1)",
+              "if pick_other",
               "  set held = \"$code\"",
               "  set ratio_held = \"$ratio\"",
               "else",
               "  set held = \"$fine_code\"",
-              "  set ratio_held = \"$ratio_low\"",
+              "  set ratio_held = \"$ratio_end\"",
               "end",
               "echo balance_code = $held",
               "echo balance_ratio = $ratio_held",
