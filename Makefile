@@ -177,7 +177,10 @@ build/runs/%.log:
 	    echo "== $(SIGNOFF) run signoff/$*.toml"; cat $@.part; \
 	    test $$status -eq 0 && mv $@.part $@
 
-check: netlists test signoff model-from-signoff datasheet
+# pytest runs beside the sign-off runs
+check: netlists
+	$(MAKE) -j 2 --no-print-directory test signoff
+	$(MAKE) --no-print-directory model-from-signoff datasheet
 
 clean:
 	rm -rf build
