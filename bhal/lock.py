@@ -113,18 +113,10 @@ REFERENCES = ["VDD   vdd   0     {vdd}",
               "CL    out   0     0.5p"]
 
 
-# The logic pins are driven through 1 kOhm. The running clock is a tanh of
-# a sine with edges of 2.3 ns from 10 to 90%, low at time zero and rising at
-# 0.25 us. A pulse puts four breakpoints in every period, and ngspice
-# restarts its timestep from a tenth of the edge at each, which doubled the
-# run's timepoints. The stopped clock of the short run keeps the pulse.
-CLOCK_SHARPNESS = 175.0
-
-
+# the logic pins through 1 kOhm with 2 ns edges
 def fixture(trim, clock_stop=None, lock_low_at=None, iref=IREF_A):
     bits = [(trim >> k) & 1 for k in (3, 2, 1, 0)]
-    clock = (f"BCLK  clks  0     V = {{vdd}} * 0.5 * (1 + tanh("
-             f"{CLOCK_SHARPNESS:g} * sin(2 * pi * {F_CLK:g} * (time - 0.25e-6))))")
+    clock = "VCLK  clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)"
     if clock_stop is not None:
         cycles = int(round((clock_stop - 0.5e-6) * F_CLK))
         clock = f"VCLK  clks  0     pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u {cycles})"
@@ -197,7 +189,7 @@ def lock_run(corner, trim, iref=IREF_A):
                      + ["v(locked)", "v(out)", "v(rstn)", "i(vtail)", "i(vdd)"])
     lines += [".control",
               f"save {saves}",
-              f"tran 50n {T_END:g} 0 200n",
+              f"tran 50n {T_END:g}",
               "write lock.raw",
               ".endc"]
     run_deck(folder, "lock", lines)
