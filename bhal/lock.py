@@ -54,7 +54,7 @@ def corner_from_environment():
 
 # The clocked runs take reltol 1e-3, which cut their CPU time threefold on
 # the stopped-clock run at tt and left its codes unchanged, and the KLU
-# solver, which cut a quarter more.
+# solver, which cut 15 to 25% more.
 def deck_head(title, corner, clocked=False):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f"* bhal {title}",

@@ -46,7 +46,7 @@ C1 is 27 MIM units of 20 by 20 um and C2 is 10 such units and one of 16 by 16 um
 
 ### 1.1 Locked filter
 
-The lock's rows come from `signoff run signoff/bhal.toml` on 2026-12-26, the run of CI's clean clone (section 4), which ended SIGNOFF OPEN. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.1 ms after RSTN rises with a 1 MHz clock fed through 1 kOhm with 2 ns edges. f0 is then read by an AC run at the code held longest over the last 0.5 ms, where spur and power are read too. Lock time and wander are read only where LOCKED rises with 0.5 ms of the run left after it, and wander is the peak to peak of one OTA tail's current averaged over each clock period. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
+The lock's rows come from `signoff run signoff/bhal.toml` on 2026-12-26, the run of CI's clean clone (section 4), which ended SIGNOFF OPEN. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.2 ms with RSTN rising at 10 us and a 1 MHz clock fed through 1 kOhm with edges of 2.3 ns. Lock time is read where LOCKED rises. Where LOCKED then stays up for at least 0.5 ms, wander, the held code, the spur and the power are read from its rise to the end of the run, and otherwise the last 0.5 ms gives all but wander. Wander is the peak to peak of one OTA tail's current averaged over each clock period, and f0 is read by an AC run at the held code. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
 
 The table gives each row with its limit and the figure at each corner. A dash marks a figure that the run did not produce, and the last column says whether the row is met.
 
@@ -174,7 +174,7 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | `make layout` | the leaf cells and the whole filter from layout/, with the LEF abstract build/layout/bhal.lef, then the drc, lvs and pex checks of each leaf's configuration and the drc, lvs, pex and lef checks of signoff/bhal_filter.toml |
 | `make model` | the model bench at tt, ss_cold and ff_hot, the 30 offset samples and nine transistor THD points at tt, fitted and written to bhal/coefficients.json |
 | `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` of every configuration and from bhal/coefficients.json (`COEFFICIENTS=` names another model file), with the layout plots of the core and the whole filter from KLayout's Python module |
-| `make check` | netlists, layout, pytest, `signoff run` on every configuration (three at a time), the model file fitted from the model and offset benches of that run of signoff/bhal.toml, then `make datasheet` |
+| `make check` | netlists, then pytest beside layout and `signoff run` on every configuration (three at a time), the model file fitted from the model and offset benches of that run of signoff/bhal.toml, then `make datasheet` |
 | `make plots` | the same as `make datasheet` |
 | `make lock CORNER=tt` | the clocked lock run, the stopped-clock run, the fine step and the balance search at one corner |
 | `make logic` | the controller's testbench and reset test in Icarus |

@@ -309,3 +309,23 @@ In runs 1 to 5 and 7 the controller counted fewer periods between decisions than
 
 The held code of 7.2 at tt lies where the f0 bench trims the filter (code 7 at 20.13 kHz), because C_M was sized for balance there (design note 34). The tracking's dither over four fine codes in runs 1 and 6 is wider than the window of three codes that LOCKED needs, which the decision noise above would explain. In CI's run LOCKED fell again at tt and ff_hot, so lock_wander has a figure only at ss_cold (0.74%), and it stands in signoff/pending. The spur row reads 40.7, 35.7 and 128.7 uV at tt, ss_cold and ff_hot over the last 0.5 ms, so ff_hot misses its 50 uV; its sources (the master's switching on the shared bias lines and the code's dither) have not been split.
 
+
+## 36. The lock run's cost, the tracking vote and the wander window
+
+The three clocked lock runs of a sign-off run at 1.1 ms each passed the bench's 30-minute limit (`signoff run signoff/bhal.toml --only spec` on a clean clone, 2026-12-26), so the lock's rows gave no figure and the configuration failed. The circuit of that run has 5271 equations, most of them the extracted filter's 586 devices and their internal nodes. The first 100 us of the tt deck were timed in plain ngspice with the sign-off header and netlist (2026-12-26). Runs 1 to 3 ran side by side beside the last benches of a sign-off run, and runs 3 to 5 side by side on a machine otherwise idle, so the times compare within each group. The iteration counts do not depend on the load.
+
+| Run | Change | Timepoints | Iterations | Analysis time |
+|---|---|---|---|---|
+| 1 | as in CI, pulse clock, largest step 50 ns | 6252 | 28974 | 227 s |
+| 2 | clock a tanh of a sine, with no breakpoints | 2817 | 16694 | 158 s |
+| 3 | run 2 with a largest step of 200 ns | 1330 | 12640 | 132 s, and 76 s in the second group |
+| 4 | run 3 with gear integration | 3088 | 29378 | 166 s |
+| 5 | run 3 with the KLU solver | 1241 | 11423 | 58 s |
+
+A pulse puts four breakpoints in every clock period, and ngspice restarts its step from a tenth of the edge at each, so the clock costs more timepoints than the circuit's own edges. Over 500 us the same deck took 380 s with KLU and 448 s without (wall time, two runs side by side), with 10164 timepoints. The search's periods cost 10 to 22 timepoints a microsecond and the tracking's 30 to 38, because each measurement's switching (HOLD, the plate exchange and the strobe) costs 50 to 100 timepoints at each event, 250 of them around the comparator's strobe. Icarus in d_cosim took about as much CPU as ngspice itself in its own thread. A 1.2 ms run with run 5's settings and the three corners side by side still passed 30 minutes (`signoff sim -j 3 signoff/bhal.toml lock --corner tt,ss_cold,ff_hot`, 2026-12-26), so the lock bench is allowed 90 minutes. In CI's run on a clean clone the same runs then ended after about 45 minutes, and each stopped on an error of d_cosim's Icarus shim, a time reversal of under 1 ns (for example 650.254976 to 650.254248 us at tt) a few nanoseconds after a clock edge. Without breakpoints ngspice steps across an edge, passes the event to Icarus and then rejects the step, and the shim cannot go back. The clocked decks therefore keep the pulse clock and the 50 ns step, which ran every earlier lock run without such an error, and take the KLU solver alone. CI runs past its 30 minutes (signoff/pending, ci_time).
+
+The balance bench took 150 s a sample, ten weighs of two operating points each, every one with gmin stepping. It now steps by secant on the tail current, with I_T taken as (24 + c)(256 + F). A weigh at code 80h, a step to the code where Gm would balance if it followed I_T, one secant step and the neighbour towards balance take 42 s at tt. With C_M f_CLK / M raised by 25% so that balance lies inside the range, the first step landed on code 65 at a ratio of 0.9998, and the neighbour read 1.0037.
+
+In the lock runs of design note 35 tracking dithered over up to four fine codes, and the comparator's decision near balance carries about one fine step of numerical noise at reltol 1e-3. A decision now moves the code only when the decision before it pointed the same way. A single decision is stored as a vote, and one against the vote replaces it. The window of three codes and LOCKED count measurements, so LOCKED still rises 16 measurements after the search when no move breaks the window, 570 periods after release in the logic bench. With a decision noise of one fine step the logic bench holds the code within two fine steps (0.76%) with LOCKED high, where the single-decision rule reached three and LOCKED fell.
+
+Wander was read only where LOCKED rose before the last 0.5 ms of the run. LOCKED rose 632 us after time zero at tt in CI's run, past the 600 us at which that window opened, so tt could never give a figure. Wander, the held code, the spur and the power are now read from LOCKED's rise to the end of a 1.2 ms run, which must leave at least 0.5 ms.
