@@ -23,7 +23,7 @@ IMAGE     = "bhal_lock_cosim"
 F_CLK      = 1e6
 M_PERIODS  = 4
 T_RELEASE  = 10e-6
-T_END      = 1.2e-3
+T_END      = 1.1e-3
 WANDER_MIN = 0.5e-3
 LOGIC_UW   = 1.9
 F0_FIT_MAX_HZ = 15e3
@@ -53,8 +53,7 @@ def corner_from_environment():
 
 
 # The clocked runs take reltol 1e-3, which cut their CPU time threefold on
-# the stopped-clock run at tt and left its codes unchanged, and the KLU
-# solver, which cut 15 to 25% more.
+# the stopped-clock run at tt and left its codes unchanged.
 def deck_head(title, corner, clocked=False):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f"* bhal {title}",
@@ -63,7 +62,7 @@ def deck_head(title, corner, clocked=False):
              f".include {Path(pdk) / STDCELLS}",
              f".include {ROOT / 'spice' / 'bhal_locked.spice'}"]
     if clocked:
-        lines.append(".options reltol=1e-3 klu")
+        lines.append(".options reltol=1e-3")
     return lines
 
 
@@ -204,7 +203,7 @@ def lock_run(corner, trim, iref=IREF_A):
 
     # Lock time stands where LOCKED rose. Wander stands where it then stayed
     # up over at least 0.5 ms, and is read from its rise to the end of the
-    # run, as are the held code, the spur and the power; a run without such
+    # run, as are the held code, the spur and the power. A run without such
     # a stretch reads those over its last 0.5 ms.
     run = {}
     window = t[-1] - WANDER_MIN

@@ -99,13 +99,10 @@ module bhal_lock #(
     logic signed [1:0]      offset, offset_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
     logic                   locked, locked_next;
-    logic                   voted, voted_next;
-    logic                   vote, vote_next;
     logic                   hold_q, flip_q, strobe_q;
 
     logic              decide;
     logic              settle;
-    logic              agree;
     logic              pinned;
     logic [3:0]        trial;
     logic [3:0]        kept;
@@ -124,10 +121,7 @@ module bhal_lock #(
         offset_next = offset;
         count_next  = count;
         locked_next = locked;
-        voted_next  = voted;
-        vote_next   = vote;
         settle      = 1'b0;
-        agree       = 1'b0;
         pinned      = 1'b0;
         kept        = 4'b0000;
         moved       = 3'sd0;
@@ -169,51 +163,39 @@ module bhal_lock #(
                     end
                 end
 
-                // one fine step on two votes
+                // one fine step a measurement
                 default: begin
-
-                    // A decision moves the code only when the vote stored
-                    // before it points the same way, so that comparator noise
-                    // of about a fine step near balance does not dither the
-                    // code. A push against a code limit keeps its vote, and
-                    // each further decision past the limit pushes again.
-                    agree = voted && vote == COMP;
-                    if (agree) begin
-                        if (COMP) begin
-                            if (fine != 4'd0) begin
-                                fine_next = fine - 4'd1;
-                            end else if (coarse != 4'd0) begin
-                                coarse_next = coarse - 4'd1;
-                                fine_next   = fine_down(coarse);
-                                settle      = 1'b1;
-                            end else begin
-                                pinned = 1'b1;
-                            end
+                    if (COMP) begin
+                        if (fine != 4'd0) begin
+                            fine_next = fine - 4'd1;
+                        end else if (coarse != 4'd0) begin
+                            coarse_next = coarse - 4'd1;
+                            fine_next   = fine_down(coarse);
+                            settle      = 1'b1;
                         end else begin
-                            if (fine != 4'd15) begin
-                                fine_next = fine + 4'd1;
-                            end else if (coarse != 4'd15) begin
-                                coarse_next = coarse + 4'd1;
-                                fine_next   = fine_up(coarse);
-                                settle      = 1'b1;
-                            end else begin
-                                pinned = 1'b1;
-                            end
+                            pinned = 1'b1;
+                        end
+                    end else begin
+                        if (fine != 4'd15) begin
+                            fine_next = fine + 4'd1;
+                        end else if (coarse != 4'd15) begin
+                            coarse_next = coarse + 4'd1;
+                            fine_next   = fine_up(coarse);
+                            settle      = 1'b1;
+                        end else begin
+                            pinned = 1'b1;
                         end
                     end
-                    voted_next = !agree || pinned;
-                    vote_next  = COMP;
 
-                    // The window counts decisions from its reference code,
-                    // and a decision that stores a vote counts as a step of
-                    // none. No step moves the current by more than one fine
+                    // The window counts tracking steps from its reference
+                    // code. No step moves the current by more than one fine
                     // step, the reloads included, so the count holds across a
                     // coarse boundary. A step to two from the reference makes
                     // the code it left the new reference, which keeps a
                     // dither over three codes inside the window. A push
                     // against a code limit restarts the window, so LOCKED
                     // stays low while it lasts.
-                    moved = agree ? offset + (COMP ? -3'sd1 : 3'sd1) : 3'(offset);
+                    moved = offset + (COMP ? -3'sd1 : 3'sd1);
                     if (pinned) begin
                         offset_next = 2'sd0;
                         count_next  = '0;
@@ -252,8 +234,6 @@ module bhal_lock #(
             offset    <= 2'sd0;
             count     <= '0;
             locked    <= 1'b0;
-            voted     <= 1'b0;
-            vote      <= 1'b0;
             hold_q    <= 1'b1;
             flip_q    <= 1'b0;
             strobe_q  <= 1'b0;
@@ -266,8 +246,6 @@ module bhal_lock #(
             offset    <= offset_next;
             count     <= count_next;
             locked    <= locked_next;
-            voted     <= voted_next;
-            vote      <= vote_next;
             hold_q    <= tick_next < TICK_WIDTH'(HOLD_END);
             flip_q    <= tick_next >= TICK_WIDTH'(FLIP_START);
             strobe_q  <= tick_next == TICK_WIDTH'(STEP - 1);

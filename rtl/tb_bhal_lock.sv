@@ -117,9 +117,8 @@ module tb_bhal_lock;
     // =========================================================================
 
     // The monitor samples every running period at the falling CLK edge. It
-    // holds its own model of the phases, the binary search, the tracking
-    // votes and the lock window, and checks each decision against the law of
-    // the current.
+    // holds its own model of the phases, the binary search and the tracking
+    // rules, and checks each decision against the law of the current.
 
     wire enabled = RSTN & LOCK;
     int  edges;
@@ -144,11 +143,6 @@ module tb_bhal_lock;
     logic [3:0] expected_fine;
     logic [7:0] last_code;
     logic       last_locked;
-    logic       vote_held;
-    logic       vote_down;
-    int         window_offset;
-    int         window_count;
-    logic       window_locked;
     logic       last_strobe  = 1'b0;
     logic       step_failed;
     int         crossed_up[16];
@@ -199,38 +193,25 @@ module tb_bhal_lock;
         {expected_coarse, expected_fine} = CODE;
     endtask
 
-    // One tracking decision. The code moves only on a second vote the same
-    // way as the one stored, and a push at a limit keeps its vote.
+    // one tracking step: direction, size and the reload across a boundary
     task automatic track_step(output logic settle);
         logic       down;
-        logic       agree;
-        logic       pushed;
-        logic       moves;
         logic [7:0] previous;
         real        change;
         real        size;
-        int         step;
         down     = COMP;
         previous = last_code;
-        agree    = vote_held && vote_down == down;
-        pushed   = agree && previous == (down ? 8'h00 : 8'hff);
-        moves    = agree && !pushed;
-        step     = moves ? (down ? -1 : 1) : 0;
         change   = current(CODE) - current(previous);
         size     = magnitude(change) / lower_step(previous, CODE);
         settle   = CODE[7:4] != previous[7:4];
 
-        // vote, push or move
-        if (!moves) begin
-            if (CODE != previous)
-                fail($sformatf("code %h moved to %h on a %s vote %s", previous, CODE,
-                               pushed ? "pushed" : "single", down ? "down" : "up"));
-            if (pushed) pushes++;
-            if (pushed && LOCKED) fail($sformatf("LOCKED high while pushing at %h", previous));
-        end else if (CODE == previous) begin
-            fail($sformatf("code %h held on two votes %s", previous, down ? "down" : "up"));
+        if (CODE == previous) begin
+            if (down ? previous != 8'h00 : previous != 8'hff)
+                fail($sformatf("code %h held away from a limit", previous));
+            pushes++;
+            if (LOCKED) fail($sformatf("LOCKED high while pushing at %h", previous));
         end else if (!settle) begin
-            if (int'(CODE[3:0]) != int'(previous[3:0]) + step)
+            if (int'(CODE[3:0]) != int'(previous[3:0]) + (down ? -1 : 1))
                 fail($sformatf("step %h to %h, decision %s", previous, CODE, down ? "down" : "up"));
         end else if (down ? previous[3:0] != 4'd0 || int'(CODE[7:4]) != int'(previous[7:4]) - 1
                           : previous[3:0] != 4'd15 || int'(CODE[7:4]) != int'(previous[7:4]) + 1) begin
@@ -241,31 +222,11 @@ module tb_bhal_lock;
             if (down) crossed_down[previous[7:4]]++;
             else      crossed_up[previous[7:4]]++;
         end
-        vote_held = !moves;
-        vote_down = down;
 
         // no step larger than one fine step, reloads included
         if (size > 1.0 + 1e-9)
             fail($sformatf("step %h to %h of %.2f fine steps", previous, CODE, size));
         if (size > largest_step) largest_step = size;
-
-        // lock window over decisions, a vote counting as a step of none
-        if (pushed) begin
-            window_offset = 0;
-            window_count  = 0;
-            window_locked = 1'b0;
-        end else if (window_offset + step > 1 || window_offset + step < -1) begin
-            window_offset = step;
-            window_count  = 0;
-            window_locked = 1'b0;
-        end else begin
-            window_offset += step;
-            if (window_count == LOCK_COUNT - 1) window_locked = 1'b1;
-            else                                window_count++;
-        end
-        if (LOCKED !== window_locked)
-            fail($sformatf("LOCKED %b at code %h, expected %b with %0d decisions in the window",
-                           LOCKED, CODE, window_locked, window_count));
     endtask
 
     task automatic decide();
@@ -305,11 +266,6 @@ module tb_bhal_lock;
                 lock_period     = -1;
                 search_period   = -1;
                 pushes          = 0;
-                vote_held       = 1'b0;
-                vote_down       = 1'b0;
-                window_offset   = 0;
-                window_count    = 0;
-                window_locked   = 1'b0;
                 step_failed     = 1'b0;
                 if (CODE !== 8'h80) fail($sformatf("search started at %h, not 80", CODE));
             end else begin
@@ -490,8 +446,7 @@ module tb_bhal_lock;
     // target moved across each coarse boundary, up and then down
     // ------------------------------------------------------------------------
 
-    // A move takes two votes, so the code follows at most half a fine step a
-    // measurement, twice the rate at which the target moves here.
+    // a quarter of a fine step a measurement
     task automatic target_move(input real level);
         real rate;
         while (target != level) begin
@@ -568,7 +523,7 @@ module tb_bhal_lock;
         measurements_wait(2);
 
         // The target moves a sixteenth of a fine step a measurement, and the
-        // code follows within a fine step but for the two votes of a move.
+        // code follows within a fine step but for the S wait of a reload.
         for (int direction = 0; direction < 2; direction++) begin
             while (direction == 0 ? target < code_current(15, 10.0) : target > code_current(0, 5.5)) begin
                 @(negedge STROBE);
@@ -596,8 +551,6 @@ module tb_bhal_lock;
     task automatic wander_case();
         int  lock_time;
         int  relocked;
-        int  unlocked = 0;
-        int  dropped  = 0;
         real lowest;
         real highest;
         real reference;
@@ -611,32 +564,25 @@ module tb_bhal_lock;
             measurements_wait(1);
             if (current(CODE) < lowest)  lowest  = current(CODE);
             if (current(CODE) > highest) highest = current(CODE);
-            if (LOCKED !== 1'b1) unlocked++;
             if (magnitude(current(CODE) - target) > (1.0 + noise) * fine_step(CODE))
                 fail($sformatf("code %h wandered %.2f fine steps from the target", CODE,
                                (current(CODE) - target) / fine_step(CODE)));
         end
         if (highest - lowest > 2.0 * fine_step(CODE) * (1.0 + 1e-9))
             fail($sformatf("wander of %.2f fine steps peak to peak", (highest - lowest) / fine_step(CODE)));
-        if (unlocked != 0) fail($sformatf("LOCKED low in %0d measurements of the wander", unlocked));
         if (LOCKED !== 1'b1) fail("LOCKED low at the end of the wander");
         noise = 0.0;
 
-        // The window spans three codes and a move takes two votes, so LOCKED
-        // may stay high for up to six measurements after the jump.
         target = code_current(6, 11.5);
-        while (LOCKED === 1'b1 && dropped < 6) begin
-            measurements_wait(1);
-            dropped++;
-        end
-        if (LOCKED !== 1'b0) fail("LOCKED still high six measurements after a jump of six steps");
+        measurements_wait(3);
+        if (LOCKED !== 1'b0) fail("LOCKED still high three measurements after a jump of six steps");
         locked_wait("after the jump", relocked);
         measurements_wait(2);
         if (magnitude(current(CODE) - target) > fine_step(CODE))
             fail($sformatf("code %h after the jump", CODE));
-        end_case($sformatf("64 measurements after LOCKED, %.2f fine steps (%.2f%%) peak to peak, LOCKED low %0d measurements and again %0d periods after a jump",
+        end_case($sformatf("64 measurements after LOCKED, %.2f fine steps (%.2f%%) peak to peak, LOCKED again %0d periods after a jump",
                            (highest - lowest) / fine_step(CODE), 100.0 * (highest - lowest) / reference,
-                           dropped, relocked));
+                           relocked));
     endtask
 
     // ------------------------------------------------------------------------

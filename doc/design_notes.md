@@ -322,10 +322,10 @@ The three clocked lock runs of a sign-off run at 1.1 ms each passed the bench's 
 | 4 | run 3 with gear integration | 3088 | 29378 | 166 s |
 | 5 | run 3 with the KLU solver | 1241 | 11423 | 58 s |
 
-A pulse puts four breakpoints in every clock period, and ngspice restarts its step from a tenth of the edge at each, so the clock costs more timepoints than the circuit's own edges. Over 500 us the same deck took 380 s with KLU and 448 s without (wall time, two runs side by side), with 10164 timepoints. The search's periods cost 10 to 22 timepoints a microsecond and the tracking's 30 to 38, because each measurement's switching (HOLD, the plate exchange and the strobe) costs 50 to 100 timepoints at each event, 250 of them around the comparator's strobe. Icarus in d_cosim took about as much CPU as ngspice itself in its own thread. A 1.2 ms run with run 5's settings and the three corners side by side still passed 30 minutes (`signoff sim -j 3 signoff/bhal.toml lock --corner tt,ss_cold,ff_hot`, 2026-12-26), so the lock bench is allowed 90 minutes. In CI's run on a clean clone the same runs then ended after about 45 minutes, and each stopped on an error of d_cosim's Icarus shim, a time reversal of under 1 ns (for example 650.254976 to 650.254248 us at tt) a few nanoseconds after a clock edge. Without breakpoints ngspice steps across an edge, passes the event to Icarus and then rejects the step, and the shim cannot go back. The clocked decks therefore keep the pulse clock and the 50 ns step, which ran every earlier lock run without such an error, and take the KLU solver alone. CI runs past its 30 minutes (signoff/pending, ci_time).
+A pulse puts four breakpoints in every clock period, and ngspice restarts its step from a tenth of the edge at each, so the clock costs more timepoints than the circuit's own edges. Over 500 us the same deck took 380 s with KLU and 448 s without (wall time, two runs side by side), with 10164 timepoints. The search's periods cost 10 to 22 timepoints a microsecond and the tracking's 30 to 38, because each measurement's switching (HOLD, the plate exchange and the strobe) costs 50 to 100 timepoints at each event, 250 of them around the comparator's strobe. Icarus in d_cosim took about as much CPU as ngspice itself in its own thread. A 1.2 ms run with run 5's settings and the three corners side by side still passed 30 minutes (`signoff sim -j 3 signoff/bhal.toml lock --corner tt,ss_cold,ff_hot`, 2026-12-26), so the lock bench is allowed 90 minutes. In CI's run on a clean clone the same runs then ended after about 45 minutes, and each stopped on an error of d_cosim's Icarus shim, a time reversal of under 1 ns (for example 650.254976 to 650.254248 us at tt) a few nanoseconds after a clock edge. Without breakpoints ngspice steps across an edge, passes the event to Icarus and then rejects the step, and the shim cannot go back. The clocked decks therefore went back to the pulse clock and the 50 ns step, which ran every earlier lock run without such an error. With the KLU solver, the tracking vote below and 1.2 ms, the three corners side by side on an idle machine then passed 50 minutes and were stopped (`signoff sim -j 3 signoff/bhal.toml lock --corner tt,ss_cold,ff_hot`, 2026-12-26), against about 25 minutes for 1.1 ms in CI's earlier run. The cause was not split between the solver, the vote and the length. The clocked decks are back to the first cut's settings, 1.1 ms at reltol 1e-3 with the default solver, and the lock bench is allowed 90 minutes. CI runs past its 30 minutes (signoff/pending, ci_time).
 
 The balance bench took 150 s a sample, ten weighs of two operating points each, every one with gmin stepping. It now steps by secant on the tail current, with I_T taken as (24 + c)(256 + F). A weigh at code 80h, a step to the code where Gm would balance if it followed I_T, one secant step and the neighbour towards balance take 42 s at tt. With C_M f_CLK / M raised by 25% so that balance lies inside the range, the first step landed on code 65 at a ratio of 0.9998, and the neighbour read 1.0037.
 
-In the lock runs of design note 35 tracking dithered over up to four fine codes, and the comparator's decision near balance carries about one fine step of numerical noise at reltol 1e-3. A decision now moves the code only when the decision before it pointed the same way. A single decision is stored as a vote, and one against the vote replaces it. The window of three codes and LOCKED count measurements, so LOCKED still rises 16 measurements after the search when no move breaks the window, 570 periods after release in the logic bench. With a decision noise of one fine step the logic bench holds the code within two fine steps (0.76%) with LOCKED high, where the single-decision rule reached three and LOCKED fell.
+In the lock runs of design note 35 tracking dithered over up to four fine codes, and the comparator's decision near balance carries about one fine step of numerical noise at reltol 1e-3. The controller was tried with a vote, in which a decision moves the code only when the decision before it pointed the same way. A single decision is stored as a vote, and one against the vote replaces it. The window of three codes and LOCKED count measurements, so LOCKED still rises 16 measurements after the search when no move breaks the window, 570 periods after release in the logic bench. With a decision noise of one fine step the logic bench held the code within two fine steps (0.76%) with LOCKED high, where the single-decision rule reached three and LOCKED fell. In the one transistor-level run it had, CI's run with the clock without breakpoints (2026-12-26), the code still moved every two measurements and walked over four to six fine codes (0x69 to 0x6C at tt, 0x92 to 0x97 at ss_cold, 0x74 to 0x79 at ff_hot). LOCKED rose at 897 us at tt and 611 us at ff_hot and fell again, and never rose at ss_cold. The decisions are therefore not dominated by independent noise. A move that switches several of bhal_tune's bits lifts the tail current by 1.3 to 1.6% for 20 to 30 us in either direction (F 7 to 8 and back, schematic netlists at tt and reltol 1e-4, 2026-12-26), and the next measurement begins inside that transient. The tail probe's period means in that run also swing by several percent around each measurement's HOLD, exchange and strobe edges, whether the code moves or not. The vote was taken out, since its effect could not be told apart from those two, and the next attempts are a settle after every tracking move and a quieter switching of bhal_tune.
 
-Wander was read only where LOCKED rose before the last 0.5 ms of the run. LOCKED rose 632 us after time zero at tt in CI's run, past the 600 us at which that window opened, so tt could never give a figure. Wander, the held code, the spur and the power are now read from LOCKED's rise to the end of a 1.2 ms run, which must leave at least 0.5 ms.
+Wander was read only where LOCKED rose before the last 0.5 ms of the run. LOCKED rose 632 us after time zero at tt in CI's earlier run, past the 600 us at which that window opened, so tt could not give a figure even with LOCKED held. Wander, the held code, the spur and the power are now read from LOCKED's rise to the end of the run where it stays up for at least 0.5 ms, and otherwise over the last 0.5 ms. A 1.1 ms run leaves that much only where LOCKED rises by 600 us.
