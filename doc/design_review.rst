@@ -264,7 +264,7 @@ The plan of the lock to the bench clock was reviewed by reading before any of it
    * - DR12
      - A clocked run at 60 to 100 timepoints a period takes 12 to 20 minutes, and 37 such runs exceed CI's 30 minutes.
      - One clocked run a corner, the 30 mismatch samples on the quasi-static balance bench, and the run timed on one measurement.
-     - One measurement costs about 15 s of CPU at 75 timepoints a period and 15.6 ms a timepoint at reltol 1e-4, so the clocked decks take reltol 1e-3 (design note 35). Even so a 1.1 ms lock run takes about 25 minutes of one core beside the other benches, and CI runs past 30 minutes. The README gives CI's wall time and each configuration's spec time.
+     - One measurement costs about 15 s of CPU at 75 timepoints a period and 15.6 ms a timepoint at reltol 1e-4, so the clocked decks take reltol 1e-3 (design note 35). Even so a 1.1 ms lock run takes 25 to 45 minutes of one core beside the other benches, the tracking's measurements cost 30 to 38 timepoints a microsecond against 10 to 22 in the search in a run whose clock had no breakpoints (design note 36), and CI runs past 30 minutes (signoff/pending, ci_time). The balance bench's secant search takes three weighs a sample in place of ten. The README gives CI's wall time and each configuration's spec time.
    * - DR13
      - With CLK stopped during the search, LOCK low could not restore the trim without a clock edge.
      - LOCK low, like RSTN low, forces CODE to {TRIM, 0000} without a clock and releases synchronously.

@@ -46,7 +46,7 @@ C1 is 27 MIM units of 20 by 20 um and C2 is 10 such units and one of 16 by 16 um
 
 ### 1.1 Locked filter
 
-The lock's rows come from `signoff run signoff/bhal.toml` on 2026-12-26, the run of CI's clean clone (section 4), which ended SIGNOFF OPEN. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.2 ms with RSTN rising at 10 us and a 1 MHz clock fed through 1 kOhm with edges of 2.3 ns. Lock time is read where LOCKED rises. Where LOCKED then stays up for at least 0.5 ms, wander, the held code, the spur and the power are read from its rise to the end of the run, and otherwise the last 0.5 ms gives all but wander. Wander is the peak to peak of one OTA tail's current averaged over each clock period, and f0 is read by an AC run at the held code. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
+The lock's rows come from `signoff run signoff/bhal.toml` on 2026-12-26, the run of CI's clean clone (section 4), which ended SIGNOFF OPEN. The lock bench runs the whole filter extracted flat from its top cell, with the master and bhal_tune from their schematics and the controller in Icarus through d_cosim, for 1.1 ms with RSTN rising at 10 us and a 1 MHz clock fed through 1 kOhm with 2 ns edges. Lock time is read where LOCKED rises. Where LOCKED then stays up for at least 0.5 ms, wander, the held code, the spur and the power are read from its rise to the end of the run, and otherwise the last 0.5 ms gives all but wander. Wander is the peak to peak of one OTA tail's current averaged over each clock period, and f0 is read by an AC run at the held code. The balance bench searches each of 30 mismatch samples' code quasi-statically on the same netlists, and the logic rows come from the controller's own testbenches in Icarus.
 
 The table gives each row with its limit and the figure at each corner. A dash marks a figure that the run did not produce, and the last column says whether the row is met.
 
@@ -67,7 +67,7 @@ The table gives each row with its limit and the figure at each corner. A dash ma
 | Controller testbench and reset test, failures | 0 | 0 |  |  | logic | met |
 | Reset test, unknown outputs | 0 | 0 |  |  | logic | met |
 
-The lock is a first cut. C_M was sized for balance at code 7 on the master's clocked measurement at tt, so f0 after lock at tt lies where the trim puts it, by that sizing, and the other corners read -4.4% (ss_cold) and +12.8% (ff_hot) from it. The master's output current reverses slowly at the plate exchange, and the share of Gm T_I / C_M that the measurement reaches (0.75 at tt) moves with the corner, so f0 after lock moves too (design note 34). The balance bench, which weighs the master's DC current as the architecture asks, leaves that dynamic error out and finds every sample near code 0. Tracking dithers over up to four fine codes, wider than the three that LOCKED needs (design note 35). Every row not met stands in signoff/pending with its reason, and the next attempt, a park phase that lets the master's current settle before each half, is described in design note 34.
+The lock is a first cut. C_M was sized for balance at code 7 on the master's clocked measurement at tt, so f0 after lock at tt lies where the trim puts it, by that sizing, and the other corners read -4.4% (ss_cold) and +12.8% (ff_hot) from it. The master's output current reverses slowly at the plate exchange, and the share of Gm T_I / C_M that the measurement reaches (0.75 at tt) moves with the corner, so f0 after lock moves too (design note 34). The balance bench, which weighs the master's DC current as the architecture asks, leaves that dynamic error out and finds every sample near code 0. Tracking dithers over up to four fine codes, wider than the three that LOCKED needs (design note 35). A tracking rule that moves the code only on two agreeing decisions did not narrow the dither in its one transistor-level run and was taken out, and the moves of bhal_tune that switch several bits lift the tail current for 20 to 30 us (design note 36). Every row not met stands in signoff/pending with its reason, and the next attempt, a park phase that lets the master's current settle before each half, is described in design note 34.
 
 When the search drives the code to 0x00 or 0xFF, the code holds at that limit and LOCKED stays low, which the logic bench shows at both ends. With LOCK low, CODE is {TRIM, 0000} at once, without a clock edge, so a stopped clock never leaves the filter at a half-searched code.
 
