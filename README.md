@@ -183,7 +183,7 @@ bhal/coefficients.json and doc/datasheet.md are generated files and say so at th
 
 The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt on the whole extracted filter, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-26 (seed 7), on the whole extracted filter, every code lay within 2 to 14 and every f0 within 19.15 to 20.22 kHz, and the three-sigma row was met at ff_rc_high (19.13 kHz) and missed at ss_rc_low (18.77 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
-CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest now runs beside the sign-off runs. Its runs on a clean clone with an empty HOME, on an 8-core machine on 2026-12-26, do not keep to the 30 minutes that CI must keep to (signoff/pending, ci_time). The first release's rows alone took 966 s. The spec rows of `signoff run signoff/bhal.toml` took 2085 s in the run of 09:06, most of it the three clocked lock runs of about 25 minutes each. Those runs start about 11 minutes into the spec rows, after the benches of the rows before theirs in the locked limits. A spec-only run of the same commit on a clean clone stopped them at the bench's 30 minutes, so the bench is now allowed 90. A run at 13:33 with a clock without breakpoints took 2763 s for those rows, and its lock runs stopped on d_cosim errors (design note 36). The run at 15:18, with the first cut's lock deck restored and the shared folder beside the clone, reported pytest's 160 tests passed, and the spec rows of bhal_bias, bhal_filter, bhal_ota and bhal_replica took 94, 135, 83 and 94 s, those of bhal_review 348 s, with SIGNOFF PASS for the four leaves and SIGNOFF OPEN for bhal_review. Its three lock runs were still running after 46 minutes of one core each at 16:15 on an otherwise idle machine, and its result is not recorded here.
+CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest now runs beside the sign-off runs. Its runs on a clean clone with an empty HOME, on an 8-core machine on 2026-12-26, do not keep to the 30 minutes that CI must keep to (signoff/pending, ci_time). CI of the first release took 966 s. The spec rows of `signoff run signoff/bhal.toml` took 2085 s in the run of 09:06, most of it the three clocked lock runs of about 25 minutes each. Those runs start about 11 minutes into the spec rows, after the benches of the rows before theirs in the locked limits. A spec-only run of the same commit on a clean clone stopped them at the bench's 30 minutes, so the bench is now allowed 90. A run at 13:33 with a clock without breakpoints took 2763 s for those rows, and its lock runs stopped on d_cosim errors (design note 36). The run at 15:18, with the first cut's lock deck restored and the shared folder beside the clone, reported pytest's 160 tests passed, and the spec rows of bhal_bias, bhal_filter, bhal_ota and bhal_replica took 94, 135, 83 and 94 s, those of bhal_review 348 s, with SIGNOFF PASS for the four leaves and SIGNOFF OPEN for bhal_review. Its three lock runs were still running after 46 minutes of one core each at 16:15 on an otherwise idle machine, and its result is not recorded here.
 
 ## 5. Sources
 
