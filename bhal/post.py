@@ -3,7 +3,9 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
+import re
 import sys
 
 from bhal import measure
@@ -14,6 +16,10 @@ ATTEN_FREQUENCY_HZ = 1e6
 F0_FIT_MAX_HZ      = 15e3
 PEAK_LOW_HZ        = 100.0
 PEAK_HIGH_HZ       = 20e3
+TRIM_POINTS_HZ     = (5e3, 10e3, 15e3)
+CODES              = 16
+
+_HELD_CODE = re.compile(r"^\s*trim_best\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 # =============================================================================
@@ -72,6 +78,65 @@ def figures_settle(args):
     return [("settle_us", seconds * 1e6)]
 
 
+# The model file's f0 at the code that the deck's trim search held, against
+# the filter's own from the same three points of |H|
+def figures_model_file(args):
+    plot = last_plot(args.raw, "AC")
+    freq = plot.scale.real
+    h = plot.vector(args.out_node) / plot.vector(args.in_node)
+    if freq.size != 3 or not all(math.isclose(f, point, rel_tol=1e-9)
+                                 for f, point in zip(freq, TRIM_POINTS_HZ)):
+        raise measure.MeasureError(f"{args.raw}: the AC run is not at 5, 10 and 15 kHz")
+    f0 = measure.natural_frequency_3pt(*h, *freq)
+    code = held_code(args.log)
+    model = model_file_f0(args.coefficients, args.corner, args.vdd, args.temp, code)
+    return [("f0_hz",        f0),
+            ("model_f0_hz",  model),
+            ("f0_error_pct", 100.0 * (model / f0 - 1.0))]
+
+
+def held_code(log):
+    try:
+        found = _HELD_CODE.findall(open(log, errors="replace").read())
+    except OSError as error:
+        raise measure.MeasureError(f"{log}: {error.strerror}") from None
+    if len(found) != 1:
+        raise measure.MeasureError(f"{log}: {len(found)} trim_best lines, 1 expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"{log}: unreadable trim_best '{found[0]}'") from None
+    if value != round(value) or not 0 <= value < CODES:
+        raise measure.MeasureError(f"{log}: trim_best {value:g} is not a code")
+    return int(value)
+
+
+# f0 by code of the model file's corner, which must have been fitted at the
+# run's own supply and temperature
+def model_file_f0(path, corner, vdd, temp, code):
+    try:
+        record = json.loads(open(path).read())["corners"][corner]
+        fitted_vdd, fitted_temp = float(record["vdd"]), float(record["temp"])
+        by_code = record["model"]["f0_hz_by_code"]
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: no model f0 by code at corner {corner} "
+                                   f"({error})") from None
+    if not (math.isclose(fitted_vdd, vdd, abs_tol=1e-6)
+            and math.isclose(fitted_temp, temp, abs_tol=1e-6)):
+        raise measure.MeasureError(f"{path}: corner {corner} was fitted at {fitted_vdd:g} V "
+                                   f"and {fitted_temp:g} C, the run is at {vdd:g} V and "
+                                   f"{temp:g} C")
+    if not isinstance(by_code, list) or len(by_code) != CODES:
+        raise measure.MeasureError(f"{path}: corner {corner} holds no f0 for each of "
+                                   f"{CODES} codes")
+    value = by_code[code]
+    if not isinstance(value, (int, float)) or not value > 0.0:
+        raise measure.MeasureError(f"{path}: f0 at code {code} is {value!r}")
+    return float(value)
+
+
 # =============================================================================
 # Command line
 # =============================================================================
@@ -103,6 +168,14 @@ def parser():
     sub = kind("step", figures_step)
     sub.add_argument("--t-step", type=float, required=True)
     sub.add_argument("--node",               default="out")
+
+    sub = kind("model_file", figures_model_file)
+    sub.add_argument("--log",          required=True)
+    sub.add_argument("--coefficients", default="bhal/coefficients.json")
+    sub.add_argument("--corner",       required=True)
+    sub.add_argument("--vdd",          type=float, required=True)
+    sub.add_argument("--temp",         type=float, required=True)
+    nodes(sub)
 
     sub = kind("settle", figures_settle)
     sub.add_argument("--t-start", type=float, required=True)

@@ -2,6 +2,7 @@
 # test_post.py  bench post command line tests
 # -----------------------------------------------------------------------------
 
+import json
 import math
 import subprocess
 import sys
@@ -172,3 +173,93 @@ def test_thd_too_short(tmp_path, raw_writer):
     path = transient_raw(tmp_path / "short.raw", raw_writer, t,
                          {"v(out)": np.sin(2e3 * np.pi * t)})
     assert_fails(*post("thd", "--raw", path, "--freq", 1e3, "--settle-periods", 2))
+
+
+# =============================================================================
+# Model file against the filter
+# =============================================================================
+
+POINTS = np.array([5e3, 10e3, 15e3])
+LOG    = "Circuit: * run at tt\ntrim_best = 7.0000000000e+00\nbinary raw file\n"
+
+
+def model_file(path, by_code, corner="tt", vdd=1.8, temp=27.0):
+    path.write_text(json.dumps({"corners": {corner: {
+        "vdd": vdd, "temp": temp, "model": {"f0_hz_by_code": list(by_code)}}}}))
+    return path
+
+
+def three_points(path, raw_writer, f0_hz, freq=POINTS):
+    vin = np.full(freq.shape, 0.5 + 0j)
+    raw_writer(path, [("AC Analysis", {"frequency": freq + 0j, "v(in)": vin,
+                                       "v(out)": vin * biquad(freq, f0_hz)})])
+    return path
+
+
+def model_post(tmp_path, coefficients, log=LOG, corner="tt", vdd=1.8, temp=27.0, raw=None):
+    (tmp_path / "run.log").write_text(log)
+    raw = raw or tmp_path / "model_file.raw"
+    return post("model_file", "--raw", raw, "--log", tmp_path / "run.log",
+                "--coefficients", coefficients, "--corner", corner,
+                "--vdd", vdd, "--temp", temp)
+
+
+# the model 3% above and 3% below the filter, with other codes far off
+@pytest.mark.parametrize("model_hz, error", [(20.6e3, 3.0), (19.4e3, -3.0)])
+def test_model_file_error(tmp_path, raw_writer, model_hz, error):
+    three_points(tmp_path / "model_file.raw", raw_writer, 20e3)
+    by_code = [10e3 + 1e3 * code for code in range(16)]
+    by_code[7] = model_hz
+    run, figures = model_post(tmp_path, model_file(tmp_path / "model.json", by_code))
+    assert run.returncode == 0, run.stderr
+    assert figures["f0_hz"] == pytest.approx(20e3, rel=1e-9)
+    assert figures["model_f0_hz"] == model_hz
+    assert figures["f0_error_pct"] == pytest.approx(error, abs=1e-6)
+
+
+# The model file fitted before the array's wire loads entered the model, at
+# the codes and f0 that the whole extracted filter read on 2026-12-27
+@pytest.mark.parametrize("corner, vdd, temp, code, filter_hz, error", [
+    ("tt",      1.8,  27.0,  7,  19913.0, 5.23),
+    ("ss_cold", 1.62, -40.0, 11, 19959.0, 4.63),
+    ("ff_hot",  1.98, 105.0, 4,  19847.0, 5.97)])
+def test_model_file_without_wire_loads(tmp_path, raw_writer, corner, vdd, temp, code,
+                                       filter_hz, error):
+    three_points(tmp_path / "model_file.raw", raw_writer, filter_hz)
+    log = f"trim_best = {code:.10e}\n"
+    run, figures = model_post(tmp_path, CASES / "model_file_unwired.json", log, corner,
+                              vdd, temp)
+    assert run.returncode == 0, run.stderr
+    assert figures["f0_error_pct"] == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("log", ["trim_best = 16\n", "trim_best = 6.5\n", "no code\n",
+                                 "trim_best = 7\ntrim_best = 8\n", "trim_best = seven\n"])
+def test_model_file_without_one_held_code(tmp_path, raw_writer, log):
+    three_points(tmp_path / "model_file.raw", raw_writer, 20e3)
+    coefficients = model_file(tmp_path / "model.json", [20e3] * 16)
+    assert_fails(*model_post(tmp_path, coefficients, log))
+
+
+@pytest.mark.parametrize("corner, vdd, temp", [("ss_cold", 1.8, 27.0), ("tt", 1.62, 27.0),
+                                               ("tt", 1.8, 105.0)])
+def test_model_file_at_another_corner(tmp_path, raw_writer, corner, vdd, temp):
+    three_points(tmp_path / "model_file.raw", raw_writer, 20e3)
+    coefficients = model_file(tmp_path / "model.json", [20e3] * 16)
+    assert_fails(*model_post(tmp_path, coefficients, corner=corner, vdd=vdd, temp=temp))
+
+
+def test_model_file_missing_or_garbled(tmp_path, raw_writer):
+    three_points(tmp_path / "model_file.raw", raw_writer, 20e3)
+    assert_fails(*model_post(tmp_path, tmp_path / "absent.json"))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corners": {"tt": {"vdd": 1.8, "temp": 27.0, "model": ')
+    assert_fails(*model_post(tmp_path, garbled))
+    short = model_file(tmp_path / "short.json", [20e3] * 15)
+    assert_fails(*model_post(tmp_path, short))
+
+
+def test_model_file_off_the_three_points(tmp_path, raw_writer):
+    raw = three_points(tmp_path / "wide.raw", raw_writer, 20e3, np.array([5e3, 10e3, 20e3]))
+    coefficients = model_file(tmp_path / "model.json", [20e3] * 16)
+    assert_fails(*model_post(tmp_path, coefficients, raw=raw))
