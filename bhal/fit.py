@@ -113,9 +113,10 @@ def _parameters(tokens):
     return values
 
 
-# Capacitors of subcircuit bhal by node, and its prefilter resistor
+# Capacitors of subcircuit bhal by node, its prefilter resistor and the
+# estimated wire loads, to VSS by node and from N1 to OUT
 def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixture.inc"):
-    caps, wires, resistors, inside = {}, {}, [], False
+    caps, wires, coupling, resistors, inside = {}, {}, 0.0, [], False
     for line in Path(spice).read_text().splitlines():
         tokens = line.split()
         if not tokens or tokens[0].startswith("*"):
@@ -135,9 +136,14 @@ def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixtur
                 size = _parameters(tokens[5:])
                 resistors.append((tokens[1].upper(), tokens[2].upper(), size["l"]))
         elif inside and tokens[0][0] in "Cc" and len(tokens) >= 4:
-            # estimated wire loads; the N1 to OUT coupling is left out of the model
+            nodes = {tokens[1].upper(), tokens[2].upper()}
             if tokens[2].upper() == "VSS":
                 wires[tokens[1].upper()] = wires.get(tokens[1].upper(), 0.0) + _value(tokens[3])
+            elif nodes == {"N1", "OUT"}:
+                coupling += _value(tokens[3])
+            else:
+                raise ModelError(f"{spice}: the model has no place for a capacitor "
+                                 f"between {tokens[1]} and {tokens[2]}")
 
     load = None
     for line in Path(fixture).read_text().splitlines():
@@ -151,12 +157,12 @@ def read_passives(spice=ROOT / "spice" / "bhal.spice", fixture=BENCHES / "fixtur
         raise ModelError(f"{fixture}: no load CL at OUT")
     if len(resistors) != 1:
         raise ModelError(f"{spice}: {len(resistors)} prefilter resistors, 1 expected")
-    return caps, resistors[0], load, wires
+    return caps, resistors[0], load, wires, coupling
 
 
 # Each distinct capacitor and the resistor once, at the corner
 def measure_passives(folder, corner):
-    caps, (_, node_after, length), load, wires = read_passives()
+    caps, (_, node_after, length), load, wires, coupling = read_passives()
     sizes = sorted({size for units in caps.values() for size in units})
     lines = deck_head("passives", corner)
     for k, (width, height) in enumerate(sizes):
@@ -179,6 +185,7 @@ def measure_passives(folder, corner):
              for node, units in caps.items()}
     return {"c1_pf": total["N1"] * 1e12,
             "c2_pf": total["OUT"] * 1e12,
+            "c_n1_out_pf": coupling * 1e12,
             "cl_pf": load * 1e12,
             "r_pre_kohm": 1e-3 / need(figures, "model_res", folder / "passives.log"),
             "c_pre_pf": total.get(node_after, 0.0) * 1e12}
@@ -371,6 +378,7 @@ def corner_from_environment():
 
 def build_biquad(ota, passives, noise):
     return Biquad(ota=ota, c1=passives["c1_pf"] * 1e-12, c2=passives["c2_pf"] * 1e-12,
+                  c_n1_out=passives["c_n1_out_pf"] * 1e-12,
                   cl=passives["cl_pf"] * 1e-12, r_pre=passives["r_pre_kohm"] * 1e3,
                   c_pre=passives["c_pre_pf"] * 1e-12, noise=noise)
 
@@ -593,7 +601,8 @@ def command_write(args):
                 "runs of the model and offset benches")
         offset_run = "signoff sim signoff/bhal.toml offset --corner tt --samples 30"
     document = {
-        "generated": f"{made}. The model bench fits each leaf cell extracted alone, and "
+        "generated": f"{made}. The model bench fits each leaf cell extracted alone, under "
+                     "the schematic top with the capacitor array's estimated wire loads, and "
                      "the offset bench runs on the whole extracted filter. Do not edit.",
         "date": date,
         "offset": {"mean_mv": offset.mean, "sigma_mv": offset.sigma, "samples": offset.samples,

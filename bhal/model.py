@@ -357,16 +357,18 @@ class Offset:
 # =============================================================================
 
 # OTA1 integrates IN - OUT onto C1 at N1, OTA2 integrates N1 - OUT onto C2 at
-# OUT, and IN reaches OTA1 through the prefilter R_pre, C_pre.
+# OUT, and IN reaches OTA1 through the prefilter R_pre, C_pre. The array's
+# wiring couples N1 to OUT through C_N1_OUT.
 @dataclass
 class Biquad:
-    ota:   Ota
-    c1:    float
-    c2:    float
-    cl:    float
-    r_pre: float = 0.0
-    c_pre: float = 0.0
-    noise: Noise = None
+    ota:      Ota
+    c1:       float
+    c2:       float
+    cl:       float
+    r_pre:    float = 0.0
+    c_pre:    float = 0.0
+    noise:    Noise = None
+    c_n1_out: float = 0.0
 
     # nodal equations Y V = I in (INF, N1, OUT), each node over V_IN
     def node_responses(self, freq, code=None):
@@ -388,8 +390,10 @@ class Biquad:
             matrix[..., inf, :] = 0.0
             matrix[..., inf, inf] = 1.0
             source[..., inf] = 1.0
-        matrix[..., n1, n1] += s * self.c1
-        matrix[..., out, out] += s * (self.c2 + self.cl)
+        matrix[..., n1, n1] += s * (self.c1 + self.c_n1_out)
+        matrix[..., out, out] += s * (self.c2 + self.cl + self.c_n1_out)
+        matrix[..., n1, out] -= s * self.c_n1_out
+        matrix[..., out, n1] -= s * self.c_n1_out
         return np.linalg.solve(matrix, source[..., None])[..., 0]
 
     # H = V_OUT / V_IN

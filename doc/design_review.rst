@@ -207,6 +207,10 @@ The built filter was reviewed a second time, on the extracted core with the revi
      - Lesser findings. bhal_replica.sch carried stale size comments. The trim range found was given three ways in three documents. doc/layout.md named an extraction file that no target writes. The datasheet's model offset compared the mismatch run with itself. The pending row on the servo's port name was settled.
      - The replica and servo comments give the simulated sizes and currents. The trim range is stated once, in doc/corners.md, and the README cites it. doc/layout.md names the netlist that ``signoff run`` simulates. The datasheet states that the model holds no mismatch. The port-name row is removed.
      - Read again after the changes. The rload row, which the stale comments sat beside, is met (design note 27).
+   * - W7
+     - The model file, fitted before the array's wire loads, read f0 4.6 to 6.0% above the whole extracted filter.
+     - The model holds the wire loads and was fitted again (design note 37).
+     - Row model_file_f0: +0.06, +0.07 and +0.04% (2026-12-27).
 
 
 6. Findings of the third review of the built filter

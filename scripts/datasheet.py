@@ -90,6 +90,7 @@ TITLES = {
     "offset":              "output offset",
     "power":               "supply power at 1.8 V",
     "model_f0":            "model f0 against transistors",
+    "model_file_f0":       "model file f0 against the drawn filter",
     "passband":            "gain at 1 kHz",
     "ripple_1m":           "attenuation at 1 MHz",
     "servo_pm":            "servo phase margin",
@@ -378,7 +379,8 @@ def filter_origin(run):
         return text + ", the model's rows included."
     cells = source.removeprefix("extracted ").split(", ")
     alone = "each extracted alone" if len(cells) > 1 else "extracted alone"
-    return text + f", except the model's rows, whose bench fitted the model to {listed(cells)}, {alone}."
+    return text + (f", except the model's rows, whose bench fitted the model to {listed(cells)}, "
+                   f"{alone}, under the schematic top with its estimated wire loads.")
 
 
 def read_run(name, signoff, build):

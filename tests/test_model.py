@@ -86,6 +86,29 @@ def test_grounded_pin_capacitance_loads_the_nodes():
     assert q == pytest.approx(math.sqrt(c2_node / c1_node), rel=1e-6)
 
 
+# Cc from N1 to OUT:
+# H = Gm (Gm + s Cc) / (s^2 (C1 C2 + Cc (C1 + C2)) + s Gm (C1 + Cc) + Gm^2)
+def test_coupling_from_n1_to_out():
+    coupling = 0.11e-12
+    s = 2j * math.pi * FREQ
+    h = GM * (GM + s * coupling) / (s ** 2 * (C1 * C2 + coupling * (C1 + C2))
+                                    + s * GM * (C1 + coupling) + GM ** 2)
+    biquad = Biquad(ota=ideal_biquad().ota, c1=C1, c2=C2, cl=0.0, c_n1_out=coupling)
+    np.testing.assert_allclose(biquad.response(FREQ), h, rtol=1e-9)
+
+    f0, _ = biquad.f0_q(FREQ)
+    ideal_f0, _ = ideal_biquad().f0_q(FREQ)
+    assert f0 / ideal_f0 - 1.0 == pytest.approx(-0.5 * coupling * (1 / C1 + 1 / C2), rel=0.05)
+
+
+def test_biquad_with_another_coupling_fails(tmp_path):
+    text = (CASES.parent.parent / "spice" / "bhal.spice").read_text()
+    spice = tmp_path / "bhal.spice"
+    spice.write_text(text.replace("CW_N1O  N1  OUT 0.11p", "CW_N1O  N1  INF 0.11p"))
+    with pytest.raises(ModelError, match="between N1 and INF"):
+        read_passives(spice)
+
+
 def test_excess_phase_fit_recovers_pole_and_zero():
     tau_pole, tau_zero = 1 / (2 * math.pi * 340e3), -1 / (2 * math.pi * 1.06e6)
     s = 2j * math.pi * FREQ
@@ -217,12 +240,13 @@ def test_garbled_sweep_file_fails(name):
 
 
 def test_passives_of_the_biquad():
-    caps, resistor, load, wires = read_passives()
+    caps, resistor, load, wires, coupling = read_passives()
     assert len(caps["N1"]) == 27 and len(caps["OUT"]) == 11
     assert sorted(set(caps["OUT"])) == [(16.0, 16.0), (20.0, 20.0)]
     assert resistor == ("IN", "INF", 200.0)
     assert load == pytest.approx(0.5e-12)
     assert wires == {"N1": pytest.approx(0.75e-12), "OUT": pytest.approx(0.41e-12)}
+    assert coupling == pytest.approx(0.11e-12)
 
 
 def test_biquad_without_c1_fails():
@@ -321,8 +345,8 @@ def test_load_node_survives_the_model_file():
     biquad.ota.mirrors = diode_mirrors()
     freq = np.geomspace(10.0, 230e3, 8)
     record = {"ota": ota_record(biquad.ota), "code": 7,
-              "passives": {"c1_pf": C1 * 1e12, "c2_pf": C2 * 1e12, "cl_pf": 0.0,
-                           "r_pre_kohm": 0.0, "c_pre_pf": 0.0},
+              "passives": {"c1_pf": C1 * 1e12, "c2_pf": C2 * 1e12, "c_n1_out_pf": 0.0,
+                           "cl_pf": 0.0, "r_pre_kohm": 0.0, "c_pre_pf": 0.0},
               "noise": {"freq_hz": list(freq), "density_nv": [100.0] * freq.size}}
     assert record["ota"]["load_node"]["tau_x_ns"] == pytest.approx(634.8)
     states = np.array([[0.6], [0.55], [0.99], [0.975], [-2e-9], [3e-9], [1e-9], [2e-9],

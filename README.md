@@ -73,7 +73,7 @@ When the search drives the code to 0x00 or 0xFF, the code holds at that limit an
 
 ### 1.2 Filter
 
-The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from the first release's `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The run of section 1.1 repeats these rows on the same netlists, and doc/datasheet.md gives its figures. The model figures come from its model bench in the same run, which fits the Python model at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top, which lacks the top-level wiring (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
+The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from the first release's `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The run of section 1.1 repeats these rows on the same netlists, and doc/datasheet.md gives its figures. The model figures come from the model file bhal/coefficients.json, which `make model` fitted on 2026-12-27 at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top with the capacitor array's estimated wire loads (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
@@ -93,20 +93,21 @@ The table gives each row of the specification with its limit and the figure at e
 | f0 of the whole drawn filter, `signoff run signoff/bhal_filter.toml` | 19 to 21 kHz | 19.97 kHz | 20.01 kHz | 19.91 kHz | extracted filter |
 | f0 with both cores extracted, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 20.31 kHz | 19.71 kHz | 20.31 kHz | extracted core |
 | OTA area | reported | 9490 um2 | | | layout |
-| Model f0 against transistors | 3% max | 0.014% | 0.016% | 0.019% | model |
-| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.40% | 0.48% | 0.44% | model |
-| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 68.8 dB | 69.8 dB | 65.8 dB | model |
+| Model f0 against transistors | 3% max | 0.013% | 0.015% | 0.016% | model |
+| THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.44% | model |
+| Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's own filter, which lacks the top-level wiring, found 6, 9 and 3, and the model's f0 is 20.30, 19.66 and 20.33 kHz with Q 0.695, 0.681 and 0.714. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter.
 
-The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model bench.
+The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model file above. The model file's f0 row comes from `signoff sim signoff/bhal.toml model_file --corner tt,ss_cold,ff_hot` on 2026-12-27, which reads that file at the code of the whole extracted filter.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | THD, 400 mVpp at 10 kHz | 1% max | 0.48% | 0.58% | 0.51% | extracted filter |
 | THD, 400 mVpp at 10 kHz (stretch) | 0.5% max | 0.48% | 0.58% | 0.51% | extracted filter |
-| Model THD at 10 kHz against transistors | 20% max | -10.8% | -13.7% | -8.9% | model |
-| Dynamic range within the rated IN range (stretch) | 62 dB min | 61.5 dB | 62.9 dB | 60.1 dB | model |
+| Model THD at 10 kHz against transistors | 20% max | -8.6% | -10.9% | -6.5% | model |
+| Model file's f0 at the whole extracted filter's code against that filter | -3 to 3% | +0.06% | +0.07% | +0.04% | model, extracted filter |
+| Dynamic range within the rated IN range (stretch) | 62 dB min | 61.7 dB | 63.2 dB | 60.4 dB | model |
 | Peaking, 100 Hz to 20 kHz over the 1 kHz gain | 0.01 dB max | 0.0006 dB | 0.0015 dB | 0.0019 dB | extracted filter |
 | f0 at -40 and 105 C, tt, 27 C code held | 19 to 21 kHz | 19.83 and 19.69 kHz | | | extracted filter |
 | f0 held, drift from the trim point with the code held | 1.5% max | 0 | -1.34% | -1.31% | extracted filter |

@@ -329,3 +329,17 @@ The balance bench took 150 s a sample, ten weighs of two operating points each, 
 In the lock runs of design note 35 tracking dithered over up to four fine codes, and the comparator's decision near balance carries about one fine step of numerical noise at reltol 1e-3. The controller was tried with a vote, in which a decision moves the code only when the decision before it pointed the same way. A single decision is stored as a vote, and one against the vote replaces it. The window of three codes and LOCKED count measurements, so LOCKED still rises 16 measurements after the search when no move breaks the window, 570 periods after release in the logic bench. With a decision noise of one fine step the logic bench held the code within two fine steps (0.76%) with LOCKED high, where the single-decision rule reached three and LOCKED fell. In the one transistor-level run it had, CI's run with the clock without breakpoints (2026-12-26), the code still moved every two measurements and walked over four to six fine codes (0x69 to 0x6C at tt, 0x92 to 0x97 at ss_cold, 0x74 to 0x79 at ff_hot). LOCKED rose at 897 us at tt and 611 us at ff_hot and fell again, and never rose at ss_cold. The decisions are therefore not dominated by independent noise. A move that switches several of bhal_tune's bits lifts the tail current by 1.3 to 1.6% for 20 to 30 us in either direction (F 7 to 8 and back, schematic netlists at tt and reltol 1e-4, 2026-12-26), and the next measurement begins inside that transient. The tail probe's period means in that run also swing by several percent around each measurement's HOLD, exchange and strobe edges, whether the code moves or not. The vote was taken out, since its effect could not be told apart from those two, and the next attempts are a settle after every tracking move and a quieter switching of bhal_tune.
 
 Wander was read only where LOCKED rose before the last 0.5 ms of the run. LOCKED rose 632 us after time zero at tt in CI's earlier run, past the 600 us at which that window opened, so tt could not give a figure even with LOCKED held. Wander, the held code, the spur and the power are now read from LOCKED's rise to the end of the run where it stays up for at least 0.5 ms, and otherwise over the last 0.5 ms. A 1.1 ms run leaves that much only where LOCKED rises by 600 us.
+
+## 37. The model file and the array's wiring
+
+The model file of 2026-12-26 read f0 4.6 to 6.0% above the whole extracted filter at that filter's own codes. It was fitted before the schematic top gained the capacitor array's estimated wire loads (design note 32), so its C1 and C2 (21.9 and 8.6 pF at tt) left out 0.75 and 0.41 pF. The model bench's transistor reference was built on the same top, so row model_f0 compared the model with an unwired filter and read 0.014 to 0.019%. `make check` fits the file again in CI, but the refitted file was not committed after the loads went in.
+
+Row model_file_f0 now reads the committed model file's f0 by code at the code that the whole extracted filter's own trim search holds, against that filter's f0 at the same corner, both from |H| at 5, 10 and 15 kHz. The table gives the old file against the filter (`signoff sim signoff/bhal.toml model_file --corner tt,ss_cold,ff_hot`, 2026-12-27).
+
+| Corner | Code | Model file | Whole extracted filter | Error |
+|---|---|---|---|---|
+| tt | 7 | 20.95 kHz | 19.91 kHz | +5.23% |
+| ss_cold | 11 | 20.88 kHz | 19.96 kHz | +4.63% |
+| ff_hot | 4 | 21.03 kHz | 19.85 kHz | +5.97% |
+
+Fitting again with the code as it stood took the loads to VSS into C1 and C2 but left out the 0.11 pF from N1 to OUT. The model then read 0.91% above its own reference at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-27). That capacitance adds about Cc (1/C1 + 1/C2) / 2 to the relative capacitance, 0.85% at tt. Fix: the model's nodal equations carry the capacitance from N1 to OUT, read from spice/bhal.spice with the loads to VSS, and a wire load between any other pair of nodes stops the fit. With it the model bench's filter finds codes 7, 11 and 4, the model reads 0.013, 0.015 and 0.016% from that filter, and row model_file_f0 reads +0.06, +0.07 and +0.04% on the new file (`make model` and the model_file bench, 2026-12-27).

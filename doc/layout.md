@@ -118,7 +118,7 @@ The top-plate wiring of the capacitor array adds 754 fF from N1 to VSS, 413 fF f
 
 Every bench of signoff/bhal.toml that places bhal simulates the whole filter extracted flat from its top cell, as the cells.spice of each run shows. Two kinds of bench do not.
 
-- The model bench fits the model to bhal_ota, bhal_bias and bhal_replica, each extracted alone, and compares it with a filter that it builds from those cells and the top of spice/bhal.spice. It needs the OTA on its own with its inner nodes X, D1, D2 and P1 brought out, which the flat netlist cannot give. Its filter therefore lacks the top-plate wiring, its trim codes read 6, 9 and 3, and the model's f0 is that of this filter, not of the whole extracted one.
+- The model bench fits the model to bhal_ota, bhal_bias and bhal_replica, each extracted alone, and compares it with a filter that it builds from those cells and the top of spice/bhal.spice. It needs the OTA on its own with its inner nodes X, D1, D2 and P1 brought out, which the flat netlist cannot give. The top carries the array's top-plate wiring as estimated wire loads, which the model holds too, so that filter finds the whole extracted filter's codes, 7, 11 and 4. Row model_file_f0 holds the model file to the whole extracted filter at that filter's own code, within 0.07% (`signoff sim signoff/bhal.toml model_file --corner tt,ss_cold,ff_hot`, 2026-12-27, design note 37).
 - The design review's rows in signoff/bhal_review.toml (headroom, load resistance, Gm and the offset split) read device operating points by instance name, which the extracted netlists do not keep, so they stay on the schematics (design note 16).
 
 signoff/bhal_ota.toml, signoff/bhal_bias.toml and signoff/bhal_replica.toml each extract their own leaf and keep the other cells on their schematics, so that each row hangs on its own block.
