@@ -73,7 +73,7 @@ When the search drives the code to 0x00 or 0xFF, the code holds at that limit an
 
 ### 1.2 Filter
 
-The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from the first release's `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The run of section 1.1 repeats these rows on the same netlists, and doc/datasheet.md gives its figures. The model figures come from the model file bhal/coefficients.json, which `make model` fitted on 2026-12-27 at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top with the capacitor array's estimated wire loads (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
+The filter is drawn whole (doc/layout.md), and every figure below is simulated on the whole filter extracted flat from its top cell (capacitance only), from the first release's `signoff run signoff/bhal.toml` on 2026-12-26, which ended SIGNOFF PASS, unless the table says otherwise. The run of section 1.1 repeats these rows on the same netlists, and doc/datasheet.md gives its figures. The model figures come from the model file bhal/coefficients.json, which `make check` fitted in CI's run of 2026-12-27 (section 4) at each corner from runs of the OTA, the bias and the replica, each extracted alone, and of a filter built from them and the schematic's top with the capacitor array's estimated wire loads (doc/layout.md, section 5). The trim code is searched once per process at 27 C and 1.8 V and then held.
 
 The table gives each row of the specification with its limit and the figure at each corner.
 
@@ -99,7 +99,7 @@ The table gives each row of the specification with its limit and the figure at e
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter.
 
-The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model file above. The model file's f0 row comes from `signoff sim signoff/bhal.toml model_file --corner tt,ss_cold,ff_hot` on 2026-12-27, which reads that file at the code of the whole extracted filter.
+The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model file above. The model file's f0 row reads the committed model file at the code that the whole extracted filter's own trim search holds, in `signoff run signoff/bhal.toml` of the same CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -184,7 +184,7 @@ bhal/coefficients.json and doc/datasheet.md are generated files and say so at th
 
 The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt on the whole extracted filter, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-26 (seed 7), on the whole extracted filter, every code lay within 2 to 14 and every f0 within 19.15 to 20.22 kHz, and the three-sigma row was met at ff_rc_high (19.13 kHz) and missed at ss_rc_low (18.77 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
-CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest now runs beside the sign-off runs. Its runs on a clean clone with an empty HOME, on an 8-core machine on 2026-12-26, do not keep to the 30 minutes that CI must keep to (signoff/pending, ci_time). CI of the first release took 966 s. The spec rows of `signoff run signoff/bhal.toml` took 2085 s in the run of 09:06, most of it the three clocked lock runs of about 25 minutes each. Those runs start about 11 minutes into the spec rows, after the benches of the rows before theirs in the locked limits. A spec-only run of the same commit on a clean clone stopped them at the bench's 30 minutes, so the bench is now allowed 90. A run at 13:33 with a clock without breakpoints took 2763 s for those rows, and its lock runs stopped on d_cosim errors (design note 36). The run at 15:18, with the first cut's lock deck restored and the shared folder beside the clone, reported pytest's 160 tests passed, and the spec rows of bhal_bias, bhal_filter, bhal_ota and bhal_replica took 94, 135, 83 and 94 s, those of bhal_review 348 s, with SIGNOFF PASS for the four leaves and SIGNOFF OPEN for bhal_review. Its three lock runs were still running after 46 minutes of one core each at 16:15 on an otherwise idle machine, and its result is not recorded here.
+CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest runs beside the sign-off runs. CI does not keep to the 30 minutes that it must keep to (signoff/pending, ci_time), and CI of the first release took 966 s. On 2026-12-27 `.ci/run` on a clean clone of c1ed74f, with the shared folder beside it and an empty HOME on an 8-core machine, exited 0 after 3179 s. pytest passed 177 tests, bhal_bias, bhal_filter, bhal_ota and bhal_replica ended SIGNOFF PASS, and bhal_review and bhal ended SIGNOFF OPEN on their rows in signoff/pending. The spec rows of signoff/bhal.toml took 2929 s, most of it the three clocked lock runs, which start about 11 minutes into those rows, after the benches of the rows before theirs in the locked limits. The model file, the datasheet and its plots committed are those that this run wrote.
 
 ## 5. Sources
 

@@ -342,4 +342,4 @@ Row model_file_f0 now reads the committed model file's f0 by code at the code th
 | ss_cold | 11 | 20.88 kHz | 19.96 kHz | +4.63% |
 | ff_hot | 4 | 21.03 kHz | 19.85 kHz | +5.97% |
 
-Fitting again with the code as it stood took the loads to VSS into C1 and C2 but left out the 0.11 pF from N1 to OUT. The model then read 0.91% above its own reference at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-27). That capacitance adds about Cc (1/C1 + 1/C2) / 2 to the relative capacitance, 0.85% at tt. Fix: the model's nodal equations carry the capacitance from N1 to OUT, read from spice/bhal.spice with the loads to VSS, and a wire load between any other pair of nodes stops the fit. With it the model bench's filter finds codes 7, 11 and 4, the model reads 0.013, 0.015 and 0.016% from that filter, and row model_file_f0 reads +0.06, +0.07 and +0.04% on the new file (`make model` and the model_file bench, 2026-12-27).
+Fitting again with the code as it stood took the loads to VSS into C1 and C2 but left out the 0.11 pF from N1 to OUT. The model then read 0.91% above its own reference at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-27). That capacitance adds about Cc (1/C1 + 1/C2) / 2 to the relative capacitance, 0.85% at tt. Fix: the model's nodal equations carry the capacitance from N1 to OUT, read from spice/bhal.spice with the loads to VSS, and a wire load between any other pair of nodes stops the fit. With it the model bench's filter finds codes 7, 11 and 4, the model reads 0.013, 0.015 and 0.016% from that filter, and row model_file_f0 reads +0.06, +0.07 and +0.04% on the new file (`make model` and the model_file bench, 2026-12-27). CI's run on a clean clone the same day read the same figures, and the model file that it fitted is the one committed.
