@@ -9,6 +9,8 @@ import re
 import sys
 
 from bhal import measure
+from bhal.fit import TRIM_POINTS_HZ
+from bhal.model import CODES
 from bhal.raw import RawFileError, last_plot
 
 GAIN_FREQUENCY_HZ  = 1e3
@@ -16,8 +18,6 @@ ATTEN_FREQUENCY_HZ = 1e6
 F0_FIT_MAX_HZ      = 15e3
 PEAK_LOW_HZ        = 100.0
 PEAK_HIGH_HZ       = 20e3
-TRIM_POINTS_HZ     = (5e3, 10e3, 15e3)
-CODES              = 16
 
 _HELD_CODE = re.compile(r"^\s*trim_best\s*=\s*(\S+)\s*$", re.MULTILINE)
 
