@@ -195,6 +195,60 @@ def corner_frequency(freq, h, drop_db=3.0103):
     return 10.0 ** log_f
 
 
+# Loop gain at one break from its two injections (Middlebrook's double
+# injection). With a voltage Vx in series at the break, Tv = -v_return / v_drive;
+# with a current Ix into the far side, Ti = -i_return / i_drive. Driver side A
+# (admittance Ya, short-circuit current -K v_B) and far side B (Yb) give
+# Tv = (K + Yb) / Ya and Ti = (K + Ya) / Yb, so that
+# T = (Tv Ti - 1) / (Tv + Ti + 2) = K / (Ya + Yb), the loaded loop gain.
+def loop_gain(tv, ti):
+    tv = np.asarray(tv, dtype=complex).ravel()
+    ti = np.asarray(ti, dtype=complex).ravel()
+    if tv.size != ti.size:
+        raise MeasureError(f"{tv.size} voltage-injection points but {ti.size} current-injection points")
+    denominator = tv + ti + 2.0
+    if np.any(denominator == 0.0):
+        raise MeasureError("Tv + Ti + 2 is zero at some frequency")
+    return (tv * ti - 1.0) / denominator
+
+
+# DC loop gain, and the unity crossing with the least phase margin, read in
+# log frequency. The loop must be a negative feedback as broken: T real and
+# positive at the lowest frequency, and above unity there.
+def phase_margin(freq, t):
+    freq, t = _frequency_axis(freq, t)
+    if freq.size < 2:
+        raise MeasureError("phase margin needs at least 2 points")
+    magnitude = np.abs(t)
+    if np.any(magnitude == 0.0):
+        raise MeasureError("loop gain has zero magnitude points")
+    if magnitude[0] <= 1.0:
+        raise MeasureError(f"loop gain is {magnitude[0]:g} at {freq[0]:g} Hz, not above unity")
+    start = math.degrees(float(np.angle(t[0])))
+    if abs(start) > 45.0:
+        raise MeasureError(f"loop gain starts at {start:.1f} degrees, not a negative feedback "
+                           "as broken")
+
+    log_f = np.log10(freq)
+    gain = 20.0 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    falls = (gain[:-1] > 0.0) & (gain[1:] <= 0.0)
+    rises = (gain[:-1] < 0.0) & (gain[1:] >= 0.0)
+    changes = np.flatnonzero(falls | rises)
+    if changes.size == 0:
+        raise MeasureError(f"loop gain never crosses unity up to {freq[-1]:g} Hz "
+                           f"(least {magnitude.min():g})")
+
+    crossings = []
+    for k in changes:
+        fraction = 0.0 if gain[k] == gain[k + 1] else gain[k] / (gain[k] - gain[k + 1])
+        crossings.append((180.0 + phase[k] + fraction * (phase[k + 1] - phase[k]),
+                          10.0 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))))
+    margin, unity_hz = min(crossings)
+    return {"dc_loop_db": float(gain[0]), "ugf_hz": float(unity_hz), "pm_deg": float(margin),
+            "crossings": len(crossings)}
+
+
 def drift_percent(value, reference):
     if not (math.isfinite(value) and math.isfinite(reference)):
         raise MeasureError(f"drift of {value:g} against {reference:g} is not finite")

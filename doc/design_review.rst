@@ -33,7 +33,7 @@ The plan was reviewed by reading it against the specification before any design 
      - critical
      - An NMOS-input servo sensing 1.1 to 1.45 V has no gain at ss_cold.
      - nfet_01v8_lvt followers shift both inputs down, and a PMOS-input five-transistor servo drives VCTL.
-     - servo bench: phase margin 65.0, 59.4 and 67.2 degrees at tt, ss_cold and ff_hot. headroom rows headroom_servo (182 mV or more) and headroom_replica (160 mV or more). Startup settles in 97 to 117 us. At the sf cold and fs hot crossings the servo margin is 61 and 92 mV (doc/corners.md).
+     - servo bench: phase margin above the 45 degree row at tt, ss_cold and ff_hot and at the crossings, with the loop broken at VCTL (row W8). headroom rows headroom_servo (182 mV or more) and headroom_replica (160 mV or more). Startup settles in 97 to 117 us. At the sf cold and fs hot crossings the servo margin is 61 and 92 mV (doc/corners.md).
    * - DR4
      - major
      - Degeneration refers each mirror's current mismatch to the input times dV, and 20 um2 devices exceed the offset row.
@@ -135,6 +135,10 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
      - In layout/bhal_ota.tcl the SN strap over the input pair takes its first via on contact 1 of M2, a D2 drain, in place of contact 0, an off-by-one slip in the contact index. D2 is shorted to SN and M2's outer source is left open. This entry is in signoff/bhal_ota.toml.
      - lvs
      - LVS reports the mismatch
+   * - injection_sum
+     - bhal/measure.py combines the servo bench's two injections without the 2 in the denominator, T = (Tv Ti - 1) / (Tv + Ti). This entry is in signoff/bhal_replica.toml (``signoff run signoff/bhal_replica.toml --only faults``, 2026-12-27).
+     - spec:servo_known
+     - 80.1 deg on the known loop against the exact 59.27 deg, an error of 20.8 deg at every corner
 
 The second fault must also move a figure of the model. The table compares the model bench's figures with and without it, from runs on 2026-12-25 with both OTAs extracted, when the fault was judged in signoff/bhal.toml. The run without it is that of ``signoff run signoff/bhal.toml``, and the run with it used ``signoff sim signoff/bhal.toml model f0 --corner tt,ss_cold,ff_hot`` in a copy of the project with the patch applied. The trim search of the faulty copy stops at code 15 at every corner. Since the whole filter is simulated from its layout, a schematic slip no longer reaches signoff/bhal.toml, so the entry moved to signoff/bhal_ota.toml; the model comparison was not repeated.
 
@@ -211,6 +215,10 @@ The built filter was reviewed a second time, on the extracted core with the revi
      - The model file, fitted before the array's wire loads, read f0 4.6 to 6.0% above the whole extracted filter.
      - The model holds the wire loads and was fitted again (design note 37).
      - Row model_file_f0: +0.06, +0.07 and +0.04% (2026-12-27).
+   * - W8
+     - T = H/(1 - H) from VREF left out the servo mirror's lag and read the margin 9 degrees high.
+     - Loop broken at VCTL by double injection (design note 38).
+     - servo_known 0.000 deg; servo_pm 62.6, 54.6 and 68.7 deg (2026-12-27).
 
 
 6. Findings of the third review of the built filter

@@ -94,6 +94,7 @@ TITLES = {
     "passband":            "gain at 1 kHz",
     "ripple_1m":           "attenuation at 1 MHz",
     "servo_pm":            "servo phase margin",
+    "servo_known":         "servo bench on its known loop",
     "startup":             "start-up, OUT within 5 mV of IN",
     "thd_10k_model":       "model THD, 400 mVpp at 10 kHz",
     "dynamic_range_model": "model dynamic range",

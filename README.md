@@ -88,7 +88,7 @@ The table gives each row of the specification with its limit and the figure at e
 | Supply power at 1.8 V | 18 uW max, tt | 7.0 uW | | | extracted filter |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted filter |
 | Attenuation at 1 MHz | 50 dB min | 60.3 dB | 63.8 dB | 57.0 dB | extracted filter |
-| Servo phase margin | 45 deg min | 71.3 deg | 63.6 deg | 78.5 deg | extracted filter |
+| Servo phase margin, loop broken at VCTL, `signoff sim signoff/bhal.toml servo`, 2026-12-27 | 45 deg min | 62.6 deg | 54.6 deg | 68.7 deg | extracted filter |
 | Start-up settling | 1000 us max | 114 us | 124 us | 102 us | extracted filter |
 | f0 of the whole drawn filter, `signoff run signoff/bhal_filter.toml` | 19 to 21 kHz | 19.97 kHz | 20.01 kHz | 19.91 kHz | extracted filter |
 | f0 with both cores extracted, `signoff run signoff/bhal_ota.toml` | 19 to 21 kHz | 20.31 kHz | 19.71 kHz | 20.31 kHz | extracted core |
@@ -114,7 +114,8 @@ The project's own rows follow. They run on the whole extracted filter in signoff
 | f0 held at -40 and 105 C, tt | 1.5% max | -0.69 and -1.38% | | | extracted filter |
 | f0 after each sample's own trim, mean less and plus three sigma, 30 samples | 19 to 21 kHz | | 19.24 to 20.65 kHz | 19.25 to 20.57 kHz | extracted filter |
 | Shift of OUT's mean under 400 mVpp at 1 MHz | 5 mV max | -0.05 mV | -0.02 mV | -0.09 mV | extracted filter |
-| Servo phase margin with the replica extracted, `signoff run signoff/bhal_replica.toml` | 45 deg min | 70.0 deg | 62.3 deg | 76.7 deg | extracted replica |
+| Servo phase margin with the replica extracted, `signoff sim signoff/bhal_replica.toml servo`, 2026-12-27 | 45 deg min | 61.7 deg | 53.9 deg | 67.6 deg | extracted replica |
+| Servo bench's margin on its known loaded two-pole loop less the exact 59.27 deg, same runs | -1 to 1 deg | 0.000 deg | 0.000 deg | 0.000 deg | bench |
 | f0 with the bias extracted, `signoff run signoff/bhal_bias.toml` | 19 to 21 kHz | 20.40 kHz | 19.79 kHz | 19.65 kHz | extracted bias |
 | Area of the whole filter, replica and bias | reported | 126712, 15050 and 12134 um2 | | | layout |
 
@@ -196,7 +197,7 @@ CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog w
 | rtl/ | the lock's controller in SystemVerilog, its testbench, reset test and the script that runs them |
 | layout/ | one Magic script per drawn cell (bhal_ota, bhal_replica, bhal_bias and the whole filter bhal) and their shared primitives |
 | benches/ | ngspice decks, with the shared fixture and trim search |
-| bhal/ | raw-file reader, measurements, the post-processing command and the lock's benches |
+| bhal/ | raw-file reader, measurements, the post-processing command, the servo bench that breaks the loop at VCTL, and the lock's benches |
 | signoff/ | the configurations (bhal, bhal_filter, bhal_ota, bhal_replica, bhal_bias, bhal_review), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, crossings, layout and datasheet |

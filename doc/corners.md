@@ -50,17 +50,17 @@ The review's draw at ss_cold, `signoff sim -j 4 benches/trim_coverage.toml f0 --
 
 ## 3. Crossings
 
-The table gives the main figures of each crossing from `make crossings` on 2026-12-26, on the whole extracted filter. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V, read on the schematic netlists with their estimated wire loads at the code that the schematic's own search finds, which is the drawn filter's code at every crossing but ss_rc_low (section 4). The margins come from the headroom runs of section 4 and from the same bench at the three crossings of the sign-off processes (`signoff sim signoff/bhal_review.toml headroom --corner ss_cold --at temp=105`, and likewise, 2026-12-26).
+The table gives the main figures of each crossing from `make crossings` on 2026-12-26, on the whole extracted filter. Drift is f0 at the crossing against f0 at 27 C and 1.8 V with the same code, process and passives. A margin is the least Vds - Vdsat of the block, with IN at 0.38 and 0.82 V, read on the schematic netlists with their estimated wire loads at the code that the schematic's own search finds, which is the drawn filter's code at every crossing but ss_rc_low (section 4). The margins come from the headroom runs of section 4 and from the same bench at the three crossings of the sign-off processes (`signoff sim signoff/bhal_review.toml headroom --corner ss_cold --at temp=105`, and likewise, 2026-12-26). The servo PM column comes from the servo bench, which breaks the servo's loop at VCTL (design note 38), at the same codes on the whole extracted filter (`signoff sim signoff/bhal.toml servo --corner ss_cold --at temp=105`, and likewise for the other two, and `signoff sim benches/crossings.toml servo --corner sf_cold,fs_hot,ss_rc_low,ff_rc_high`, 2026-12-27).
 
 | Crossing | Code | f0 | Drift | Q | Peaking | THD 5 kHz | THD 10 kHz | Overshoot | 1 MHz | Servo PM | OTA | Sink | Servo | Bias | Replica |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C (ss hot) | 11 | 20.00 kHz | -1.41% | 0.695 | 0.0009 dB | 0.15% | 0.47% | 3.3% | 61.9 dB | 79.2 deg | 93 mV | 55 mV | 228 mV | 170 mV | 333 mV |
-| ff, 1.98 V, -40 C (ff cold) | 4 | 20.18 kHz | +0.03% | 0.703 | 0.0004 dB | 0.37% | 0.58% | 3.6% | 58.6 dB | 61.2 deg | 88 mV | 227 mV | 328 mV | 139 mV | 416 mV |
-| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.78 kHz | -1.96% | 0.718 | 0.0024 dB | 0.19% | 0.53% | 4.0% | 57.0 dB | 79.6 deg | 77 mV | 88 mV | 182 mV | 125 mV | 285 mV |
-| sf_cold | 7 | 19.84 kHz | -1.75% | 0.694 | 0.0010 dB | 0.41% | 0.67% | 3.3% | 61.6 dB | 62.4 deg | 54 mV | 226 mV | 65 mV | 136 mV | 120 mV |
-| fs_hot | 8 | 19.77 kHz | -2.81% | 0.706 | 0.0002 dB | 0.34% | 0.51% | 3.6% | 59.4 dB | 82.3 deg | 63 mV | 49.8 mV | 83 mV | 167 mV | 267 mV |
-| ss_rc_low | 4 | 20.07 kHz | -2.16% | 0.703 | 0.0004 dB | 0.37% | 0.63% | 3.6% | 58.3 dB | 56.9 deg | 88 mV | 231 mV | 216 mV | 147 mV | 183 mV |
-| ff_rc_high | 11 | 19.43 kHz | -2.36% | 0.695 | 0.0010 dB | 0.20% | 0.46% | 3.3% | 62.3 dB | 80.3 deg | 91 mV | 51 mV | 190 mV | 138 mV | 291 mV |
+| ss, 1.62 V, 105 C (ss hot) | 11 | 20.00 kHz | -1.41% | 0.695 | 0.0009 dB | 0.15% | 0.47% | 3.3% | 61.9 dB | 72.5 deg | 93 mV | 55 mV | 228 mV | 170 mV | 333 mV |
+| ff, 1.98 V, -40 C (ff cold) | 4 | 20.18 kHz | +0.03% | 0.703 | 0.0004 dB | 0.37% | 0.58% | 3.6% | 58.6 dB | 50.5 deg | 88 mV | 227 mV | 328 mV | 139 mV | 416 mV |
+| ff, 1.62 V, 105 C (ff hot, low supply) | 4 | 19.78 kHz | -1.96% | 0.718 | 0.0024 dB | 0.19% | 0.53% | 4.0% | 57.0 dB | 69.4 deg | 77 mV | 88 mV | 182 mV | 125 mV | 285 mV |
+| sf_cold | 7 | 19.84 kHz | -1.75% | 0.694 | 0.0010 dB | 0.41% | 0.67% | 3.3% | 61.6 dB | 52.1 deg | 54 mV | 226 mV | 65 mV | 136 mV | 120 mV |
+| fs_hot | 8 | 19.77 kHz | -2.81% | 0.706 | 0.0002 dB | 0.34% | 0.51% | 3.6% | 59.4 dB | 71.8 deg | 63 mV | 49.8 mV | 83 mV | 167 mV | 267 mV |
+| ss_rc_low | 4 | 20.07 kHz | -2.16% | 0.703 | 0.0004 dB | 0.37% | 0.63% | 3.6% | 58.3 dB | 46.9 deg | 88 mV | 231 mV | 216 mV | 147 mV | 183 mV |
+| ff_rc_high | 11 | 19.43 kHz | -2.36% | 0.695 | 0.0010 dB | 0.20% | 0.46% | 3.3% | 62.3 dB | 71.4 deg | 91 mV | 51 mV | 190 mV | 138 mV | 291 mV |
 
 Every locked row is met at every crossing, and THD at 10 kHz stays within its 1% row at 0.67% at most (sf_cold). Each crossing also ran 30 mismatch samples with their own trim search (the configuration's own seed), because signoff/bhal.toml holds the trim_f0_3sigma row. `make crossings` exits 1, because these rows miss:
 
@@ -73,7 +73,7 @@ The sink margin at the drawn filter's codes reads 49.8 mV at fs_hot against the 
 The other tight points are these:
 
 - The OTA margin at sf_cold, 54 mV, where the slow PMOS input pair needs the most Vsg and the tails have the least room.
-- The servo phase margin at ss_rc_low, 56.9 degrees.
+- The servo phase margin at ss_rc_low, 46.9 degrees against the 45 degree row, and at ff cold, 50.5 degrees. Their loops cross unity at 42.2 and 45.5 kHz, against 33.4 kHz at tt.
 
 The first run of the four new corners, before design note 13, missed at fs_hot: THD 1.44%, the OTA margin -1.3 mV and the servo margin 10.8 mV. A second run, with the OTA mirrors changed, still missed the servo margin at fs_hot (10.6 mV) and the sink margin at ff_rc_high (48.2 mV). Design note 13 gives the cause and the fix of both. The trim law went from IREF (38 + code) / 45 to (31 + code) / 38 (design note 15) and then to (24 + code) / 31 (design note 26).
 

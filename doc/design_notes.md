@@ -343,3 +343,22 @@ Row model_file_f0 now reads the committed model file's f0 by code at the code th
 | ff_hot | 4 | 21.03 kHz | 19.85 kHz | +5.97% |
 
 Fitting again with the code as it stood took the loads to VSS into C1 and C2 but left out the 0.11 pF from N1 to OUT. The model then read 0.91% above its own reference at tt (`signoff sim signoff/bhal.toml model --corner tt`, 2026-12-27). That capacitance adds about Cc (1/C1 + 1/C2) / 2 to the relative capacitance, 0.85% at tt. Fix: the model's nodal equations carry the capacitance from N1 to OUT, read from spice/bhal.spice with the loads to VSS, and a wire load between any other pair of nodes stops the fit. With it the model bench's filter finds codes 7, 11 and 4, the model reads 0.013, 0.015 and 0.016% from that filter, and row model_file_f0 reads +0.06, +0.07 and +0.04% on the new file (`make model` and the model_file bench, 2026-12-27). CI's run on a clean clone the same day read the same figures, and the model file that it fitted is the one committed.
+
+## 38. The servo's phase margin, read with the loop broken at VCTL
+
+The servo bench drove VREF and took the loop gain from the closed-loop ratio H = RA/SA as T = H/(1 - H). That identity holds only where the reference and the fed-back signal reach the amplifier's output by the same path. In the five-transistor servo they do not: RA's follower FP drives M1, whose current reaches VCTL through the N1 to N2 mirror and its pole at D1, while SA's follower FN drives M2 straight into VCTL. The ratio left most of the mirror's lag out of T and read the margin 8.7 to 9.8 degrees high.
+
+Fix: bhal.loop moves the drains of the servo's M2 and N2 from VCTL to a node of their own, VCTLS, brought out of bhal, in the netlist that the bench is given (flat or hierarchical, and the widths must add up to the schematic's). VCTL keeps the load gates, the loop capacitors and the wiring, so both sides of the break keep their loads. servo.sp places VLX in series from VCTLS to VCTL and ILX into VCTL, and the loop gain follows from the two injections as Middlebrook's double injection gives it, T = (Tv Ti - 1) / (Tv + Ti + 2). The bench first runs the same injections and reading on a loaded two-pole loop whose margin is known in closed form (benches/servo_known.sp, 59.27 degrees), which it reads within 0.001 degree; row servo_known holds that within 1 degree. On that loop a voltage injection alone never crosses unity, because its far side carries three quarters of the capacitance.
+
+The table gives the margin on the same netlists both ways: the ratio from `signoff run` in CI's run of 2026-12-27, the loop broken at VCTL from `signoff sim CONFIG servo --corner tt,ss_cold,ff_hot` (2026-12-27), at codes 7, 11 and 4.
+
+| Netlist | Corner | H/(1 - H) from VREF | Loop broken at VCTL | Unity gain |
+|---|---|---|---|---|
+| Whole filter extracted | tt | 71.3 deg | 62.6 deg | 33.4 kHz |
+| Whole filter extracted | ss_cold | 63.7 deg | 54.6 deg | 42.8 kHz |
+| Whole filter extracted | ff_hot | 78.5 deg | 68.7 deg | 27.1 kHz |
+| Replica extracted | tt | 70.2 deg | 61.7 deg | 34.2 kHz |
+| Replica extracted | ss_cold | 62.8 deg | 53.9 deg | 43.8 kHz |
+| Replica extracted | ff_hot | 77.1 deg | 67.6 deg | 27.8 kHz |
+
+At the crossings of doc/corners.md the least margins are 46.9 degrees at ss_rc_low and 50.5 degrees at ff with 1.98 V and -40 C, so the 45 degree row holds everywhere and no circuit was changed. The ratio had also read the extracted replica's wiring as raising the margin; broken at VCTL, the whole filter's wiring lowers it by 2.5 to 4.5 degrees against the schematic (doc/layout.md, section 4).

@@ -77,7 +77,7 @@ Antenna and density rules were not run. The planted fault pair_drain_on_sn of si
 
 ## 4. Extraction against the schematic
 
-The table sets each row of the filter on three netlists. The schematic column is `signoff sim signoff/bhal.toml f0 ac thd thd10k step noise power servo startup ripple --schematic --corner tt,ss_cold,ff_hot --samples 0`, with every cell and the top from its schematic. The core column is `signoff sim benches/core_extracted.toml` with the same benches and corners, with both OTAs from the extracted core and the bias, the replica and the top from their schematics. The whole filter column is `signoff run signoff/bhal.toml`, with the filter extracted flat from its top cell. All three ran on 2026-12-26 on the same circuit. Each view searches its own trim code, and the codes at tt, ss_cold and ff_hot were 6, 9 and 2 on the schematic, 6, 9 and 3 with the core extracted and 7, 11 and 4 on the whole filter, so the f0 rows differ by whole trim steps as well as by the wiring.
+The table sets each row of the filter on three netlists. The schematic column is `signoff sim signoff/bhal.toml f0 ac thd thd10k step noise power servo startup ripple --schematic --corner tt,ss_cold,ff_hot --samples 0`, with every cell and the top from its schematic. The core column is `signoff sim benches/core_extracted.toml` with the same benches and corners, with both OTAs from the extracted core and the bias, the replica and the top from their schematics. The whole filter column is `signoff run signoff/bhal.toml`, with the filter extracted flat from its top cell. All three ran on 2026-12-26 on the same circuit. Each view searches its own trim code, and the codes at tt, ss_cold and ff_hot were 6, 9 and 2 on the schematic, 6, 9 and 3 with the core extracted and 7, 11 and 4 on the whole filter, so the f0 rows differ by whole trim steps as well as by the wiring. The servo rows are the servo bench's, which breaks the loop at VCTL (design note 38), from the same three commands with the bench alone on 2026-12-27 (`signoff sim signoff/bhal.toml servo --schematic`, `signoff sim benches/core_extracted.toml servo` and `signoff sim signoff/bhal.toml servo`, each at tt, ss_cold and ff_hot); their codes were 6, 9 and 2 on the schematic and 7, 11 and 4 with the core extracted and on the whole filter.
 
 | Row | Corner | Schematic | Core extracted | Whole filter extracted | Shift, core | Shift, whole filter |
 |---|---|---|---|---|---|---|
@@ -99,9 +99,9 @@ The table sets each row of the filter on three netlists. The schematic column is
 | Attenuation at 1 MHz | tt | 59.0 dB | 59.8 dB | 60.3 dB | +0.8 dB | +1.3 dB |
 | Attenuation at 1 MHz | ss_cold | 63.0 dB | 63.4 dB | 63.8 dB | +0.4 dB | +0.8 dB |
 | Attenuation at 1 MHz | ff_hot | 55.5 dB | 56.5 dB | 57.0 dB | +1.0 dB | +1.6 dB |
-| Servo phase margin | tt | 69.3 deg | 69.5 deg | 71.3 deg | +0.2 deg | +2.0 deg |
-| Servo phase margin | ss_cold | 62.1 deg | 62.4 deg | 63.6 deg | +0.2 deg | +1.5 deg |
-| Servo phase margin | ff_hot | 75.3 deg | 75.8 deg | 78.5 deg | +0.4 deg | +3.1 deg |
+| Servo phase margin | tt | 66.1 deg | 66.5 deg | 62.6 deg | +0.4 deg | -3.5 deg |
+| Servo phase margin | ss_cold | 59.1 deg | 59.9 deg | 54.6 deg | +0.8 deg | -4.5 deg |
+| Servo phase margin | ff_hot | 71.2 deg | 71.6 deg | 68.7 deg | +0.4 deg | -2.5 deg |
 | Start-up settling | tt | 113.5 us | 114.7 us | 113.6 us | +1.2 us | +0.1 us |
 | Start-up settling | ss_cold | 125.4 us | 126.5 us | 123.8 us | +1.1 us | -1.7 us |
 | Start-up settling | ff_hot | 106.6 us | 104.1 us | 102.2 us | -2.5 us | -4.4 us |
@@ -112,11 +112,11 @@ The table sets each row of the filter on three netlists. The schematic column is
 | OUT shift under 1 MHz ripple | ss_cold | 0.01 mV | -0.03 mV | -0.02 mV | -0.03 mV | -0.03 mV |
 | OUT shift under 1 MHz ripple | ff_hot | 0.00 mV | -0.09 mV | -0.09 mV | -0.09 mV | -0.08 mV |
 
-The top-plate wiring of the capacitor array adds 754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, about 3% of C1 and 4% of C2 (design note 31). That lowers f0 by about one trim step against the core alone, which the trim restores, and the arrays are sized on the whole filter so that the codes at the three corners are those of the design with the core alone extracted. The extra capacitance on OUT raises the attenuation at 1 MHz by up to 1.6 dB. The trim codes that rise by one or two steps raise the supply current, by 0.2 uW at tt, and the replica's extracted wiring raises the servo's phase margin by 1.5 to 3.1 degrees. The offset row's mismatch samples were not repeated on the schematic. On the whole filter the offset sigma of 30 samples reads 3.93 mV with the configuration's seed against 2.12 mV with the core extracted (2026-12-25), and 2.48 mV with seed 7 against 2.80 mV (`signoff sim signoff/bhal.toml offset --corner tt --samples 30 --seed 7`, 2026-12-26), because the flat netlist numbers its devices anew and so draws each sample afresh. With 100 samples (seed 101) both netlists read about 3.4 mV, 3.40 mV on the whole extracted filter and 3.34 mV with the core alone extracted, so the 30-sample figures scatter by about 13% of sigma about the same spread (design note 33).
+The top-plate wiring of the capacitor array adds 754 fF from N1 to VSS, 413 fF from OUT to VSS and 111 fF between them, about 3% of C1 and 4% of C2 (design note 31). That lowers f0 by about one trim step against the core alone, which the trim restores, and the arrays are sized on the whole filter so that the codes at the three corners are those of the design with the core alone extracted. The extra capacitance on OUT raises the attenuation at 1 MHz by up to 1.6 dB. The trim codes that rise by one or two steps raise the supply current, by 0.2 uW at tt, and the whole filter's extracted wiring lowers the servo's phase margin by 2.5 to 4.5 degrees. The offset row's mismatch samples were not repeated on the schematic. On the whole filter the offset sigma of 30 samples reads 3.93 mV with the configuration's seed against 2.12 mV with the core extracted (2026-12-25), and 2.48 mV with seed 7 against 2.80 mV (`signoff sim signoff/bhal.toml offset --corner tt --samples 30 --seed 7`, 2026-12-26), because the flat netlist numbers its devices anew and so draws each sample afresh. With 100 samples (seed 101) both netlists read about 3.4 mV, 3.40 mV on the whole extracted filter and 3.34 mV with the core alone extracted, so the 30-sample figures scatter by about 13% of sigma about the same spread (design note 33).
 
 ## 5. Views simulated
 
-Every bench of signoff/bhal.toml that places bhal simulates the whole filter extracted flat from its top cell, as the cells.spice of each run shows. Two kinds of bench do not.
+Every bench of signoff/bhal.toml that places bhal simulates the whole filter extracted flat from its top cell, as the cells.spice of each run shows. The servo bench takes that netlist and only moves the drains of the servo's M2 and N2 from VCTL to a port of their own, to break the loop there (servo_cells.spice of each run, design note 38). Two kinds of bench do not.
 
 - The model bench fits the model to bhal_ota, bhal_bias and bhal_replica, each extracted alone, and compares it with a filter that it builds from those cells and the top of spice/bhal.spice. It needs the OTA on its own with its inner nodes X, D1, D2 and P1 brought out, which the flat netlist cannot give. The top carries the array's top-plate wiring as estimated wire loads, which the model holds too, so that filter finds the whole extracted filter's codes, 7, 11 and 4. Row model_file_f0 holds the model file to the whole extracted filter at that filter's own code, within 0.07% (`signoff sim signoff/bhal.toml model_file --corner tt,ss_cold,ff_hot`, 2026-12-27, design note 37).
 - The design review's rows in signoff/bhal_review.toml (headroom, load resistance, Gm and the offset split) read device operating points by instance name, which the extracted netlists do not keep, so they stay on the schematics (design note 16).
