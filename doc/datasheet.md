@@ -81,7 +81,7 @@ The table gives every row of the specification with its limit and its figure at 
 | `model_f0` | model f0 against transistors | at most 3% | 0.0129% | 0.0153% | 0.0164% |  | model, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `passband` | gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.00336 dB |  |  |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `ripple_1m` | attenuation at 1 MHz | at least 50 dB | 60.31 dB | 63.8 dB | 57.03 dB |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
-| `servo_pm` | servo phase margin | at least 45 deg | 71.29 deg | 63.66 deg | 78.45 deg |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
+| `servo_pm` | servo phase margin | at least 45 deg | 62.59 deg | 54.59 deg | 68.67 deg |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `startup` | start-up, OUT within 5 mV of IN | at most 1000 us | 113.5 us | 123.7 us | 102.1 us |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `thd_10k_model` | model THD, 400 mVpp at 10 kHz | at most 1% | 0.4052% | 0.4878% | 0.4432% |  | model, `signoff run signoff/bhal.toml`, 2026-12-27 | stretch, met |
 | `dynamic_range_model` | model dynamic range | at least 62 dB | 68.98 dB | 69.98 dB | 66.07 dB |  | model, `signoff run signoff/bhal.toml`, 2026-12-27 | stretch, met |
@@ -111,6 +111,7 @@ The project's own rows come from the design review and from the configurations o
 | `f0_hold_ends` | f0 drift at -40 and 105 C | -1.5 to 1.5%, tt |  |  |  | -0.6918% (tt temp=-40); -1.379% (tt temp=105) | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `trim_f0_3sigma` | f0 after trim, mean and three sigma | 3sigma 19 to 21 kHz, ss_cold, ff_hot |  |  |  | 19.23 kHz (ss_cold, 3sigma of 30 samples); 19.25 kHz (ff_hot, 3sigma of 30 samples) | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `f3db` | -3 dB frequency | 19 to 21 kHz | 19.58 kHz | 19.23 kHz | 20 kHz |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | stretch, met |
+| `servo_known` | servo bench on its known loop | -1 to 1 deg | 0 deg | 0 deg | 0 deg |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `f0_drift` | f0 at -40 and 105 C, code held | 19 to 21 kHz, tt |  |  |  | 19.83 kHz (tt temp=-40); 19.69 kHz (tt temp=105) | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `peaking` | peaking, 100 Hz to 20 kHz | at most 0.01 dB | 0.0006341 dB | 0.00154 dB | 0.001837 dB |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `thd_10k` | THD of OUT for a 400 mVpp 10 kHz input on transistors, the stretch limit held as a row | at most 1% | 0.4807% | 0.5839% | 0.5112% |  | extracted filter, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
@@ -129,7 +130,8 @@ The project's own rows come from the design review and from the configurations o
 | `lock_off` | f0 with LOCK low and code 7 on TRIM against the filter alone at code 7, within the fine step's gain error | -1 to 1%, tt | 0.3496% |  |  |  | extracted filter, schematic lock, `signoff run signoff/bhal.toml`, 2026-12-27 | met |
 | `f0` | natural frequency | 19 to 21 kHz | 19.97 kHz | 20.01 kHz | 19.91 kHz |  | extracted filter, `signoff run signoff/bhal_filter.toml`, 2026-12-27 | met |
 | `f0` | natural frequency | 19 to 21 kHz | 20.07 kHz | 20.15 kHz | 19.98 kHz |  | extracted bhal_bias, `signoff run signoff/bhal_bias.toml`, 2026-12-27 | met |
-| `servo_pm` | servo phase margin | at least 45 deg | 70.21 deg | 62.83 deg | 77.07 deg |  | extracted bhal_replica, `signoff run signoff/bhal_replica.toml`, 2026-12-27 | met |
+| `servo_pm` | servo phase margin | at least 45 deg | 61.73 deg | 53.87 deg | 67.62 deg |  | extracted bhal_replica, `signoff run signoff/bhal_replica.toml`, 2026-12-27 | met |
+| `servo_known` | servo bench on its known loop | -1 to 1 deg | 0 deg | 0 deg | 0 deg |  | extracted bhal_replica, `signoff run signoff/bhal_replica.toml`, 2026-12-27 | met |
 | `headroom_ota` | OTA Vds - Vdsat, least | at least 50 mV | 92.73 mV | 70.91 mV | 74.02 mV |  | schematic, `signoff run signoff/bhal_review.toml`, 2026-12-27 | met |
 | `headroom_sink` | load sink Vds - Vdsat, least | at least 50 mV | 149.1 mV | 210.9 mV | 88.76 mV |  | schematic, `signoff run signoff/bhal_review.toml`, 2026-12-27 | met |
 | `headroom_replica` | replica Vds - Vdsat, least | at least 50 mV | 375.7 mV | 163.3 mV | 285.4 mV |  | schematic, `signoff run signoff/bhal_review.toml`, 2026-12-27 | met |
