@@ -176,6 +176,16 @@ def schematic_widths(path=SERVO_SCHEMATIC):
     return widths
 
 
+# lines of cell that place the subcircuit name
+def placements(cell, name):
+    found = []
+    for k, line in enumerate(cell.body):
+        parsed = instance(line) if line[:1] in "xX" else None
+        if parsed and parsed[2].lower() == name:
+            found.append(k)
+    return found
+
+
 def rewire(line, old, new):
     tokens, nodes, _, model_at = instance(line)
     tokens[1:model_at] = [new if node == old else node for node in nodes]
@@ -201,9 +211,7 @@ def split_at_servo(items, widths=None):
             continue
         if any(node.lower() == SPLIT_NODE.lower() for node in cell.ports):
             raise LoopError(f"{cell.name} already has a port {SPLIT_NODE}")
-        instances = [k for k, line in enumerate(cell.body)
-                     if line[:1] in "xX" and instance(line)
-                     and instance(line)[2].lower() == SERVO]
+        instances = placements(cell, SERVO)
         devices = output_devices(cell)
         if instances or devices:
             holders.append((cell, instances, devices))
@@ -250,13 +258,10 @@ def split_at_servo(items, widths=None):
         name = changed.pop()
         done.add(name)
         for parent in cells.values():
-            placed = False
-            for k, line in enumerate(parent.body):
-                parsed = instance(line) if line[:1] in "xX" else None
-                if parsed and parsed[2].lower() == name:
-                    parent.body[k] = add_node(line, SPLIT_NODE)
-                    placed = True
-            if placed and parent.name.lower() not in done:
+            places = placements(parent, name)
+            for k in places:
+                parent.body[k] = add_node(parent.body[k], SPLIT_NODE)
+            if places and parent.name.lower() not in done:
                 parent.ports.append(SPLIT_NODE)
                 changed.append(parent.name.lower())
     if TOP not in done:
