@@ -85,7 +85,7 @@ The table gives each row of the specification with its limit and the figure at e
 | Output noise, 10 Hz to 200 kHz | 150 uVrms max, tt | 127.8 uV | | | extracted filter |
 | Step overshoot, 0.4 to 0.8 V | 10% max | 3.4% | 3.0% | 4.0% | extracted filter |
 | Output offset sigma, 30 samples | 6 mV max, tt | 3.93 mV | | | extracted filter |
-| Supply power at 1.8 V | 18 uW max, tt | 7.0 uW | | | extracted filter |
+| Supply power at 1.8 V, bhal alone | 18 uW max, tt | 7.0 uW | | | extracted filter |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB, tt | -0.003 dB | | | extracted filter |
 | Attenuation at 1 MHz | 50 dB min | 60.3 dB | 63.8 dB | 57.0 dB | extracted filter |
 | Servo phase margin, loop broken at VCTL, `signoff sim signoff/bhal.toml servo`, 2026-12-27 | 45 deg min | 62.6 deg | 54.6 deg | 68.7 deg | extracted filter |
@@ -97,7 +97,7 @@ The table gives each row of the specification with its limit and the figure at e
 | THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.44% | model |
 | Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter. The power row is bhal's alone. bhal_locked keeps the master's OTA and bhal_tune biased with LOCK low too, so it draws more, and no bench reads its power with LOCK low. In lock its analog part drew 9.72 uW of the 11.62 uW of section 1.1 (power_analog_uw of the lock bench, `signoff run signoff/bhal.toml`, tt, 2026-12-27).
 
 The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model file above. The model file's f0 row reads the committed model file at the code that the whole extracted filter's own trim search holds, in `signoff run signoff/bhal.toml` of the same CI run.
 
@@ -134,8 +134,8 @@ The table lists the pins of the subcircuit bhal_locked in spice/bhal_locked.spic
 | VDD, VSS | supply, 1.62 to 1.98 V |
 | IN | filter input, rated 0.38 to 0.82 V, where the headroom rows are checked at every corner |
 | OUT | filter output, for a load of 0.5 pF |
-| VCM | common-mode reference, 0.60 V |
-| VREF | degeneration reference, 0.75 V (dV = VREF - VCM = 0.15 V) |
+| VCM | common-mode reference, 0.60 V; every figure here holds with it driven through 1 kOhm, as in every bench |
+| VREF | degeneration reference, 0.75 V (dV = VREF - VCM = 0.15 V); every figure here holds with it driven through 1 kOhm, as in every bench |
 | IREF | reference current, 270 nA into the pin, which sits at up to 1.04 V (ss_cold), so the source needs 0.58 V of room below VDD at 1.62 V |
 | TRIM3 to TRIM0 | trim code with LOCK low, held at 0 or VDD by the host |
 | CLK | bench clock, 1 MHz |
@@ -143,7 +143,7 @@ The table lists the pins of the subcircuit bhal_locked in spice/bhal_locked.spic
 | LOCK | high to lock f0 to CLK, low for the trimmed filter |
 | LOCKED | high while the code has stayed within one fine step either side for 16 measurements |
 
-The drawn filter bhal has the pins above from VDD to TRIM0, and VBP, VBPC, VBNC and VCTL, its bias lines, which the master takes. The master and bhal_tune draw about 0.3 uA from VREF to VCM through their own references, which moves the filter's dV by about 0.4% even with LOCK low.
+The drawn filter bhal has the pins above from VDD to TRIM0, and VBP, VBPC, VBNC and VCTL, its bias lines, which the master takes. bhal alone draws no DC current from VCM or VREF, but the master of bhal_locked does, with LOCK low too: its two dividers of 1 MOhm from VREF to VCM carry 0.3 uA, and its OTA's hold current returns through the second of them. Through the benches' 1 kOhm this lowers dV by about 0.4%, and the lock_off row of section 1.1 reads f0 with LOCK low 0.35% above bhal alone at the same code. The fall of dV, and the rise of f0 at a held code with it, grows in proportion to the sources' impedance, so VCM and VREF need sources of about 1 kOhm or less, and a resistor divider of tens of kOhm moves f0 by several percent.
 
 ## 3. Changes from the published design
 
