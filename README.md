@@ -143,7 +143,7 @@ The table lists the pins of the subcircuit bhal_locked in spice/bhal_locked.spic
 | LOCK | high to lock f0 to CLK, low for the trimmed filter |
 | LOCKED | high while the code has stayed within one fine step either side for 16 measurements |
 
-The drawn filter bhal has the pins above from VDD to TRIM0, and VBP, VBPC, VBNC and VCTL, its bias lines, which the master takes. bhal alone draws no DC current from VCM or VREF, but the master of bhal_locked does, with LOCK low too: its two dividers of 1 MOhm from VREF to VCM carry 0.3 uA, and its OTA's hold current returns through the second of them. Through the benches' 1 kOhm this lowers dV by about 0.4%, and the lock_off row of section 1.1 reads f0 with LOCK low 0.35% above bhal alone at the same code. The fall of dV, and the rise of f0 at a held code with it, grows in proportion to the sources' impedance, so VCM and VREF need sources of about 1 kOhm or less, and a resistor divider of tens of kOhm moves f0 by several percent.
+The drawn filter bhal has the pins above from VDD to TRIM0, and VBP, VBPC, VBNC and VCTL, its bias lines, which the master takes. bhal alone draws no DC current from VCM or VREF, but the master of bhal_locked does, with LOCK low too: its two dividers of 1 MOhm from VREF to VCM carry about 0.3 uA, and its OTA's hold current returns through the second of them. Through the benches' 1 kOhm this lowers dV by about 0.4%, and the lock_off row of section 1.1 reads f0 with LOCK low 0.35% above bhal alone at the same code. The fall of dV, and the rise of f0 at a held code with it, grows in proportion to the sources' impedance, so VCM and VREF need sources of about 1 kOhm or less, and a resistor divider of tens of kOhm moves f0 by several percent.
 
 ## 3. Changes from the published design
 
@@ -185,7 +185,7 @@ bhal/coefficients.json and doc/datasheet.md are generated files and say so at th
 
 The trim sets I_T = IREF (24 + code) / 31, and the search aims at 20.13 kHz (design note 30). One code moves f0 by 3.3% at code 7 at tt on the whole extracted filter, and the codes found at the sign-off corners and the crossings are given in doc/corners.md. `make mc-trim` runs 30 fixed-seed mismatch samples at the passives crossings ss_rc_low and ff_rc_high, each with its own trim search, and the rows of benches/trim_coverage.toml judge every sample (code within 1 to 14, f0 within 19 to 21 kHz) and the mean less and plus three sigma of f0. On 2026-12-26 (seed 7), on the whole extracted filter, every code lay within 2 to 14 and every f0 within 19.15 to 20.22 kHz, and the three-sigma row was met at ff_rc_high (19.13 kHz) and missed at ss_rc_low (18.77 kHz), which doc/corners.md records. The target exits non-zero while a row misses.
 
-CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest runs beside the sign-off runs. CI does not keep to the 30 minutes that it must keep to (signoff/pending, ci_time), and CI of the first release took 966 s. On 2026-12-27 `.ci/run` on a clean clone of b566e58, with the shared folder beside it and an empty HOME on an 8-core machine, exited 0 after 3120 s. pytest passed 191 tests, bhal_bias, bhal_filter, bhal_ota and bhal_replica ended SIGNOFF PASS, and bhal_review and bhal ended SIGNOFF OPEN on their rows in signoff/pending. The spec rows of signoff/bhal.toml took 2883 s, most of it the three clocked lock runs, which start about 11 minutes into those rows, after the benches of the rows before theirs in the locked limits. The model file, the datasheet and its plots that this run wrote are identical to the committed ones.
+CI runs `.ci/run`, which installs numpy, matplotlib, pytest and Icarus Verilog where they are missing and calls `make check`, whose pytest runs beside the sign-off runs. CI does not keep to the 30 minutes that it must keep to (signoff/pending, ci_time), and CI of the first release took 966 s. On 2026-12-27 `.ci/run` on a clean clone of 2a5acb5, with the shared folder beside it and an empty HOME on an 8-core machine, exited 0 after 3361 s. pytest passed 191 tests, bhal_bias, bhal_filter, bhal_ota and bhal_replica ended SIGNOFF PASS, and bhal_review and bhal ended SIGNOFF OPEN on their rows in signoff/pending. The spec rows of signoff/bhal.toml took 3075 s, most of it the three clocked lock runs, which start about 11 minutes into those rows, after the benches of the rows before theirs in the locked limits. The model file, the datasheet and its plots that this run wrote are identical to the committed ones.
 
 ## 5. Sources
 
