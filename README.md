@@ -97,7 +97,7 @@ The table gives each row of the specification with its limit and the figure at e
 | THD, 400 mVpp at 10 kHz (stretch) | 1% max | 0.41% | 0.49% | 0.44% | model |
 | Dynamic range, 1 kHz at 1% THD over the noise (stretch) | 62 dB min | 69.0 dB | 70.0 dB | 66.1 dB | model |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter. The power row is bhal's alone. bhal_locked keeps the master's OTA and bhal_tune biased with LOCK low too, so it draws more, and no bench reads its power with LOCK low. In lock its analog part drew 9.72 uW of the 11.62 uW of section 1.1 (power_analog_uw of the lock bench, `signoff run signoff/bhal.toml`, tt, 2026-12-27).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low). The trim codes found were 7, 11 and 4. The model bench's filter finds the same codes, and the model's f0 there is 19.98, 20.02 and 19.91 kHz with Q 0.700, 0.686 and 0.718. The -3 dB frequency lies under f0 wherever Q is under 0.707, and the prefilter's pole near 120 kHz lowers it a little more, so a user who reads the corner as the -3 dB point finds 19.24 kHz at ss_cold. The trim aims at 20.13 kHz, which centres f0 over the temperature range at tt (design note 30). doc/layout.md sets each row on the schematic beside the extracted core and the whole extracted filter. The power row is bhal's alone. bhal_locked keeps the master's OTA and bhal_tune biased with LOCK low too, so it draws more, and no bench reads its power with LOCK low. In lock its analog part drew 9.72 uW of the 11.62 uW of section 1.1 (power_analog_uw of the lock bench, `signoff run signoff/bhal.toml`, tt, 2026-12-27, extracted filter with the lock's blocks from their schematics).
 
 The project's own rows follow. They run on the whole extracted filter in signoff/bhal.toml, and the model rows come from the model file above. The model file's f0 row reads the committed model file at the code that the whole extracted filter's own trim search holds, in `signoff run signoff/bhal.toml` of the same CI run.
 
